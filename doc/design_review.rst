@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan and the specification added five cases. This table keeps each finding with its fix and the test or run that covers it. A run marked "to come" does not exist yet, and its part stands in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss, 1.08 V, -20 C with VREF at 0.40 V, the 8,000 e threshold lifts VTHR past the input range of a strong-inversion pMOS pair, the tail starves and HIT follows the trim code.
+     - Serious
+     - VREF is 0.30 V. The pair runs in weak inversion (W/L of 20 or more) in an n-well tied to its common source.
+     - ``range_high`` at ss_cold, with the tail headroom printed by the range bench at the 8,800 e crossing and the code that puts VTHR highest. The crossing run at ss_cold with bcs capacitors is to come.
+   * - R2
+     - A count of HIT edges peaks around the baseline, so a noise edge taken at half the window lands 130 to 240 e away from the DC crossing and the model cannot agree with the transistors.
+     - Serious
+     - In equalization mode the logic counts the CLK cycles in which the synchronized HIT is high over 1,024 cycles. The edge is at 50% occupancy.
+     - To come with the equalization mode, the model bench (``model_agreement``) and the trim-engine bench.
+   * - R3
+     - At a 5 ns rise time the series noise alone is about 131 e, and with the discharge transconductor and leakage shot noise ENC exceeds 150 e.
+     - Serious
+     - The rise time is held at 12 to 15 ns, and the schematic ENC budget of 120 e lists all three terms.
+     - ``noise`` at every corner, with the leakage shot noise from a noise-equivalent resistor and the rise time printed by the noise bench.
+   * - R4
+     - The 1 nA leakage unbalances the discharge pair by 12 to 17 mV, so the baseline is not VREF.
+     - Moderate
+     - The baseline is taken as VREF plus the leakage offset. Every bench carries the 1 nA source.
+     - ``vout_minus_vref`` printed by the noise and stability benches. ``model_agreement`` is to come.
+   * - R5
+     - A 10 nA discharge tail gives a 108 ns return, so an 8,000 e pulse does not return within 500 ns.
+     - Moderate
+     - The tail is about 16 nA (about 70 ns).
+     - ``range_high`` at every corner, whose train puts each 7,200 e pulse 500 ns after an 8,800 e pulse. The hot crossing with wcs capacitors is to come.
+   * - R6
+     - The crossing runs left the passives out.
+     - Moderate
+     - The crossing record includes ss cold with bcs capacitors and hot with wcs capacitors.
+     - To come: the crossing record.
+   * - R7
+     - A failing measure corrupts the range bisection, and a failed operating point passes unseen.
+     - Moderate
+     - Firing is decided from the maximum of v(HIT) in each trial window. The noise and stability benches print v(IN) and v(OUT) - VREF and fail outside their windows.
+     - The range bench's decision windows, the range rows at every corner, and the printed operating points.
+   * - R8
+     - A 60 nA trim unit gives a residual above the 60 e stretch.
+     - Moderate
+     - A unit of about 50 nA with the pair in weak inversion.
+     - ``uniformity``, ``uniformity_stretch`` and ``trim_range`` at every corner.
+   * - R9
+     - A planted fault aimed at the uniformity bench adds about 18 minutes to CI.
+     - Moderate
+     - Circuit faults aim at the short rows, and the uniformity sweeps cover 30 mV either side of the expected edge.
+     - The CI wall time printed by ``.ci/run``. The planted faults are to come.
+   * - R10
+     - About 20 flip-flops do not fit a 55 um pitch below the analog core.
+     - Moderate
+     - The pitch follows from the drawn core and the routed logic, and the datasheet prints both areas.
+     - To come: the flow bench and the drawn core.
+
+The plan also stated that gm rises with temperature. In weak inversion it falls, so the trim LSB rises with temperature and the span is sized at -20 C.

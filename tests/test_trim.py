@@ -1,0 +1,136 @@
+"""Noise-edge and trim-picking tests"""
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+from trim import MeasureError, dispersion, equalize, find_edge, pulse_height  # noqa: E402
+
+VDD = 1.2
+LSB = 0.0033
+
+
+def ramp(edge, step=0.00025, span=0.03):
+    """A HIT sweep that falls from VDD to 0 within 0.1 mV around the given edge."""
+    count = int(2 * span / step) + 1
+    vthr = [edge - span + i * step for i in range(count)]
+    hit = [VDD * min(1.0, max(0.0, 0.5 - (v - edge) / 0.0001)) for v in vthr]
+    return vthr, hit
+
+
+def pixel(offset):
+    return [0.315 + offset - (code - 3.5) * LSB for code in range(8)]
+
+
+def test_edge_known_answer():
+    vthr, hit = ramp(0.31234)
+    assert find_edge(vthr, hit, VDD) == pytest.approx(0.31234, abs=1e-6)
+
+
+def test_edge_interpolates_between_points():
+    vthr = [0.300, 0.301, 0.302]
+    hit = [1.2, 0.9, 0.0]
+    assert find_edge(vthr, hit, VDD) == pytest.approx(0.301 + 0.3 / 0.9 * 0.001)
+
+
+def test_edge_of_wrong_polarity_fails():
+    vthr, hit = ramp(0.31)
+    with pytest.raises(MeasureError, match="rises"):
+        find_edge(vthr, [VDD - v for v in hit], VDD)
+
+
+def test_sweep_without_edge_fails():
+    vthr, _ = ramp(0.31)
+    with pytest.raises(MeasureError, match="0 times"):
+        find_edge(vthr, [VDD] * len(vthr), VDD)
+
+
+def test_two_edges_fail():
+    vthr = [0.30, 0.31, 0.32, 0.33, 0.34]
+    hit = [1.2, 0.0, 1.2, 1.2, 0.0]
+    with pytest.raises(MeasureError):
+        find_edge(vthr, hit, VDD)
+
+
+def test_garbled_sweeps_fail():
+    with pytest.raises(MeasureError):
+        find_edge([0.3, 0.31], [1.2], VDD)
+    with pytest.raises(MeasureError):
+        find_edge([0.31, 0.30], [1.2, 0.0], VDD)
+    with pytest.raises(MeasureError):
+        find_edge([0.30, 0.31], [math.nan, 0.0], VDD)
+    with pytest.raises(MeasureError):
+        find_edge([], [], VDD)
+
+
+def test_codes_follow_offsets():
+    edges = [pixel(0.0), pixel(+2 * LSB), pixel(-2 * LSB), pixel(+3.4 * LSB), pixel(-9 * LSB)]
+    target, codes, trimmed = equalize(edges)
+    assert target == pytest.approx(0.315 + (2 - 2 + 3.4 - 9) * LSB / 5)
+    offsets = [0.0, 2, -2, 3.4, -9]
+    expected = [min(range(8), key=lambda c: abs(0.315 + o * LSB - (c - 3.5) * LSB - target)) for o in offsets]
+    assert codes == expected
+    # A pixel whose edge sits higher needs a higher code to pull it down
+    assert codes[1] > codes[0] > codes[2]
+    assert codes[4] == 0
+
+
+def test_dispersion_in_electrons():
+    offsets = [-1.5, -0.5, 0.5, 1.5]
+    edges = [pixel(o * 0.002) for o in offsets]
+    gain = 19e-6
+    result = dispersion(edges, gain)
+    untrimmed = math.sqrt(sum((o * 0.002) ** 2 for o in offsets) / 3)
+    assert result["untrimmed_rms_e"] == pytest.approx(untrimmed / gain)
+    assert result["span_e"] == pytest.approx(7 * LSB / gain)
+    assert result["span_over_sigma"] == pytest.approx(7 * LSB / untrimmed)
+    assert result["trimmed_rms_e"] < result["untrimmed_rms_e"] / 2
+    half = dispersion(edges, 2 * gain)
+    assert half["trimmed_rms_e"] == pytest.approx(result["trimmed_rms_e"] / 2)
+
+
+def test_span_takes_the_smallest_in_either_order():
+    narrow = [0.315 - (c - 3.5) * LSB * 0.5 for c in range(8)]
+    wide = pixel(0.0)
+    spread = [pixel(0.001), pixel(-0.001)]
+    first = dispersion([narrow, wide] + spread, 19e-6)
+    second = dispersion([wide, narrow] + spread, 19e-6)
+    assert first["span_e"] == pytest.approx(3.5 * LSB / 19e-6)
+    assert second["span_e"] == pytest.approx(first["span_e"])
+
+
+def test_bad_inputs_fail():
+    with pytest.raises(MeasureError):
+        equalize([])
+    with pytest.raises(MeasureError):
+        equalize([pixel(0.0)[:7]])
+    with pytest.raises(MeasureError):
+        dispersion([pixel(0.0), pixel(0.001)], 0.0)
+    with pytest.raises(MeasureError):
+        dispersion([pixel(0.0)], 19e-6)
+
+
+def test_pulse_height_known_answer():
+    time = [i * 1e-9 for i in range(100)]
+    out = [0.315 + (0.116 * (1 - (t - 25.5e-9) / 1e-6) if t > 25.5e-9 else 0) for t in time]
+    assert pulse_height(time, out, 20e-9) == pytest.approx(0.116 * (1 - 0.5e-9 / 1e-6), rel=1e-6)
+
+
+def test_pulse_height_uses_the_level_before_the_pulse():
+    time = [0.0, 10e-9, 19e-9, 30e-9, 40e-9]
+    out = [0.5, 0.4, 0.315, 0.431, 0.4]
+    assert pulse_height(time, out, 20e-9) == pytest.approx(0.116)
+
+
+def test_pulse_height_bad_records_fail():
+    with pytest.raises(MeasureError):
+        pulse_height([], [], 20e-9)
+    with pytest.raises(MeasureError):
+        pulse_height([0.0, 1e-9], [0.3, 0.3], 20e-9)
+    with pytest.raises(MeasureError):
+        pulse_height([0.0, 30e-9], [0.3, 0.2], 20e-9)
+    with pytest.raises(MeasureError):
+        pulse_height([0.0, 30e-9], [0.3], 20e-9)
