@@ -1,8 +1,10 @@
 # raitune build and test
 
 PYTHON ?= python3
+IVERILOG ?= iverilog
+VVP ?= vvp
 VENV := build/venv
-PYTEST := $(VENV)/bin/python -m pytest
+RTL_BUILD := build/rtl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup rtl counting test pytest logic-test signoff clean
@@ -16,13 +18,27 @@ $(VENV)/ready:
 	$(VENV)/bin/pip install -q pytest
 	touch $@
 
+rtl: $(RTL_BUILD)/pixel_logic.vvp
+
+# Compile the module alone, because ivlng takes the single top-level module as the cosimulated design
+$(RTL_BUILD)/pixel_logic.vvp: rtl/pixel_logic.sv
+	mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -s pixel_logic -o $@ $<
+
+$(RTL_BUILD)/pixel_logic_tb.vvp: rtl/pixel_logic.sv tb/pixel_logic_tb.sv
+	mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -s pixel_logic_tb -o $@ $^
+
 counting: rtl
 	signoff sim signoff/raitune.toml counting --corner tt
 
 test: pytest logic-test signoff
 
 pytest: setup
-	$(PYTEST) -q tests
+	$(VENV)/bin/python -m pytest -q tests
+
+logic-test: $(RTL_BUILD)/pixel_logic_tb.vvp
+	$(VVP) -n $<
 
 signoff: rtl
 	@for config in $(CONFIGS); do \

@@ -1,0 +1,209 @@
+// Pixel logic testbench
+
+`timescale 1ns / 1ps
+
+module pixel_logic_tb;
+
+    localparam real CLK_HALF = 50.0;
+    localparam int  BITS = 15;
+
+    logic HIT = 1'b0;
+    logic CLK = 1'b0;
+    logic SHUTTER = 1'b0;
+    logic LOAD = 1'b0;
+    logic RESET_N = 1'b1;
+    logic DIN = 1'b1;
+    logic DOUT, T0, T1, T2, MASK, TEN;
+
+    int passed = 0;
+    int failed = 0;
+
+    pixel_logic dut (.*);
+
+    always #(CLK_HALF) CLK = !CLK;
+
+    // Reference model
+    function automatic logic [15:1] lfsr_step(logic [15:1] state);
+        return {state[14:1], state[15] ^ state[14]};
+    endfunction
+
+    function automatic int lfsr_decode(logic [15:1] state);
+        logic [15:1] probe = '1;
+        for (int steps = 0; steps < 32767; steps++) begin
+            if (probe == state)
+                return steps;
+            probe = lfsr_step(probe);
+        end
+        return -1;
+    endfunction
+
+    task automatic check(string name, bit condition);
+        if (condition) begin
+            passed++;
+            $display("PASS %s", name);
+        end else begin
+            failed++;
+            $display("FAIL %s", name);
+        end
+    endtask
+
+    task automatic check_int(string name, int got, int want);
+        if (got == want) begin
+            passed++;
+            $display("PASS %s: %0d", name, got);
+        end else begin
+            failed++;
+            $display("FAIL %s: got %0d, expected %0d", name, got, want);
+        end
+    endtask
+
+    // Stimulus
+    task automatic pulse_reset();
+        @(negedge CLK);
+        RESET_N = 1'b0;
+        #37;
+        RESET_N = 1'b1;
+        #13;
+    endtask
+
+    // Hit spacing is chosen unrelated to CLK so that hits land in both clock phases.
+    task automatic send_hits(int count);
+        for (int i = 0; i < count; i++) begin
+            #17.3 HIT = 1'b1;
+            #9.1  HIT = 1'b0;
+        end
+        #20;
+    endtask
+
+    // Open SHUTTER with CLK low, sample DOUT ahead of every rising edge, and
+    // leave the chain refilled from DIN after exactly 15 rising edges.
+    task automatic read_frame(output logic [15:1] word, input logic [15:1] din_word);
+        @(negedge CLK);
+        #5 SHUTTER = 1'b1;
+        for (int i = 0; i < BITS; i++) begin
+            DIN = din_word[BITS - i];
+            #10 word[BITS - i] = DOUT;
+            @(posedge CLK);
+            #5;
+        end
+        DIN = 1'b1;
+        @(negedge CLK);
+    endtask
+
+    task automatic close_frame();
+        #5 SHUTTER = 1'b0;
+        #20;
+    endtask
+
+    task automatic count_frame(string name, int hits, int want);
+        logic [15:1] word;
+        send_hits(hits);
+        read_frame(word, '1);
+        close_frame();
+        $display("read %b after %0d hits", word, hits);
+        check_int(name, lfsr_decode(word), want);
+    endtask
+
+    task automatic write_config(logic [4:0] config_bits);
+        logic [15:1] word;
+        logic [15:1] unused;
+        word = {10'b1010011010, config_bits};
+        read_frame(unused, word);
+        #5 LOAD = 1'b1;
+        #10 LOAD = 1'b0;
+
+        // Flush the word with ones so that the next frame counts from all ones
+        for (int i = 0; i < BITS; i++)
+            @(posedge CLK);
+        @(negedge CLK);
+        close_frame();
+    endtask
+
+    // Reduce with XOR instead of $isunknown, which reads a concatenation of
+    // port nets as unknown in this Icarus release.
+    function automatic bit outputs_known();
+        return (^{DOUT, T2, T1, T0, MASK, TEN}) !== 1'bx;
+    endfunction
+
+    function automatic logic [4:0] config_now();
+        return {TEN, MASK, T2, T1, T0};
+    endfunction
+
+    initial begin
+        logic [15:1] word;
+
+        $display("pixel_logic testbench");
+
+        // Reset state
+        pulse_reset();
+        check("outputs known after reset", outputs_known());
+        check("chain is all ones after reset", dut.state == 15'h7fff);
+        check("configuration clear after reset", config_now() == 5'b00000);
+
+        // Counting
+        count_frame("count of 0 hits", 0, 0);
+        count_frame("count of 1 hit", 1, 1);
+        count_frame("count of 16 hits", 16, 16);
+        count_frame("count of 100 hits", 100, 100);
+
+        // Successive frames without reset
+        pulse_reset();
+        count_frame("first frame of 16 hits", 16, 16);
+        count_frame("second frame of 16 hits", 16, 16);
+        check("chain refilled with ones after readout", dut.state == 15'h7fff);
+
+        // Shutter opened while CLK is high
+        send_hits(5);
+        @(posedge CLK);
+        #10 SHUTTER = 1'b1;
+        @(negedge CLK);
+        for (int i = 0; i < BITS; i++) begin
+            #10 word[BITS - i] = DOUT;
+            @(posedge CLK);
+            #5;
+        end
+        @(negedge CLK);
+        close_frame();
+        check_int("count of 5 hits, shutter opened with CLK high", lfsr_decode(word), 5);
+
+        // Configuration load
+        write_config(5'b01010);
+        check_int("TEN, MASK, T2, T1, T0 after LOAD of 01010", config_now(), 5'b01010);
+        write_config(5'b10101);
+        check_int("TEN, MASK, T2, T1, T0 after LOAD of 10101", config_now(), 5'b10101);
+        check("chain flushed to all ones after LOAD", dut.state == 15'h7fff);
+
+        // Readout keeps the configuration
+        read_frame(word, '1);
+        close_frame();
+        check_int("configuration after a plain readout", config_now(), 5'b10101);
+
+        // LOAD with the shutter closed is ignored
+        LOAD = 1'b1;
+        send_hits(3);
+        LOAD = 1'b0;
+        read_frame(word, '1);
+        close_frame();
+        check_int("configuration after LOAD with SHUTTER low", config_now(), 5'b10101);
+        check_int("count of 3 hits with LOAD held", lfsr_decode(word), 3);
+
+        // Masked pixel
+        write_config(5'b01000);
+        check("MASK set", MASK == 1'b1);
+        count_frame("count of 20 hits while masked", 20, 0);
+        write_config(5'b00000);
+        count_frame("count of 20 hits after unmasking", 20, 20);
+
+        // Reset clears the configuration
+        write_config(5'b11111);
+        pulse_reset();
+        check_int("configuration after RESET_N", config_now(), 5'b00000);
+        check("outputs known after second reset", outputs_known());
+
+        $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0)
+            $fatal(1, "pixel_logic testbench failed");
+        $finish;
+    end
+
+endmodule
