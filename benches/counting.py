@@ -1,5 +1,6 @@
 """Photon counting on the whole pixel with the counter in d_cosim"""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -62,7 +63,7 @@ def setup_deck(header, netlist, vdd):
     ]) + "\n"
 
 
-def counting_deck(header, netlist, vdd, vthr, logic):
+def counting_deck(header, netlist, vdd, vthr, logic, coupling):
     amps = pulse_amps(CHARGE_E)
     sources = []
     shutter = ["0 0"]
@@ -97,6 +98,7 @@ def counting_deck(header, netlist, vdd, vthr, logic):
         "ileak in 0 1n",
         *sources,
         pixel("xpix", "in", "hit"),
+        *(["* HIT to IN coupling of a drawn pixel", f"ccouple hit in {coupling}"] if coupling else []),
         "",
         "* counter and its controls through 1 kOhm with 1 ns edges",
         "vddl vddl 0 {}".format(vdd),
@@ -115,7 +117,7 @@ def counting_deck(header, netlist, vdd, vthr, logic):
         ".control",
         "set num_threads=1",
         "save v(hit) v(dout) v(xpix.out) i(vdd)",
-        f"tran 0.5n {stop}n",
+        f"tran 1n {stop}n",
         "",
         "* read DOUT of each frame",
         *samples,
@@ -146,6 +148,9 @@ def logic_include(folder):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Count 6,100 e pulses on the whole pixel.")
+    parser.add_argument("--hit-coupling", default="", help="capacitance from HIT to IN, such as 0.2f")
+    arguments = parser.parse_args()
     folder, vdd, header, netlist = environment()
     try:
         print("finding the noise edge and the pulse height", flush=True)
@@ -157,7 +162,7 @@ def main():
         vthr = edge + height / 2
 
         print(f"counting with VTHR at {vthr:.4f} V", flush=True)
-        output = run_ngspice(folder, "counting.sp", counting_deck(header, netlist, vdd, vthr, logic_include(folder)))
+        output = run_ngspice(folder, "counting.sp", counting_deck(header, netlist, vdd, vthr, logic_include(folder), arguments.hit_coupling))
         power = printed(output, "power_uw")
         counts = [count_from_file(str(folder / f"frame{frame + 1}.txt"), vdd) for frame in range(len(FRAMES))]
     except (BenchError, DecodeError) as error:

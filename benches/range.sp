@@ -80,6 +80,8 @@ let high_errors = 0
 let low_margin = 0
 let high_margin = 0
 let tail_vsd = 0
+let tail_vdss = 0
+let level = 0
 let electron_amps = 1.602176634e-19 / 2e-9
 
 * read the supply and the operating point
@@ -93,8 +95,9 @@ echo "vout_minus_vref = $&const.vout"
 
 * output noise, the threshold margin is judged against it
 noise v(xpix.out) vthrs dec 10 1k 1G
-let const.sigma = sqrt(onoise_total)
-save v(hit) v(xpix.out) v(vthr) v(in) v(xpix.xdisc.tail)
+* ngspice integrates the noise to V rms
+let const.sigma = onoise_total
+save v(hit) v(xpix.out) v(vthr) v(in) v(xpix.xdisc.tail) @n.xpix.xdisc.xtail.nsg13_lv_pmos[vdss]
 
 * two thresholds: 1,400 e at code 7, 8,000 e at code 0
 let const.setting = 0
@@ -134,7 +137,7 @@ while const.setting < 2
     while const.step < 13
       let const.trial = (const.fires_at + const.quiet_at) / 2
       alter vthrs dc = $&const.trial
-      tran 0.2n 320n
+      tran 1n 320n
       meas tran peak max v(hit) from = 20n to = 320n
       if peak > const.half
         let const.fires_at = const.trial
@@ -160,7 +163,7 @@ while const.setting < 2
   let const.small = const.charge_full * 0.9 * const.electron_amps
   alter @itrain_big[pulse] = [ 0 $&const.big 100n 0.1n 0.1n 1.9n 1u ]
   alter @itrain_small[pulse] = [ 0 $&const.small 600n 0.1n 0.1n 1.9n 1u ]
-  tran 0.2n 4.1u
+  tran 1n 4.1u
   let const.wrong = 0
   let const.window = 0
   while const.window < 8
@@ -188,18 +191,30 @@ while const.setting < 2
   else
     let const.high_errors = const.wrong
     let const.high_margin = const.margin
-    meas tran tail_at_cross find v(xpix.xdisc.tail) when v(xpix.out) = $&const.vset rise = 1
-    let const.tail_vsd = const.supply - tail_at_cross
   end
   alter @itrain_big[pulse] = [ 0 0 100n 0.1n 0.1n 1.9n 1u ]
   alter @itrain_small[pulse] = [ 0 0 600n 0.1n 0.1n 1.9n 1u ]
+
+  * tail headroom past saturation with VTHR at the 8,800 e boundary
+  if const.setting = 1
+    alter vthrs dc = $&const.bound_big
+    let const.amps = const.charge_full * 1.1 * const.electron_amps
+    alter @ipulse[pulse] = [ 0 $&const.amps 20n 0.1n 0.1n 1.9n 1 ]
+    tran 1n 320n
+    let const.level = const.bound_big - 2m
+    meas tran tail_at_top find v(xpix.xdisc.tail) when v(xpix.out) = $&const.level rise = 1
+    meas tran vdss_at_top find @n.xpix.xdisc.xtail.nsg13_lv_pmos[vdss] when v(xpix.out) = $&const.level rise = 1
+    let const.tail_vsd = const.supply - tail_at_top
+    let const.tail_vdss = vdss_at_top
+    alter @ipulse[pulse] = [ 0 0 20n 0.1n 0.1n 1.9n 1 ]
+  end
   let const.setting = const.setting + 1
 end
 
 * report
 let sigma_mv = const.sigma * 1e3
 let tail_vsd_mv = const.tail_vsd * 1e3
-let tail_headroom_mv = tail_vsd_mv - 100
+let tail_headroom_mv = (const.tail_vsd - const.tail_vdss) * 1e3
 echo "low_errors = $&const.low_errors"
 echo "high_errors = $&const.high_errors"
 echo "low_margin_sigma = $&const.low_margin"

@@ -6,54 +6,41 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
-from trim import MeasureError, dispersion, find_edge, pulse_height  # noqa: E402
+from trim import MeasureError, code_segments, dispersion, find_edge, pulse_height  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from pixelbench import pulse_amps, surroundings  # noqa: E402
 
 PIXELS = 32
-ELECTRON = 1.602176634e-19
 CHARGE_E = 6100
-PULSE_S = 2e-9
 PULSE_START_S = 20e-9
-WINDOW_V = 0.030
-COARSE_STEP_V = 0.002
-FINE_STEP_V = 0.00025
+BELOW_V = 0.030
+ABOVE_V = 0.035
+STEP_CODE = 1 / 260
+GAIN_STOP_S = 120e-9
 VREF = 0.30
 
 
 def deck(header, netlist, vdd):
-    pulse_a = CHARGE_E * ELECTRON / PULSE_S
+    pulse_a = pulse_amps(CHARGE_E)
     lines = [
         "raitune threshold uniformity array",
         f".include {header}",
         f".include {netlist}",
         "",
-        "* supplies, bias cell on its own supply",
-        f"vdd vdd 0 {vdd}",
-        f"vddb vddb 0 {vdd}",
-        "iref vddb iref 2u",
-        "rref vddb iref 10meg",
-        "xbias iref vbin vbcn vbcp vbfb vbd vbds vddb 0 bias",
-        "",
-        "* global voltages through their source impedances",
-        f"vrefs vref_src 0 {VREF}",
-        "rvref vref_src vref 10k",
-        f"vthrs vthr_src 0 {VREF}",
-        "rvthr vthr_src vthr 10k",
-        "vtph vtph_src 0 0.6",
-        "rtph vtph_src vtph 10k",
-        "vtpl vtpl_src 0 0.6",
-        "rtpl vtpl_src vtpl 10k",
-        "",
-        "* trim code and test pulse controls",
-        "vt0 t0_src 0 0",
-        "rt0 t0_src t0 1k",
-        "vt1 t1_src 0 0",
-        "rt1 t1_src t1 1k",
-        "vt2 t2_src 0 0",
-        "rt2 t2_src t2 1k",
-        "vtp tp_src 0 0",
-        "rtp tp_src tp 1k",
-        "vten ten_src 0 0",
-        "rten ten_src ten 1k",
+        *[line for line in surroundings(vdd) if not line.startswith(("vthrs ", "vt0 ", "vt1 ", "vt2 "))],
+        "* serpentine sweep: the integer part of v(sweep) is the code, and the",
+        "* threshold runs up the window at even codes and down it at odd ones",
+        "vsweep sweep 0 0",
+        f"vlow low 0 {VREF - BELOW_V}",
+        f"vhigh high 0 {VREF + ABOVE_V}",
+        "bcode code 0 v = min(floor(v(sweep)), 7)",
+        "bshare share 0 v = v(sweep) - v(code)",
+        "bthrs vthr_src 0 v = v(low) + (v(high) - v(low)) * "
+        "(v(code) - 2 * floor(v(code) / 2) > 0.5 ? 1 - v(share) : v(share))",
+        f"bt0 t0_src 0 v = {vdd} * (v(code) - 2 * floor(v(code) / 2))",
+        f"bt1 t1_src 0 v = {vdd} * (floor(v(code) / 2) - 2 * floor(v(code) / 4))",
+        f"bt2 t2_src 0 v = {vdd} * floor(v(code) / 4)",
         "",
     ]
     for k in range(PIXELS):
@@ -68,6 +55,7 @@ def deck(header, netlist, vdd):
     hits = " ".join(f"v(hit{k})" for k in range(PIXELS))
     outs = " ".join(f"v(xpix{k}.out)" for k in range(PIXELS))
     average = "(" + " + ".join(f"v(hit{k})" for k in range(PIXELS)) + f") / {PIXELS}"
+    mean_out = "(" + " + ".join(f"v(xpix{k}.out)[0]" for k in range(PIXELS)) + f") / {PIXELS}"
     lines += [
         "",
         ".control",
@@ -78,33 +66,29 @@ def deck(header, netlist, vdd):
         "",
         "* measure the gain on every pixel",
         f"save {outs}",
-        "tran 0.2n 300n",
+        f"tran 1n {GAIN_STOP_S}",
         f"wrdata gain.txt {outs}",
-        "destroy all",
+        f"let baseline = {mean_out}",
+        f"let low = baseline - {BELOW_V}",
+        f"let high = baseline + {ABOVE_V}",
         "",
-        "* sweep the threshold at each code",
-        f"save v(vthr) {hits}",
+        "* sweep the threshold through all 8 codes in one serpentine DC sweep",
+        f"save v(vthr) v(code) {hits}",
+        "alter vlow dc = $&low",
+        "alter vhigh dc = $&high",
+        f"dc vsweep 0 {8 - STEP_CODE / 2} {STEP_CODE}",
+        f"wrdata edges.txt v(code) v(vthr) {hits}",
     ]
-    for code in range(8):
-        levels = [vdd * (code >> bit & 1) for bit in range(3)]
-        lines += [
-            f"alter vt0 dc = {levels[0]}",
-            f"alter vt1 dc = {levels[1]}",
-            f"alter vt2 dc = {levels[2]}",
-            f"dc vthrs {VREF - 0.08} {VREF + 0.14} {COARSE_STEP_V}",
-            f"let average = {average}",
-            f"meas dc centre when average = {vdd / 2} fall = 1",
-            f"let low = centre - {WINDOW_V}",
-            f"let high = centre + {WINDOW_V}",
-            f"dc vthrs $&low $&high {FINE_STEP_V}",
-            f"wrdata edges{code} v(vthr) {hits}",
-        ]
     lines += [
         "quit",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def alter_code(code, vdd):
+    return [f"alter vt{bit} dc = {vdd * (code >> bit & 1)}" for bit in range(3)]
 
 
 def read_table(path):
@@ -144,11 +128,12 @@ def main():
     try:
         pixel_gains = gains(read_table(folder / "gain.txt"))
         mean_gain = sum(pixel_gains) / PIXELS
+        table = read_table(folder / "edges.txt")
         edges = [[0.0] * 8 for _ in range(PIXELS)]
-        for code in range(8):
-            table = read_table(folder / f"edges{code}")
+        for code, rows in enumerate(code_segments(table["v(code)"], table["v(vthr)"])):
+            vthr = [table["v(vthr)"][i] for i in rows]
             for k in range(PIXELS):
-                edges[k][code] = find_edge(table["v(vthr)"], table[f"v(hit{k})"], vdd)
+                edges[k][code] = find_edge(vthr, [table[f"v(hit{k})"][i] for i in rows], vdd)
         result = dispersion(edges, mean_gain)
     except MeasureError as error:
         print(f"measurement failed: {error}", file=sys.stderr)

@@ -1,6 +1,10 @@
 """Noise-edge finding and trim-code picking"""
 
 import math
+import os
+import re
+import sys
+from pathlib import Path
 
 
 class MeasureError(Exception):
@@ -27,6 +31,23 @@ def find_edge(vthr, hit, vdd):
     i = falling[0]
     share = (hit[i] - half) / (hit[i] - hit[i + 1])
     return vthr[i] + share * (vthr[i + 1] - vthr[i])
+
+
+def code_segments(codes, vthr):
+    """Rows of each code 0 to 7 in a serpentine sweep, ordered by rising threshold."""
+    if len(codes) != len(vthr):
+        raise MeasureError(f"{len(codes)} codes for {len(vthr)} thresholds")
+    segments = [[] for _ in range(8)]
+    for row, level in enumerate(codes):
+        code = round(level)
+        if abs(level - code) > 0.01 or not 0 <= code <= 7:
+            raise MeasureError(f"row {row} holds code level {level}")
+        segments[code].append(row)
+    for code, rows in enumerate(segments):
+        if len(rows) < 2:
+            raise MeasureError(f"code {code} has {len(rows)} sweep points")
+        rows.sort(key=lambda row: vthr[row])
+    return segments
 
 
 def mean(values):
@@ -84,3 +105,59 @@ def pulse_height(time, out, start_s):
     if not height > 0:
         raise MeasureError("the output does not rise after the pulse")
     return height
+
+
+def linearity(edges):
+    """End-point LSB, DNL of each code step, and whether every step moves the edge the same way."""
+    if len(edges) != 8 or any(math.isnan(edge) for edge in edges):
+        raise MeasureError(f"linearity needs 8 edges, got {edges}")
+    steps = [edges[code] - edges[code + 1] for code in range(7)]
+    lsb = (edges[0] - edges[7]) / 7
+    if lsb == 0:
+        raise MeasureError("code 0 and code 7 give the same edge")
+    dnl = [step / lsb - 1 for step in steps]
+    monotonic = all(step > 0 for step in steps) or all(step < 0 for step in steps)
+    return lsb, dnl, monotonic
+
+
+def printed_values(text, name):
+    """Values printed as 'name_K = number', by K."""
+    values = {}
+    for key, value in re.findall(rf"(?m)^\s*{re.escape(name)}_(\d+)\s*=\s*(\S+)\s*$", text):
+        try:
+            values[int(key)] = float(value)
+        except ValueError as error:
+            raise MeasureError(f"{name}_{key} = {value} is not a number") from error
+    return values
+
+
+def trimdac_post(folder):
+    """Read the 8 noise edges that the trim DAC deck printed and give its linearity."""
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"no {log}")
+    edges = printed_values(log.read_text(errors="replace"), "edge_mv")
+    if sorted(edges) != list(range(8)):
+        raise MeasureError(f"edges printed for codes {sorted(edges)}, not 0 to 7")
+    lsb, dnl, monotonic = linearity([edges[code] for code in range(8)])
+    for code, value in enumerate(dnl):
+        print(f"step {code} to {code + 1}: DNL {value:+.3f} LSB")
+    print(f"lsb_mv = {lsb:.4f}")
+    print(f"dnl_max_lsb = {max(abs(value) for value in dnl):.4f}")
+    print(f"monotonic = {int(monotonic)}")
+
+
+def main(argv):
+    if argv[1:2] != ["trimdac"]:
+        print("usage: trim.py trimdac", file=sys.stderr)
+        return 2
+    try:
+        trimdac_post(os.environ.get("SIGNOFF_DIR", "."))
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,13 +1,16 @@
 """Noise-edge and trim-picking tests"""
 
 import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
-from trim import MeasureError, dispersion, equalize, find_edge, pulse_height  # noqa: E402
+SCRIPTS = Path(__file__).resolve().parent.parent / "scripts"
+sys.path.insert(0, str(SCRIPTS))
+from trim import MeasureError, code_segments, dispersion, equalize, find_edge, linearity, pulse_height  # noqa: E402
 
 VDD = 1.2
 LSB = 0.0033
@@ -134,3 +137,85 @@ def test_pulse_height_bad_records_fail():
         pulse_height([0.0, 30e-9], [0.3, 0.2], 20e-9)
     with pytest.raises(MeasureError):
         pulse_height([0.0, 30e-9], [0.3], 20e-9)
+
+
+def test_linearity_known_answer():
+    edges = [0.330, 0.3267, 0.3234, 0.3201, 0.3168, 0.3135, 0.3102, 0.3069]
+    edges[4] -= 0.00066
+    lsb, dnl, monotonic = linearity(edges)
+    assert lsb == pytest.approx(0.0231 / 7)
+    assert dnl[3] == pytest.approx(0.2, abs=1e-9)
+    assert dnl[4] == pytest.approx(-0.2, abs=1e-9)
+    assert monotonic
+
+
+def test_linearity_either_direction_is_monotonic():
+    rising = [0.3 + 0.0033 * code for code in range(8)]
+    lsb, dnl, monotonic = linearity(rising)
+    assert lsb == pytest.approx(-0.0033)
+    assert max(abs(value) for value in dnl) == pytest.approx(0, abs=1e-9)
+    assert monotonic
+
+
+def test_linearity_catches_a_reversed_step():
+    edges = [0.330 - 0.0033 * code for code in range(8)]
+    edges[3], edges[4] = edges[4], edges[3]
+    lsb, dnl, monotonic = linearity(edges)
+    assert not monotonic
+    assert min(dnl) == pytest.approx(-2, abs=1e-9)
+
+
+def test_linearity_bad_inputs_fail():
+    with pytest.raises(MeasureError):
+        linearity([0.3] * 7)
+    with pytest.raises(MeasureError):
+        linearity([0.3] * 8)
+    with pytest.raises(MeasureError):
+        linearity([0.3] * 7 + [math.nan])
+
+
+def run_trimdac_post(folder, text):
+    (folder / "run.log").write_text(text)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(SCRIPTS / "trim.py"), "trimdac"], env=environment,
+                          capture_output=True, text=True)
+
+
+def test_trimdac_post_prints_the_rows(tmp_path):
+    edges = [330.0 - 3.3 * code for code in range(8)]
+    edges[2] += 1.65
+    result = run_trimdac_post(tmp_path, "".join(f"edge_mv_{code} = {edge}\n" for code, edge in enumerate(edges)))
+    print(result.stdout)
+    lines = result.stdout.splitlines()
+    assert result.returncode == 0
+    assert "dnl_max_lsb = 0.5000" in lines
+    assert "monotonic = 1" in lines
+    assert "lsb_mv = 3.3000" in lines
+
+
+def test_trimdac_post_fails_on_missing_or_garbled_edges(tmp_path):
+    seven = "".join(f"edge_mv_{code} = {330 - 3.3 * code}\n" for code in range(7))
+    assert run_trimdac_post(tmp_path, seven).returncode != 0
+    garbled = seven + "edge_mv_7 = nan(x)\n"
+    assert run_trimdac_post(tmp_path, garbled).returncode != 0
+    result = subprocess.run([sys.executable, str(SCRIPTS / "trim.py"), "trimdac"],
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path / "none")), capture_output=True, text=True)
+    assert result.returncode != 0
+
+
+def test_code_segments_order_both_directions():
+    codes = [0, 0, 0, 1, 1, 1] + [c for c in range(2, 8) for _ in range(2)]
+    vthr = [0.30, 0.31, 0.32, 0.32, 0.31, 0.30] + [0.30 + 0.01 * (i % 2) for i in range(12)]
+    segments = code_segments(codes, vthr)
+    assert segments[0] == [0, 1, 2]
+    assert segments[1] == [5, 4, 3]
+    assert [vthr[i] for i in segments[7]] == [0.30, 0.31]
+
+
+def test_code_segments_bad_inputs_fail():
+    with pytest.raises(MeasureError):
+        code_segments([0, 1], [0.3])
+    with pytest.raises(MeasureError):
+        code_segments([0, 0.5] + [c for c in range(1, 8) for _ in range(2)], [0.3] * 16)
+    with pytest.raises(MeasureError):
+        code_segments([c for c in range(7) for _ in range(2)], [0.3] * 14)

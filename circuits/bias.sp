@@ -1,0 +1,81 @@
+* pixel bias references
+.subckt bias IREF VBIN VBCN VBCP VBFB VBD VBDS VDD VSS
+
+* reference diode, two 1 uA units
+* Every nMOS mirror here runs at 8 um length, because shorter devices gain
+* 20% of current between the diode and a 0.8 V drain.
+xref1 IREF IREF VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
+xref2 IREF IREF VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
+
+* VBIN, 5 uA into a replica of the input-branch source
+xvbin1 vbindiode IREF VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
+xvbin2 vbindiode IREF VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
+xvbin3 vbindiode IREF VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
+xvbin4 vbindiode IREF VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
+xvbin5 vbindiode IREF VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
+xvbinref vbindiode vbindiode VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+
+* VBIN filter, 100 kOhm and 2 pF
+* The reference diode makes as much noise as the pixel source it biases, so
+* it is filtered well below the amplifier band.
+xvbinfilter vbindiode VBIN VSS rppd w=0.5u l=192u
+xvbincap VBIN VDD cap_cmim w=36.5u l=36.5u
+
+* VBD, 1 uA discriminator source reference
+xvbd VBD IREF VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
+xvbdref VBD VBD VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+
+* VBCP, 1 uA cascode replica
+* The long top device stands in for the input-branch source, so the pixel
+* cascode holds its source 0.34 to 0.42 V below VDD.
+xvbcp VBCP IREF VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
+xvbcpref VBCP VBCP cascodesource VDD sg13_lv_pmos w=4u l=0.5u ng=1
+xvbcpdrop cascodesource VBCP VDD VDD sg13_lv_pmos w=1u l=10u ng=1
+
+* VBCN, 1 uA self-cascode sink replica fed from VBD
+xvbcn vbcndiode VBD VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+xvbcntop vbcndiode vbcndiode sinkmid VSS sg13_lv_nmos w=1u l=1u ng=1
+xvbcnbottom sinkmid vbcndiode VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+
+* VBCN filter, 100 kOhm and 1 pF
+xvbcnfilter vbcndiode VBCN VSS rppd w=0.5u l=192u
+xvbcncap VBCN VSS cap_cmim w=25.8u l=25.8u
+
+* VBDS, twenty 50 nA units carrying 1 uA from VBD
+xvbds VBDS VBD VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+xvbdsref1 VBDS VBDS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+xvbdsref2 VBDS VBDS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+xvbdsref3 VBDS VBDS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+xvbdsref4 VBDS VBDS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+xvbdsref5 VBDS VBDS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+xvbdsref6 VBDS VBDS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+xvbdsref7 VBDS VBDS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+xvbdsref8 VBDS VBDS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+xvbdsref9 VBDS VBDS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+xvbdsref10 VBDS VBDS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+xvbdsref11 VBDS VBDS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+xvbdsref12 VBDS VBDS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+xvbdsref13 VBDS VBDS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+xvbdsref14 VBDS VBDS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+xvbdsref15 VBDS VBDS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+xvbdsref16 VBDS VBDS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+xvbdsref17 VBDS VBDS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+xvbdsref18 VBDS VBDS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+xvbdsref19 VBDS VBDS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+xvbdsref20 VBDS VBDS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+
+* VBFB, one 50 nA unit into six tail units of 8.3 nA
+* The cascode on VBCN holds the sink drain near the VBDS diode voltage.
+xvbfb feedbacksink VBDS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+xvbfbcascode VBFB VBCN feedbacksink VSS sg13_lv_nmos w=1u l=1u ng=1
+xvbfbref1 VBFB VBFB VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1
+xvbfbref2 VBFB VBFB VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1
+xvbfbref3 VBFB VBFB VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1
+xvbfbref4 VBFB VBFB VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1
+xvbfbref5 VBFB VBFB VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1
+xvbfbref6 VBFB VBFB VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1
+
+* VBFB decoupling, 1 pF
+xvbfbcap VBFB VDD cap_cmim w=25.8u l=25.8u
+
+.ends bias

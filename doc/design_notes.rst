@@ -1,0 +1,49 @@
+Design notes
+============
+
+Each note records a failure met while the first cut was built, with its cause and the fix that is now in the design or its benches.
+
+Discriminator
+-------------
+
+Input pair fingers over 10 um
+   Fingers of 20 um or more (ng=1) fall outside the range of the kit's pMOS model, and the threshold voltage jumped to 0.58 to 0.73 V, so Vsg rose with W. The pair is now built from 5 um fingers set by ``ng``.
+
+Short pair devices
+   At L = 0.13 um the pair showed a higher threshold voltage than at 0.2 to 0.4 um (reverse short-channel effect). The pair uses L = 0.2 um.
+
+First-stage slewing
+   The first cut had a 40 um pair, a long second-stage gate and 32 fF on INP, and took 127 ns to respond at 10 mV overdrive. Below threshold TRIMA sits near ground and must slew to the second-stage trip point on only gm times the overdrive. The pair was halved to 20 um per side, the second-stage gate made small and the mirror load widened so that TRIMA trips lower. The delay is now about 52 ns at typical.
+
+pMOS steering switches in the trim DAC
+   pMOS switches were tried to keep the unit sinks out of triode, but a switch into a 0.27 V node gets no Vsg from a grounded gate and never conducted. The DAC uses nMOS switches.
+
+LSB read from one half of the pair
+   At the trip point the two halves carry unequal currents, so the gm of one half predicted the LSB 5 to 15% low. The block bench uses the differential gm of both halves in series.
+
+Pixel logic and d_cosim
+-----------------------
+
+Reset at time zero
+   The Icarus co-simulation sets every input to 0 before the always blocks start waiting, so a RESET_N that is already low at time zero makes no falling edge and the counter stays unknown. Every bench pulses RESET_N low after time zero.
+
+One transient for the counter
+   A compiled Icarus design can be run only once in an ngspice session ("This VVP simulation has already run and can not be reused"), so the noise-edge sweep and the pulse-height transient cannot share a run with the counting transient. The counting bench is a command bench that runs two decks: a setup deck without the counter finds the edge and the pulse height, and the counting deck runs once with the counter.
+
+Configuration word left in the chain
+   After a configuration write the shift register still held the word, and the next frame counted from it. The write sequence ends with 15 ones shifted in, which restores the all-ones start.
+
+Icarus 13
+   ``$isunknown`` on a concatenation returned 1 with every bit known, and a task input with a default value arrived as 0. The testbench compares an XOR reduction with ``1'bx`` and passes every task input explicitly.
+
+Benches
+-------
+
+Vectors made in one plot
+   An ngspice control loop failed because a vector made with ``let`` lives in the plot that was current, and the next analysis makes a new plot where it is not found. Loop state is declared before the first analysis, so it lives in the constant plot, and is written as ``const.NAME``.
+
+Integrated noise
+   The range bench took the square root of ``onoise_total`` and read 58 mV of output noise. ngspice already integrates to V rms, so the figure is now used as it is.
+
+Uniformity run time
+   The first array bench took about 13 minutes a sample. A DC sweep point costs far more after a large step than after a small one, because the comparators flip between points. Code 0 is now swept once over the trim span in 0.25 mV steps, and each later window is centred on the previous code's middle edge less the measured step, and spans 14 mV either side.
