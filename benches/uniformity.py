@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
-from trim import MeasureError, code_segments, dispersion, find_edge, pulse_height  # noqa: E402
+from trim import MeasureError, dispersion, find_edge, pulse_height  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from pixelbench import pulse_amps, surroundings  # noqa: E402
@@ -16,7 +16,9 @@ CHARGE_E = 6100
 PULSE_START_S = 20e-9
 BELOW_V = 0.030
 ABOVE_V = 0.035
-STEP_CODE = 1 / 260
+STEP_V = 0.00025
+WINDOW_V = 0.014
+LSB_GUESS_V = 0.004
 GAIN_STOP_S = 120e-9
 VREF = 0.30
 
@@ -28,20 +30,7 @@ def deck(header, netlist, vdd):
         f".include {header}",
         f".include {netlist}",
         "",
-        *[line for line in surroundings(vdd) if not line.startswith(("vthrs ", "vt0 ", "vt1 ", "vt2 "))],
-        "* serpentine sweep: the integer part of v(sweep) is the code, and the",
-        "* threshold runs up the window at even codes and down it at odd ones",
-        "vsweep sweep 0 0",
-        f"vlow low 0 {VREF - BELOW_V}",
-        f"vhigh high 0 {VREF + ABOVE_V}",
-        "bcode code 0 v = min(floor(v(sweep)), 7)",
-        "bshare share 0 v = v(sweep) - v(code)",
-        "bthrs vthr_src 0 v = v(low) + (v(high) - v(low)) * "
-        "(v(code) - 2 * floor(v(code) / 2) > 0.5 ? 1 - v(share) : v(share))",
-        f"bt0 t0_src 0 v = {vdd} * (v(code) - 2 * floor(v(code) / 2))",
-        f"bt1 t1_src 0 v = {vdd} * (floor(v(code) / 2) - 2 * floor(v(code) / 4))",
-        f"bt2 t2_src 0 v = {vdd} * floor(v(code) / 4)",
-        "",
+        *surroundings(vdd),
     ]
     for k in range(PIXELS):
         lines += [
@@ -64,21 +53,42 @@ def deck(header, netlist, vdd):
         "set wr_vecnames",
         "option numdgt=7",
         "",
+        "* loop state lives in the constant plot, so declare it before any analysis",
+        "let baseline = 0",
+        "let centre = 0",
+        "let step = 0",
+        "let low = 0",
+        "let high = 0",
+        "",
         "* measure the gain on every pixel",
         f"save {outs}",
         f"tran 1n {GAIN_STOP_S}",
         f"wrdata gain.txt {outs}",
-        f"let baseline = {mean_out}",
-        f"let low = baseline - {BELOW_V}",
-        f"let high = baseline + {ABOVE_V}",
+        f"let const.baseline = {mean_out}",
         "",
-        "* sweep the threshold through all 8 codes in one serpentine DC sweep",
-        f"save v(vthr) v(code) {hits}",
-        "alter vlow dc = $&low",
-        "alter vhigh dc = $&high",
-        f"dc vsweep 0 {8 - STEP_CODE / 2} {STEP_CODE}",
-        f"wrdata edges.txt v(code) v(vthr) {hits}",
+        "* sweep the threshold at each code",
+        "* Each sweep starts with a slow operating point, so code 0 is swept once over",
+        "* the trim span and each later window is centred by extrapolation.",
+        f"save v(vthr) {hits}",
+        "let const.step = 0",
+        "let const.centre = 0",
+        f"let const.low = const.baseline - {BELOW_V}",
+        f"let const.high = const.baseline + {ABOVE_V}",
     ]
+    for code in range(8):
+        lines += [
+            *alter_code(code, vdd),
+            f"dc vthrs $&const.low $&const.high {STEP_V}",
+            f"wrdata edges{code} v(vthr) {hits}",
+            f"let average = {average}",
+            f"meas dc middle when average = {vdd / 2} fall = 1",
+        ]
+        lines += ["let const.step = const.centre - middle"] if code else [f"let const.step = {LSB_GUESS_V}"]
+        lines += [
+            "let const.centre = middle",
+            f"let const.low = const.centre - const.step - {WINDOW_V}",
+            f"let const.high = const.centre - const.step + {WINDOW_V}",
+        ]
     lines += [
         "quit",
         ".endc",
@@ -128,12 +138,11 @@ def main():
     try:
         pixel_gains = gains(read_table(folder / "gain.txt"))
         mean_gain = sum(pixel_gains) / PIXELS
-        table = read_table(folder / "edges.txt")
         edges = [[0.0] * 8 for _ in range(PIXELS)]
-        for code, rows in enumerate(code_segments(table["v(code)"], table["v(vthr)"])):
-            vthr = [table["v(vthr)"][i] for i in rows]
+        for code in range(8):
+            table = read_table(folder / f"edges{code}")
             for k in range(PIXELS):
-                edges[k][code] = find_edge(vthr, [table[f"v(hit{k})"][i] for i in rows], vdd)
+                edges[k][code] = find_edge(table["v(vthr)"], table[f"v(hit{k})"], vdd)
         result = dispersion(edges, mean_gain)
     except MeasureError as error:
         print(f"measurement failed: {error}", file=sys.stderr)

@@ -46,4 +46,4 @@ Integrated noise
    The range bench took the square root of ``onoise_total`` and read 58 mV of output noise. ngspice already integrates to V rms, so the figure is now used as it is.
 
 Uniformity run time
-   The first array bench took about 13 minutes a sample. A DC sweep point costs far more after a large step than after a small one, because the comparators flip between points. Code 0 is now swept once over the trim span in 0.25 mV steps, and each later window is centred on the previous code's middle edge less the measured step, and spans 14 mV either side.
+   The first array bench took about 13 minutes a sample. Every DC sweep of the 32-pixel array starts with an operating point that needs about 30 s of gmin stepping, and a sweep point costs more after a large step than after a small one. Code 0 is now swept once over the trim span in 0.25 mV steps, and each later window is centred on the previous code's middle edge less the measured step and spans 14 mV either side, which gives about 7 minutes a sample. A single serpentine sweep through all codes was tried and was slower, because every code change also fell into gmin stepping.

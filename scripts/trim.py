@@ -33,23 +33,6 @@ def find_edge(vthr, hit, vdd):
     return vthr[i] + share * (vthr[i + 1] - vthr[i])
 
 
-def code_segments(codes, vthr):
-    """Rows of each code 0 to 7 in a serpentine sweep, ordered by rising threshold."""
-    if len(codes) != len(vthr):
-        raise MeasureError(f"{len(codes)} codes for {len(vthr)} thresholds")
-    segments = [[] for _ in range(8)]
-    for row, level in enumerate(codes):
-        code = round(level)
-        if abs(level - code) > 0.01 or not 0 <= code <= 7:
-            raise MeasureError(f"row {row} holds code level {level}")
-        segments[code].append(row)
-    for code, rows in enumerate(segments):
-        if len(rows) < 2:
-            raise MeasureError(f"code {code} has {len(rows)} sweep points")
-        rows.sort(key=lambda row: vthr[row])
-    return segments
-
-
 def mean(values):
     return sum(values) / len(values)
 

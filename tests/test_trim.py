@@ -10,7 +10,7 @@ import pytest
 
 SCRIPTS = Path(__file__).resolve().parent.parent / "scripts"
 sys.path.insert(0, str(SCRIPTS))
-from trim import MeasureError, code_segments, dispersion, equalize, find_edge, linearity, pulse_height  # noqa: E402
+from trim import MeasureError, dispersion, equalize, find_edge, linearity, pulse_height  # noqa: E402
 
 VDD = 1.2
 LSB = 0.0033
@@ -201,21 +201,3 @@ def test_trimdac_post_fails_on_missing_or_garbled_edges(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPTS / "trim.py"), "trimdac"],
                             env=dict(os.environ, SIGNOFF_DIR=str(tmp_path / "none")), capture_output=True, text=True)
     assert result.returncode != 0
-
-
-def test_code_segments_order_both_directions():
-    codes = [0, 0, 0, 1, 1, 1] + [c for c in range(2, 8) for _ in range(2)]
-    vthr = [0.30, 0.31, 0.32, 0.32, 0.31, 0.30] + [0.30 + 0.01 * (i % 2) for i in range(12)]
-    segments = code_segments(codes, vthr)
-    assert segments[0] == [0, 1, 2]
-    assert segments[1] == [5, 4, 3]
-    assert [vthr[i] for i in segments[7]] == [0.30, 0.31]
-
-
-def test_code_segments_bad_inputs_fail():
-    with pytest.raises(MeasureError):
-        code_segments([0, 1], [0.3])
-    with pytest.raises(MeasureError):
-        code_segments([0, 0.5] + [c for c in range(1, 8) for _ in range(2)], [0.3] * 16)
-    with pytest.raises(MeasureError):
-        code_segments([c for c in range(7) for _ in range(2)], [0.3] * 14)
