@@ -81,7 +81,6 @@ let low_margin = 0
 let high_margin = 0
 let tail_vsd = 0
 let tail_vdss = 0
-let level = 0
 let electron_amps = 1.602176634e-19 / 2e-9
 
 * read the supply and the operating point
@@ -201,11 +200,11 @@ while const.setting < 2
     let const.amps = const.charge_full * 1.1 * const.electron_amps
     alter @ipulse[pulse] = [ 0 $&const.amps 20n 0.1n 0.1n 1.9n 1 ]
     tran 1n 320n
-    let const.level = const.bound_big - 2m
-    meas tran tail_at_top find v(xpix.xdisc.tail) when v(xpix.out) = $&const.level rise = 1
-    meas tran vdss_at_top find @n.xpix.xdisc.xtail.nsg13_lv_pmos[vdss] when v(xpix.out) = $&const.level rise = 1
-    let const.tail_vsd = const.supply - tail_at_top
-    let const.tail_vdss = vdss_at_top
+    * the common source follows the lower input, so it is highest at the peak of OUT
+    meas tran tail_top max v(xpix.xdisc.tail) from = 20n to = 320n
+    meas tran vdss_top max @n.xpix.xdisc.xtail.nsg13_lv_pmos[vdss] from = 20n to = 320n
+    let const.tail_vsd = const.supply - tail_top
+    let const.tail_vdss = vdss_top
     alter @ipulse[pulse] = [ 0 0 20n 0.1n 0.1n 1.9n 1 ]
   end
   let const.setting = const.setting + 1

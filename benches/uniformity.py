@@ -13,13 +13,16 @@ from pixelbench import pulse_amps, surroundings  # noqa: E402
 
 PIXELS = 32
 CHARGE_E = 6100
-PULSE_START_S = 20e-9
+# A pulse on every pixel at once moves the shared VREF and bias lines and reads
+# about 25% low, so the gain is taken from four pixels one after the other.
+GAIN_PIXELS = {0: 20e-9, 8: 120e-9, 16: 220e-9, 24: 320e-9}
 BELOW_V = 0.030
-ABOVE_V = 0.035
+ABOVE_V = 0.05
 STEP_V = 0.00025
 WINDOW_V = 0.014
+MARGIN_V = 0.005
 LSB_GUESS_V = 0.004
-GAIN_STOP_S = 120e-9
+GAIN_STOP_S = 400e-9
 VREF = 0.30
 
 
@@ -37,14 +40,14 @@ def deck(header, netlist, vdd):
             f"* pixel {k}",
             f"csensor{k} in{k} 0 100f",
             f"ileak{k} in{k} 0 1n",
-            f"ipulse{k} in{k} 0 pulse(0 {pulse_a:.6e} {PULSE_START_S} 0.1n 0.1n 1.9n 1)",
+            *([f"ipulse{k} in{k} 0 pulse(0 {pulse_a:.6e} {GAIN_PIXELS[k]} 0.1n 0.1n 1.9n 1)"] if k in GAIN_PIXELS else []),
             f"xpix{k} in{k} vref vthr vtph vtpl tp ten t0 t1 t2 hit{k} "
             "vbin vbcn vbcp vbfb vbd vbds vdd 0 pixel",
         ]
     hits = " ".join(f"v(hit{k})" for k in range(PIXELS))
-    outs = " ".join(f"v(xpix{k}.out)" for k in range(PIXELS))
+    outs = " ".join(f"v(xpix{k}.out)" for k in GAIN_PIXELS)
     average = "(" + " + ".join(f"v(hit{k})" for k in range(PIXELS)) + f") / {PIXELS}"
-    mean_out = "(" + " + ".join(f"v(xpix{k}.out)[0]" for k in range(PIXELS)) + f") / {PIXELS}"
+    mean_out = "(" + " + ".join(f"v(xpix{k}.out)[0]" for k in GAIN_PIXELS) + f") / {len(GAIN_PIXELS)}"
     lines += [
         "",
         ".control",
@@ -57,6 +60,8 @@ def deck(header, netlist, vdd):
         "let baseline = 0",
         "let centre = 0",
         "let step = 0",
+        "let spread = 0",
+        f"let half = {WINDOW_V}",
         "let low = 0",
         "let high = 0",
         "",
@@ -68,7 +73,8 @@ def deck(header, netlist, vdd):
         "",
         "* sweep the threshold at each code",
         "* Each sweep starts with a slow operating point, so code 0 is swept once over",
-        "* the trim span and each later window is centred by extrapolation.",
+        "* the trim span and each later window is centred by extrapolation, and made",
+        "* wide enough for the spread of the edges found so far.",
         f"save v(vthr) {hits}",
         "let const.step = 0",
         "let const.centre = 0",
@@ -82,12 +88,21 @@ def deck(header, netlist, vdd):
             f"wrdata edges{code} v(vthr) {hits}",
             f"let average = {average}",
             f"meas dc middle when average = {vdd / 2} fall = 1",
+            f"meas dc lowest when average = {vdd * (1 - 0.5 / PIXELS)} fall = 1",
+            f"meas dc highest when average = {vdd * 0.5 / PIXELS} fall = 1",
+            "let const.spread = middle - lowest",
+            "if highest - middle > const.spread",
+            "  let const.spread = highest - middle",
+            "end",
+            "if const.spread + {0} > const.half".format(MARGIN_V),
+            "  let const.half = const.spread + {0}".format(MARGIN_V),
+            "end",
         ]
         lines += ["let const.step = const.centre - middle"] if code else [f"let const.step = {LSB_GUESS_V}"]
         lines += [
             "let const.centre = middle",
-            f"let const.low = const.centre - const.step - {WINDOW_V}",
-            f"let const.high = const.centre - const.step + {WINDOW_V}",
+            "let const.low = const.centre - const.step - const.half",
+            "let const.high = const.centre - const.step + const.half",
         ]
     lines += [
         "quit",
@@ -118,9 +133,9 @@ def read_table(path):
 
 
 def gains(table):
-    """Pulse height over charge for each pixel, in volts per electron."""
+    """Pulse height over charge of each pulsed pixel, in volts per electron."""
     time = table[next(iter(table))]
-    return [pulse_height(time, table[f"v(xpix{k}.out)"], PULSE_START_S) / CHARGE_E for k in range(PIXELS)]
+    return [pulse_height(time, table[f"v(xpix{k}.out)"], start) / CHARGE_E for k, start in GAIN_PIXELS.items()]
 
 
 def main():
@@ -137,7 +152,7 @@ def main():
 
     try:
         pixel_gains = gains(read_table(folder / "gain.txt"))
-        mean_gain = sum(pixel_gains) / PIXELS
+        mean_gain = sum(pixel_gains) / len(pixel_gains)
         edges = [[0.0] * 8 for _ in range(PIXELS)]
         for code in range(8):
             table = read_table(folder / f"edges{code}")

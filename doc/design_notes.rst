@@ -3,6 +3,27 @@ Design notes
 
 Each note records a failure met while the first cut was built, with its cause and the fix that is now in the design or its benches.
 
+Charge-sensitive amplifier and bias
+-----------------------------------
+
+Discharge tail at twice its current
+   The first bias mirrors ran their nMOS devices at L = 2 um in weak inversion, which gained about 25% of current between the diode and a 0.8 V drain, and the errors compounded to twice the intended tail. The gain fell to 13.6 uV/e. The nMOS mirrors of the bias cell now run strongly inverted at W/L = 0.5/8, and the VBFB branch has a cascode on VBCN.
+
+Gain lost to the discharge during the rise
+   With the tail corrected, a return time constant of about 65 ns still took about 22% of the peak during a 14 ns rise (15.4 uV/e). The discharge pair was moved out of weak inversion to a lower gm (return time constant about 100 ns), and Cf was cut from 8 fF to 6.8 fF.
+
+Fold source in triode
+   The fold node sat only 0.22 V below VDD, and the 5 uA source gave 5.06 uA against a 5.83 uA reference. The pMOS that sets VBCP was lengthened, so the fold now sits 0.34 to 0.42 V below VDD.
+
+Bias noise
+   The diode noise on VBIN was as large as the pixel source's own. VBIN and VBCN are filtered by 100 kOhm rppd resistors with 2 pF and 1 pF, and VBFB by 1 pF.
+
+Half-tail mirror noise
+   The unit that feeds the half-tail diode, the diode and the sink each added shot noise on IN, about three times the leakage's. A MIM capacitor filters the mirror gate inside the amplifier. A MOS gate capacitor tried first leaked about 1 nA into the 8 nA diode and moved the baseline offset to 22 mV.
+
+Baseline offset at ff_hot
+   The half-tail diode sat at 67 mV, below 4 UT, so the sink ran 17% high and the offset reached 29 mV. The mirror was lengthened to L = 10 um (offset now 17 mV), and the tail units were made narrow and long to cut their noise.
+
 Discriminator
 -------------
 
@@ -44,6 +65,12 @@ Vectors made in one plot
 
 Integrated noise
    The range bench took the square root of ``onoise_total`` and read 58 mV of output noise. ngspice already integrates to V rms, so the figure is now used as it is.
+
+Tail headroom measure at ff_hot
+   The range bench took the tail voltage when OUT crossed 2 mV below the 8,800 e boundary. At code 0 the effective threshold on OUT lies 3.5 LSB below VTHR, and at ff_hot the larger LSB kept OUT from ever reaching that level, so the measure failed and voided the run. The bench now takes the highest tail voltage during the pulse, because the common source follows the lower input and peaks with OUT.
+
+Gain read on the whole array
+   The array bench pulsed all 32 pixels at once and read a gain about 25% low, because the common swing kicks the shared VREF and bias lines. The gain is now taken from four pixels pulsed one after the other.
 
 Uniformity run time
    The first array bench took about 13 minutes a sample. Every DC sweep of the 32-pixel array starts with an operating point that needs about 30 s of gmin stepping, and a sweep point costs more after a large step than after a small one. Code 0 is now swept once over the trim span in 0.25 mV steps, and each later window is centred on the previous code's middle edge less the measured step and spans 14 mV either side, which gives about 7 minutes a sample. A single serpentine sweep through all codes was tried and was slower, because every code change also fell into gmin stepping.

@@ -67,3 +67,41 @@ Findings of the first review
      - To come: the flow bench and the drawn core.
 
 The plan also stated that gm rises with temperature. In weak inversion it falls, so the trim LSB rises with temperature and the span is sized at -20 C.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A HIT-to-IN coupling of 0.2 fF in the drawn pixel moves 1,500 e when HIT falls, which can lift OUT back over the threshold and count one photon twice. No bench counts on the extracted pixel.
+     - Serious
+     - The counting bench can add a coupling capacitance from HIT to IN, and a row of the project holds the count with 0.2 fF at every corner. Once the pixel is drawn, the counting and range benches run on the extracted netlist with its coupling kept.
+     - ``counting_hit_coupling`` at every corner on the schematic. The extracted runs are to come with the drawn core.
+   * - S2
+     - The pixel logic had no signal that turns shifted bits into configuration, and the trim engine's ports do not fit the pixel's serial interface.
+     - Serious
+     - pixel_logic has a LOAD input that copies chain bits 1 to 5 into T0 to T2, MASK and TEN, only with SHUTTER high and CLK low, so a readout never writes them. The trim engine must drive SHUTTER, LOAD, DIN and CLK and decode DOUT, and its bench must run through the real pixel_logic.
+     - The logic testbench (LOAD of two words, and a readout that leaves the configuration unchanged). The trim engine is to come.
+   * - S3
+     - A readout with DIN low leaves all zeros in the chain, which locks the XOR feedback, so the next frame counts nothing. Clearing the configuration with the counter loses the trim.
+     - Serious
+     - DIN is held high during readout and after a configuration load, so the chain restarts at all ones. RESET_N is needed only at power-up.
+     - The counting bench counts two successive frames (16 and 4 photons) without RESET_N at every corner, and the logic testbench does the same.
+   * - S4
+     - No bench operates the test-charge injector, so swapped switch controls or a TEN that does not isolate would ship unseen.
+     - Moderate
+     - An injector bench on the whole pixel compares the peaks of 15, 66 and 86 mV steps with the same charges from the sensor, and checks the response to the largest step with TEN low.
+     - ``injector_charge`` and ``injector_isolation`` at every corner.
+   * - S5
+     - HIT and CLK clock the same flip-flops, so a SHUTTER edge during a high CLK or close to a HIT edge can add a shift or leave the register arbitrary.
+     - Moderate
+     - A break-before-make selector of two latch-based clock gates, each transparent only while its own clock is low. SHUTTER must change while CLK is low.
+     - The logic testbench opens SHUTTER with CLK high. The sweep of SHUTTER edges across a HIT edge on the gate-level netlist is to come with the flow.
