@@ -56,10 +56,14 @@ ac dec 50 10k 10g
 let closed = j(2*pi*frequency) * $cf_found * v(xpix.out)
 let loop = closed / (1 - closed)
 let loop_mag = mag(loop)
-let loop_phase = 180/pi * cph(loop)
+let loop_phase = 180/pi * ph(loop)
 meas ac unity_hz when loop_mag=1 fall=last
 meas ac unity_phase find loop_phase at=unity_hz
+* the wrapped phase lies in -180 to 180, so a margin above 180 is one below zero
 let margin = 180 + unity_phase
+if margin > 180
+  let margin = margin - 360
+end
 set margin_value = $&margin
 set unity_value = $&unity_hz
 

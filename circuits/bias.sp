@@ -64,16 +64,25 @@ xvbdsref18 VBDS VBDS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 xvbdsref19 VBDS VBDS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 xvbdsref20 VBDS VBDS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 
-* VBFB, one 50 nA unit into six tail units of 8.3 nA
+* VBFB, one 50 nA unit into fifteen tail units of 3.3 nA
 * The cascode on VBCN holds the sink drain near the VBDS diode voltage.
 xvbfb feedbacksink VBDS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 xvbfbcascode VBFB VBCN feedbacksink VSS sg13_lv_nmos w=1u l=1u ng=1
-xvbfbref1 VBFB VBFB VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1
-xvbfbref2 VBFB VBFB VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1
-xvbfbref3 VBFB VBFB VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1
-xvbfbref4 VBFB VBFB VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1
-xvbfbref5 VBFB VBFB VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1
-xvbfbref6 VBFB VBFB VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1
+xvbfbref1 VBFB VBFB VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
+xvbfbref2 VBFB VBFB VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
+xvbfbref3 VBFB VBFB VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
+xvbfbref4 VBFB VBFB VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
+xvbfbref5 VBFB VBFB VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
+xvbfbref6 VBFB VBFB VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
+xvbfbref7 VBFB VBFB VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
+xvbfbref8 VBFB VBFB VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
+xvbfbref9 VBFB VBFB VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
+xvbfbref10 VBFB VBFB VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
+xvbfbref11 VBFB VBFB VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
+xvbfbref12 VBFB VBFB VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
+xvbfbref13 VBFB VBFB VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
+xvbfbref14 VBFB VBFB VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
+xvbfbref15 VBFB VBFB VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
 
 * VBFB decoupling, 1 pF
 xvbfbcap VBFB VDD cap_cmim w=25.8u l=25.8u

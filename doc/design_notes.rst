@@ -24,6 +24,18 @@ Half-tail mirror noise
 Baseline offset at ff_hot
    The half-tail diode sat at 67 mV, below 4 UT, so the sink ran 17% high and the offset reached 29 mV. The mirror was lengthened to L = 10 um (offset now 17 mV), and the tail units were made narrow and long to cut their noise.
 
+Baseline spread from the discharge network
+   The first array run spread the untrimmed noise edges over 43 mV at code 0, about 11 mV sigma of amplifier baseline, which no 3-bit trim can span. Mismatch switched on one group of devices at a time showed that the 0.15 um wide half-tail diode and sink gave about 9 mV, the discharge pair 4 to 7 mV and the units feeding the sink 4 to 6 mV. At 0.15 um the kit's fixed 4 nm width mismatch alone gives about 2.7% of current error a device. The sink now takes one third of a 10 nA tail through a 1:2 mirror of 0.5 um wide devices, the pair runs in weak inversion with a 2:1 width ratio, and the baseline sigma over 32 amplifiers is about 3 mV.
+
+Gate tunnelling noise on IN
+   With every device of the sink path at 0.5 by 50 um, the spread fell under 2 mV but ENC rose to 151 e at typical and 165 e at ff_hot. The noise summary showed that the largest source was the gate current noise of the 25 um2 sink, whose gate tunnelling current lands on IN. The sink and its diodes are 0.5 by 10 um and the pMOS units 0.5 by 20 um, which gives 122 e at typical and 137 e at ff_hot.
+
+Large VREF-side device
+   A 3 by 9 um VREF-side pair device put its source capacitance on the tail node, which only the pair's gm of about 0.3 uS drives. The slow pole stretched the rise to 28 ns and the return to 189 ns, with an undershoot. That device stays 2 by 1.5 um.
+
+Stability phase wrap
+   The stability bench read 445 deg, because it took the continuous phase of the loop gain, which had turned by a full cycle. It now takes the wrapped phase and counts a margin above 180 deg as a negative one.
+
 Discriminator
 -------------
 
@@ -35,6 +47,9 @@ Short pair devices
 
 First-stage slewing
    The first cut had a 40 um pair, a long second-stage gate and 32 fF on INP, and took 127 ns to respond at 10 mV overdrive. Below threshold TRIMA sits near ground and must slew to the second-stage trip point on only gm times the overdrive. The pair was halved to 20 um per side, the second-stage gate made small and the mirror load widened so that TRIMA trips lower. The delay is now about 52 ns at typical.
+
+A faster discriminator that was not taken
+   A second cut with diode loads on both pair drains, folded into one high-impedance output node, reached 23 to 28 ns at 10 mV overdrive and moved the 1,400 e setting from 6.3 to 9.7 noise sigma above the noise edge. Its mirror units raised the estimated offset sigma from about 2 to about 3.8 mV, which adds straight to the untrimmed spread. The first cut is kept, because it already meets the range rows and the untrimmed spread sets the headline figure.
 
 pMOS steering switches in the trim DAC
    pMOS switches were tried to keep the unit sinks out of triode, but a switch into a 0.27 V node gets no Vsg from a grounded gate and never conducted. The DAC uses nMOS switches.
