@@ -15,7 +15,7 @@ setup: $(VENV)/ready
 
 $(VENV)/ready:
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install -q pytest
+	PIP_NO_CACHE_DIR=1 $(VENV)/bin/pip install -q pytest
 	touch $@
 
 rtl: $(RTL_BUILD)/pixel_logic.vvp

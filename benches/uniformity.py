@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
-from trim import MeasureError, dispersion, find_edge, pulse_height  # noqa: E402
+from trim import MeasureError, converged_rows, dispersion, find_edge, pulse_height  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from pixelbench import pulse_amps, surroundings  # noqa: E402
@@ -159,8 +159,13 @@ def main():
         edges = [[0.0] * 8 for _ in range(PIXELS)]
         for code in range(8):
             table = read_table(folder / f"edges{code}")
+            hits = [table[f"v(hit{k})"] for k in range(PIXELS)]
+            rows = converged_rows(hits, vdd)
+            if len(rows) < len(hits[0]):
+                print(f"code {code}: {len(hits[0]) - len(rows)} unconverged sweep points left out", flush=True)
+            vthr = [table["v(vthr)"][row] for row in rows]
             for k in range(PIXELS):
-                edges[k][code] = find_edge(table["v(vthr)"], table[f"v(hit{k})"], vdd)
+                edges[k][code] = find_edge(vthr, [hits[k][row] for row in rows], vdd)
         result = dispersion(edges, mean_gain)
     except MeasureError as error:
         print(f"measurement failed: {error}", file=sys.stderr)

@@ -33,6 +33,28 @@ def find_edge(vthr, hit, vdd):
     return vthr[i] + share * (vthr[i + 1] - vthr[i])
 
 
+def converged_rows(hits, vdd, share=0.1):
+    """Rows of a sweep to keep, leaving out points where many HITs jump away and back at once.
+
+    A DC point that ngspice fails to converge can come back with the comparators
+    at one rail. A real edge moves each pixel once, so a point at which several
+    pixels leave their level and return at the next point is dropped. A single
+    pixel that does so is kept, and its edge then fails to be found.
+    """
+    if not hits or len({len(hit) for hit in hits}) != 1:
+        raise MeasureError("HIT records differ in length")
+    count = len(hits[0])
+    least = max(2, share * len(hits))
+    kept = []
+    for row in range(count):
+        if 0 < row < count - 1:
+            jumps = sum(abs(hit[row] - hit[row - 1]) > vdd / 2 and abs(hit[row] - hit[row + 1]) > vdd / 2 for hit in hits)
+            if jumps >= least:
+                continue
+        kept.append(row)
+    return kept
+
+
 def mean(values):
     return sum(values) / len(values)
 

@@ -10,7 +10,7 @@ import pytest
 
 SCRIPTS = Path(__file__).resolve().parent.parent / "scripts"
 sys.path.insert(0, str(SCRIPTS))
-from trim import MeasureError, dispersion, equalize, find_edge, linearity, pulse_height  # noqa: E402
+from trim import MeasureError, converged_rows, dispersion, equalize, find_edge, linearity, pulse_height  # noqa: E402
 
 VDD = 1.2
 LSB = 0.0033
@@ -201,3 +201,27 @@ def test_trimdac_post_fails_on_missing_or_garbled_edges(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPTS / "trim.py"), "trimdac"],
                             env=dict(os.environ, SIGNOFF_DIR=str(tmp_path / "none")), capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_unconverged_row_is_left_out():
+    settled = [[VDD] * 8 for _ in range(6)]
+    crossing = [[VDD, VDD, VDD, VDD, VDD, VDD, 0.0, 0.0] for _ in range(4)]
+    for hit in crossing:
+        hit[3] = 0.0
+    assert converged_rows(settled + crossing, VDD) == [0, 1, 2, 4, 5, 6, 7]
+    upward = [[0.0, 0.0, VDD, 0.0, 0.0] for _ in range(3)] + [[VDD] * 5 for _ in range(7)]
+    assert converged_rows(upward, VDD) == [0, 1, 3, 4]
+
+
+def test_flip_of_one_pixel_is_kept():
+    hits = [[VDD, VDD, 0.0, VDD, 0.0]] + [[VDD, VDD, VDD, VDD, 0.0] for _ in range(9)]
+    assert converged_rows(hits, VDD) == [0, 1, 2, 3, 4]
+    with pytest.raises(MeasureError):
+        find_edge([0.30, 0.31, 0.32, 0.33, 0.34], hits[0], VDD)
+
+
+def test_converged_rows_bad_input_fails():
+    with pytest.raises(MeasureError):
+        converged_rows([], VDD)
+    with pytest.raises(MeasureError):
+        converged_rows([[VDD, 0.0], [VDD]], VDD)
