@@ -159,13 +159,12 @@ def main():
         edges = [[0.0] * 8 for _ in range(PIXELS)]
         for code in range(8):
             table = read_table(folder / f"edges{code}")
-            hits = [table[f"v(hit{k})"] for k in range(PIXELS)]
-            rows = converged_rows(hits, vdd)
-            if len(rows) < len(hits[0]):
-                print(f"code {code}: {len(hits[0]) - len(rows)} unconverged sweep points left out", flush=True)
+            rows = converged_rows(table["v(vthr)"])
+            if len(rows) < len(table["v(vthr)"]):
+                print(f"code {code}: {len(table['v(vthr)']) - len(rows)} unconverged sweep points left out", flush=True)
             vthr = [table["v(vthr)"][row] for row in rows]
             for k in range(PIXELS):
-                edges[k][code] = find_edge(vthr, [hits[k][row] for row in rows], vdd)
+                edges[k][code] = find_edge(vthr, [table[f"v(hit{k})"][row] for row in rows], vdd)
         result = dispersion(edges, mean_gain)
     except MeasureError as error:
         print(f"measurement failed: {error}", file=sys.stderr)

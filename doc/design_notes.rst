@@ -55,7 +55,7 @@ Trim span against the untrimmed spread
    With the baseline spread cut, the untrimmed sigma is 230 to 255 e at every corner, above the 190 e budget, and units equal to the 50 nA VBDS reference spanned only 4.1 to 5.8 sigma at ss_cold and typical. The units are now 1.25 times the reference. That meets six sigma at typical and ff_hot, and leaves ss_cold near 5.6 sigma. A larger unit would lift the trimmed dispersion at ff_hot, where the LSB is largest because gm falls as temperature rises, towards the 100 e limit.
 
 Unconverged DC points in the array
-   At ss_cold one DC point of an array sweep came back with every comparator high between two points where most were low, after ngspice's gmin stepping failed. The edge finder refused it as a rising HIT and the sample gave no figure. A point where several pixels leave their level and return at the next point is now left out and reported, while a single pixel that does so still fails.
+   At ss_cold a few DC points of the array sweeps came back with some comparators high between two points where they were low, after ngspice's gmin stepping failed. The edge finder refused them as a rising HIT and the sample gave no figure. Such a point also stands off the smooth VTHR sweep by about 5 uV, because the unconverged solution drives current through the 10 kOhm source resistance, while a converged point draws only gate leakage. A point that stands off the mean of its neighbours by more than 1% of the step is now left out and reported.
 
 pMOS steering switches in the trim DAC
    pMOS switches were tried to keep the unit sinks out of triode, but a switch into a 0.27 V node gets no Vsg from a grounded gate and never conducted. The DAC uses nMOS switches.

@@ -33,25 +33,22 @@ def find_edge(vthr, hit, vdd):
     return vthr[i] + share * (vthr[i + 1] - vthr[i])
 
 
-def converged_rows(hits, vdd, share=0.1):
-    """Rows of a sweep to keep, leaving out points where many HITs jump away and back at once.
+def converged_rows(vthr, tolerance=0.01):
+    """Rows of a threshold sweep to keep, leaving out points that did not converge.
 
-    A DC point that ngspice fails to converge can come back with the comparators
-    at one rail. A real edge moves each pixel once, so a point at which several
-    pixels leave their level and return at the next point is dropped. A single
-    pixel that does so is kept, and its edge then fails to be found.
+    VTHR reaches the array through its source resistance and draws only gate
+    leakage, so at a converged point it lies on the smooth sweep. A point that
+    ngspice failed to converge comes back with current in that resistance, and
+    stands off the mean of its neighbours by more than a share of the step.
     """
-    if not hits or len({len(hit) for hit in hits}) != 1:
-        raise MeasureError("HIT records differ in length")
-    count = len(hits[0])
-    least = max(2, share * len(hits))
-    kept = []
-    for row in range(count):
-        if 0 < row < count - 1:
-            jumps = sum(abs(hit[row] - hit[row - 1]) > vdd / 2 and abs(hit[row] - hit[row + 1]) > vdd / 2 for hit in hits)
-            if jumps >= least:
-                continue
-        kept.append(row)
+    if len(vthr) < 3:
+        raise MeasureError(f"a sweep of {len(vthr)} points")
+    kept = [0]
+    for row in range(1, len(vthr) - 1):
+        step = abs(vthr[row + 1] - vthr[row - 1]) / 2
+        if abs(vthr[row] - (vthr[row - 1] + vthr[row + 1]) / 2) <= tolerance * step:
+            kept.append(row)
+    kept.append(len(vthr) - 1)
     return kept
 
 

@@ -204,24 +204,25 @@ def test_trimdac_post_fails_on_missing_or_garbled_edges(tmp_path):
 
 
 def test_unconverged_row_is_left_out():
-    settled = [[VDD] * 8 for _ in range(6)]
-    crossing = [[VDD, VDD, VDD, VDD, VDD, VDD, 0.0, 0.0] for _ in range(4)]
-    for hit in crossing:
-        hit[3] = 0.0
-    assert converged_rows(settled + crossing, VDD) == [0, 1, 2, 4, 5, 6, 7]
-    upward = [[0.0, 0.0, VDD, 0.0, 0.0] for _ in range(3)] + [[VDD] * 5 for _ in range(7)]
-    assert converged_rows(upward, VDD) == [0, 1, 3, 4]
+    vthr = [0.300 + 0.00025 * row for row in range(8)]
+    vthr[3] += 8e-6
+    kept = converged_rows(vthr)
+    assert 3 not in kept
+    assert {0, 1, 5, 6, 7} <= set(kept)
 
 
-def test_flip_of_one_pixel_is_kept():
-    hits = [[VDD, VDD, 0.0, VDD, 0.0]] + [[VDD, VDD, VDD, VDD, 0.0] for _ in range(9)]
-    assert converged_rows(hits, VDD) == [0, 1, 2, 3, 4]
-    with pytest.raises(MeasureError):
-        find_edge([0.30, 0.31, 0.32, 0.33, 0.34], hits[0], VDD)
+def test_smooth_leakage_bow_is_kept():
+    vthr = [0.300 + 0.00025 * row + 1.5e-6 * (row / 60) * (1 - row / 60) * 4 for row in range(61)]
+    assert converged_rows(vthr) == list(range(61))
+
+
+def test_converged_rows_in_either_direction():
+    vthr = [0.320 - 0.00025 * row for row in range(6)]
+    vthr[2] -= 4e-6
+    assert 2 not in converged_rows(vthr)
+    assert converged_rows(vthr)[0] == 0 and converged_rows(vthr)[-1] == 5
 
 
 def test_converged_rows_bad_input_fails():
     with pytest.raises(MeasureError):
-        converged_rows([], VDD)
-    with pytest.raises(MeasureError):
-        converged_rows([[VDD, 0.0], [VDD]], VDD)
+        converged_rows([0.3, 0.31])
