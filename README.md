@@ -24,7 +24,30 @@ VREF (the amplifier baseline, 0.30 V) and VTHR (the threshold) are global voltag
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/raitune.toml` on this revision (the run that `make test` makes), on the schematic with estimated wire loads at the three corners: tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). No figure comes from an extracted layout or from the model, because neither exists yet. Uniformity uses two fixed-seed mismatch samples of 32 pixels at each corner. Dispersion before trim is printed beside the result after trim.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Counting: 6,100 e at 2 MHz, counts lost or added (two frames, 16 and 4 photons) | 0 | 0 | 0 | 0 | met |
+| Counting at typical alone | 0 | 0 | | | met |
+| Threshold dispersion after trim (e rms) | 100 | 69 to 77 | 60 to 66 | 78 to 79 | met |
+| Dispersion before trim, code 3 (e rms) | printed | 235 to 238 | 247 to 250 | 228 to 232 | |
+| Trim span over untrimmed sigma | 6 | 6.5 to 7.4 | 5.6 to 6.5 | 7.6 to 8.6 | missed at ss_cold |
+| Trim DNL (LSB), nominal devices | 0.49 | under 0.05 at every corner | | | met |
+| Trim monotonic | 1 | 1 | 1 | 1 | met |
+| ENC, .noise estimate (e rms) | 150 | 122 | 115 | 137 | met on the schematic |
+| Range, 1,400 e threshold: wrong decisions | 0 | 0 | 0 | 0 | met |
+| Range, 8,000 e threshold: wrong decisions | 0 | 0 | 0 | 0 | met |
+| Power while counting (uW) | 20 | 10.2 | | | met |
+| Amplifier loop phase margin (deg) | 60 | 85.6 | 85.7 | 86.2 | met |
+| Test charge against the sensor's charge (%), project row | 15 | 0.1 | 9.6 | 9.5 | met |
+| Response with TEN low (e), project row | 50 | 0.2 | 0.3 | 0.1 | met |
+| Counting with 0.2 fF from HIT to IN, project row | 0 | 0 | 0 | 0 | met |
+| Stretch: dispersion after trim (e rms) | 60 | 69 to 77 | 60 to 66 | 78 to 79 | missed |
+| Stretch: ENC (e rms) | 100 | 122 | 115 | 137 | missed |
+| Model agreement, logic bench, reset test, flow | | | | | not built |
+
+The noise row of the specification applies to the extracted layout. On the schematic ENC is 115 to 137 e, so the drawn pixel has 13 e of room at ff_hot. The range bench puts the 1,400 e threshold 6.8 to 7.1 noise sigma above the noise edge and prints 122 mV of tail headroom for the discriminator pair at ss_cold with VTHR at the 8,800 e boundary and code 0, the code that puts VTHR highest. The full sign-off run takes about 13 minutes on 8 cores, and `.ci/run` prints its own wall time.
 
 ## Getting started
 
