@@ -70,7 +70,7 @@ Reset at time zero
    The Icarus co-simulation sets every input to 0 before the always blocks start waiting, so a RESET_N that is already low at time zero makes no falling edge and the counter stays unknown. Every bench pulses RESET_N low after time zero.
 
 One transient for the counter
-   A compiled Icarus design can be run only once in an ngspice session ("This VVP simulation has already run and can not be reused"), so the noise-edge sweep and the pulse-height transient cannot share a run with the counting transient. The counting bench is a command bench that runs two decks: a setup deck without the counter finds the edge and the pulse height, and the counting deck runs once with the counter.
+   A compiled Icarus design can be run only once in one ngspice process ("This VVP simulation has already run and can not be reused"), so the noise-edge sweep and the pulse-height transient cannot share a run with the counting transient. The counting bench is a command bench that runs two decks: a setup deck without the counter finds the edge and the pulse height, and the counting deck runs once with the counter.
 
 Configuration word left in the chain
    After a configuration write the shift register still held the word, and the next frame counted from it. The write sequence ends with 15 ones shifted in, which restores the all-ones start.
