@@ -47,7 +47,7 @@ Every figure below comes from `signoff run signoff/raitune.toml` on this revisio
 | Stretch: ENC (e rms) | 100 | 122 | 115 | 137 | missed |
 | Model agreement, logic bench, reset test, flow | | | | | not built |
 
-The noise row of the specification applies to the extracted layout. On the schematic ENC is 115 to 137 e, so the drawn pixel has 13 e of room at ff_hot. The range bench puts the 1,400 e threshold 6.8 to 7.1 noise sigma above the noise edge and prints 122 mV of tail headroom for the discriminator pair at ss_cold with VTHR at the 8,800 e boundary and code 0, the code that puts VTHR highest. On 8 cores `.ci/run` took 821 s for this revision, most of it the sign-off run, and it prints its own wall time at the end.
+The noise row of the specification applies to the extracted layout. On the schematic ENC is 115 to 137 e, so the drawn pixel has 13 e of room at ff_hot. The range bench puts the 1,400 e threshold 6.8 to 7.1 noise sigma above the noise edge and prints 122 mV of tail headroom for the discriminator pair at ss_cold with VTHR at the 8,800 e boundary and code 0, the code that puts VTHR highest. On 8 cores `.ci/run` took 628 s and 821 s in two runs of this revision, most of it the sign-off run, and it prints its own wall time at the end.
 
 ## Getting started
 
