@@ -1,7 +1,5 @@
 """Threshold uniformity after noise-floor equalization"""
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,7 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 from trim import MeasureError, converged_rows, dispersion, find_edge, pulse_height  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from pixelbench import pulse_amps, surroundings  # noqa: E402
+from pixelbench import (BenchError, code_levels, environment, pixel, pulse_amps,  # noqa: E402
+                        run_ngspice, surroundings)
 
 PIXELS = 32
 CHARGE_E = 6100
@@ -23,7 +22,6 @@ WINDOW_V = 0.014
 MARGIN_V = 0.005
 LSB_GUESS_V = 0.004
 GAIN_STOP_S = 400e-9
-VREF = 0.30
 
 
 def deck(header, netlist, vdd):
@@ -41,8 +39,7 @@ def deck(header, netlist, vdd):
             f"csensor{k} in{k} 0 100f",
             f"ileak{k} in{k} 0 1n",
             *([f"ipulse{k} in{k} 0 pulse(0 {pulse_a:.6e} {GAIN_PIXELS[k]} 0.1n 0.1n 1.9n 1)"] if k in GAIN_PIXELS else []),
-            f"xpix{k} in{k} vref vthr vtph vtpl tp ten t0 t1 t2 hit{k} "
-            "vbin vbcn vbcp vbfb vbd vbds vdd 0 pixel",
+            pixel(f"xpix{k}", f"in{k}", f"hit{k}"),
         ]
     hits = " ".join(f"v(hit{k})" for k in range(PIXELS))
     outs = " ".join(f"v(xpix{k}.out)" for k in GAIN_PIXELS)
@@ -116,7 +113,7 @@ def deck(header, netlist, vdd):
 
 
 def alter_code(code, vdd):
-    return [f"alter vt{bit} dc = {vdd * (code >> bit & 1)}" for bit in range(3)]
+    return [f"alter vt{bit} dc = {level}" for bit, level in enumerate(code_levels(code, vdd))]
 
 
 def read_table(path):
@@ -142,15 +139,12 @@ def gains(table):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    (folder / "uniformity.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd))
-
-    print(f"running the {PIXELS}-pixel array at {os.environ.get('SIGNOFF_CORNER', '?')}", flush=True)
-    run = subprocess.run(["ngspice", "-b", "uniformity.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "uniformity.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or "error" in (run.stdout + run.stderr).lower():
-        print("ngspice failed; see uniformity.log", file=sys.stderr)
+    folder, vdd, header, netlist = environment()
+    print(f"running the {PIXELS}-pixel array at {vdd} V", flush=True)
+    try:
+        run_ngspice(folder, "uniformity.sp", deck(header, netlist, vdd))
+    except BenchError as error:
+        print(error, file=sys.stderr)
         return 1
 
     try:

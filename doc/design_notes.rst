@@ -33,6 +33,12 @@ Gate tunnelling noise on IN
 Large VREF-side device
    A 3 by 9 um VREF-side pair device put its source capacitance on the tail node, which only the pair's gm of about 0.3 uS drives. The slow pole stretched the rise to 28 ns and the return to 189 ns, with an undershoot. That device stays 2 by 1.5 um.
 
+Underdamped discharge loop
+   A tail of six units with a one-sixth sink was tried to speed up the tail node, and the discharge loop rang with undershoots of 160 to 650 e. Unequal pair lengths tried with it also cancelled the leakage offset. The tail has three units, and the pair has equal lengths with a 2:1 width ratio.
+
+Rise time lost to the larger pair
+   The larger discharge pair loaded OUT and stretched the rise to 18 to 20 ns. The input branch now runs at 6 uA (7 uA from the source), which brought the rise back to about 12 ns at typical on the pixel and costs about 2 uW.
+
 Stability phase wrap
    The stability bench read 445 deg, because it took the continuous phase of the loop gain, which had turned by a full cycle. It now takes the wrapped phase and counts a margin above 180 deg as a negative one.
 
@@ -92,6 +98,9 @@ Tail headroom measure at ff_hot
 
 Gain read on the whole array
    The array bench pulsed all 32 pixels at once and read a gain about 25% low, because the common swing kicks the shared VREF and bias lines. The gain is now taken from four pixels pulsed one after the other.
+
+Sweep windows narrower than the spread
+   With the first amplifier the edges of one code spread over more than 40 mV, and pixels fell outside the fixed 14 mV windows, so the edge search found no crossing and the sample gave no figure. Each window now grows to the spread of the edges found at the codes before it, plus 5 mV.
 
 Uniformity run time
    The first array bench took about 13 minutes a sample. Every DC sweep of the 32-pixel array starts with an operating point that needs about 30 s of gmin stepping, and a sweep point costs more after a large step than after a small one. Code 0 is now swept once over the trim span in 0.25 mV steps, and each later window is centred on the previous code's middle edge less the measured step and spans 14 mV either side, which gives about 7 minutes a sample. A single serpentine sweep through all codes was tried and was slower, because every code change also fell into gmin stepping.
