@@ -1,33 +1,7 @@
 raitune test-charge injector
 
-* supplies, bias cell on its own supply
-vdd vdd 0 {vdd}
-vddb vddb 0 {vdd}
-iref vddb iref 2u
-rref vddb iref 10meg
-xbias iref vbin vbcn vbcp vbfb vbd vbds vddb 0 bias
-
-* global voltages through their source impedances
-vrefs vref_src 0 0.3
-rvref vref_src vref 10k
-vthrs vthr_src 0 0.6
-rvthr vthr_src vthr 10k
-vtph vtph_src 0 0.7
-rtph vtph_src vtph 10k
-vtpl vtpl_src 0 0.7
-rtpl vtpl_src vtpl 10k
-
-* trim code, test pulse and enable
-vt0 t0_src 0 0
-rt0 t0_src t0 1k
-vt1 t1_src 0 {vdd}
-rt1 t1_src t1 1k
-vt2 t2_src 0 0
-rt2 t2_src t2 1k
-vtp tp_src 0 pulse(0 {vdd} 50n 1n 1n 600n 1)
-rtp tp_src tp 1k
-vten ten_src 0 {vdd}
-rten ten_src ten 1k
+* supplies, bias cell and controls
+.include $ROOT/benches/surroundings.inc
 
 * sensor: 100 fF, 1 nA leakage, a 2 ns pulse for the reference charge
 csensor in 0 100f
@@ -50,7 +24,17 @@ let ratio_15 = 0
 let ratio_66 = 0
 let ratio_86 = 0
 let electron = 1.602176634e-19
+let supply = 0
 save v(xpix.out) v(vdd)
+
+* enable the injector at code 2 with a 600 ns test pulse from 50 ns
+op
+let const.supply = v(vdd)
+alter vtph dc = 0.7
+alter vtpl dc = 0.7
+alter vt1 dc = $&const.supply
+alter vten dc = $&const.supply
+alter @vtp[pulse] = [ 0 $&const.supply 50n 1n 1n 600n 1 ]
 
 * compare each test step with the same charge from the sensor
 foreach millivolts 15 66 86

@@ -23,40 +23,25 @@ def code_levels(code, vdd):
     return [vdd * (code >> bit & 1) for bit in range(3)]
 
 
+SURROUNDINGS = Path(__file__).resolve().parent / "surroundings.inc"
+
+
 def surroundings(vdd, vthr=VREF, code=0):
-    """Supplies, bias cell, global voltages and controls, each through its source impedance."""
-    t0, t1, t2 = code_levels(code, vdd)
-    return [
-        "* supplies, bias cell on its own supply",
-        f"vdd vdd 0 {vdd}",
-        f"vddb vddb 0 {vdd}",
-        "iref vddb iref 2u",
-        "rref vddb iref 10meg",
-        "xbias iref vbin vbcn vbcp vbfb vbd vbds vddb 0 bias",
-        "",
-        "* global voltages",
-        f"vrefs vref_src 0 {VREF}",
-        "rvref vref_src vref 10k",
-        f"vthrs vthr_src 0 {vthr}",
-        "rvthr vthr_src vthr 10k",
-        "vtph vtph_src 0 0.6",
-        "rtph vtph_src vtph 10k",
-        "vtpl vtpl_src 0 0.6",
-        "rtpl vtpl_src vtpl 10k",
-        "",
-        "* trim code and test pulse controls",
-        f"vt0 t0_src 0 {t0}",
-        "rt0 t0_src t0 1k",
-        f"vt1 t1_src 0 {t1}",
-        "rt1 t1_src t1 1k",
-        f"vt2 t2_src 0 {t2}",
-        "rt2 t2_src t2 1k",
-        "vtp tp_src 0 0",
-        "rtp tp_src tp 1k",
-        "vten ten_src 0 0",
-        "rten ten_src ten 1k",
-        "",
-    ]
+    """The shared bench surroundings, with this supply, threshold and trim code."""
+    if not SURROUNDINGS.is_file():
+        raise BenchError(f"{SURROUNDINGS.name} is missing")
+    levels = {"vthrs": vthr, **{f"vt{bit}": level for bit, level in enumerate(code_levels(code, vdd))}}
+    lines = []
+    for line in SURROUNDINGS.read_text().splitlines():
+        words = line.split()
+        if words and words[0] in levels:
+            if len(words) != 4:
+                raise BenchError(f"{SURROUNDINGS.name}: cannot set the level of '{line}'")
+            line = " ".join(words[:3] + [f"{levels.pop(words[0])}"])
+        lines.append(line.replace("{vdd}", f"{vdd}"))
+    if levels:
+        raise BenchError(f"{SURROUNDINGS.name} has no source {', '.join(levels)}")
+    return lines + [""]
 
 
 def pixel(name, node_in, hit):

@@ -1,33 +1,7 @@
 raitune threshold range
 
-* supplies, bias cell on its own supply
-vdd vdd 0 {vdd}
-vddb vddb 0 {vdd}
-iref vddb iref 2u
-rref vddb iref 10meg
-xbias iref vbin vbcn vbcp vbfb vbd vbds vddb 0 bias
-
-* global voltages through their source impedances
-vrefs vref_src 0 0.3
-rvref vref_src vref 10k
-vthrs vthr_src 0 dc 0.3 ac 1
-rvthr vthr_src vthr 10k
-vtph vtph_src 0 0.6
-rtph vtph_src vtph 10k
-vtpl vtpl_src 0 0.6
-rtpl vtpl_src vtpl 10k
-
-* trim code and test pulse controls
-vt0 t0_src 0 0
-rt0 t0_src t0 1k
-vt1 t1_src 0 0
-rt1 t1_src t1 1k
-vt2 t2_src 0 0
-rt2 t2_src t2 1k
-vtp tp_src 0 0
-rtp tp_src tp 1k
-vten ten_src 0 0
-rten ten_src ten 1k
+* supplies, bias cell and controls
+.include $ROOT/benches/surroundings.inc
 
 * sensor: 100 fF, 1 nA leakage, 2 ns pulses
 csensor in 0 100f
@@ -83,7 +57,9 @@ let tail_vsd = 0
 let tail_vdss = 0
 let electron_amps = 1.602176634e-19 / 2e-9
 
-* read the supply and the operating point
+* read the supply and the operating point below the threshold
+alter vthrs dc = 0.3
+alter @vthrs[acmag] = 1
 op
 let const.supply = v(vdd)
 let const.half = v(vdd) / 2

@@ -1,36 +1,7 @@
 raitune trim DAC noise edges
-* supplies
-vdd vdd 0 {vdd}
-vddb vddb 0 {vdd}
 
-* bias cell on its own supply
-iref vddb iref 2u
-rref vddb iref 10meg
-xbias iref vbin vbcn vbcp vbfb vbd vbds vddb 0 bias
-
-* global references
-vref vrefsrc 0 0.3
-rref2 vrefsrc vref 10k
-vthr vthrsrc 0 0.3
-rthr vthrsrc vthr 10k
-
-* test charge inputs held idle
-vtph vtphsrc 0 0.5
-rtph vtphsrc vtph 10k
-vtpl vtplsrc 0 0.5
-rtpl vtplsrc vtpl 10k
-vtp tpsrc 0 0
-rtp tpsrc tp 1k
-vten tensrc 0 0
-rten tensrc ten 1k
-
-* trim code
-vt0 t0src 0 0
-vt1 t1src 0 0
-vt2 t2src 0 0
-rt0 t0src t0 1k
-rt1 t1src t1 1k
-rt2 t2src t2 1k
+* supplies, bias cell and controls
+.include $ROOT/benches/surroundings.inc
 
 * sensor
 csensor in 0 100f
@@ -62,14 +33,14 @@ foreach code 0 1 2 3 4 5 6 7
   alter vt1 dc = bit1*$supply
   alter vt2 dc = bit2*$supply
 
-  dc vthr 0.15 0.55 1m
+  dc vthrs 0.15 0.55 1m
   let hit = v(hit)
   let last = length(hit) - 1
   if hit[0] > $halfway and hit[last] < $halfway
     meas dc rough_edge when v(hit)=$halfway fall=1
     let low = rough_edge - 2m
     let high = rough_edge + 2m
-    dc vthr $&low $&high 5u
+    dc vthrs $&low $&high 5u
     let hit = v(hit)
     let last = length(hit) - 1
     if hit[0] > $halfway and hit[last] < $halfway
