@@ -12,6 +12,12 @@ itrain_small in 0 pulse(0 0 600n 0.1n 0.1n 1.9n 1u)
 
 xpix in vref vthr vtph vtpl tp ten t0 t1 t2 hit vbin vbcn vbcp vbfb vbd vbds vdd 0 pixel
 
+* copy of the discriminator tail device (xtail in the disc cell)
+* The drawn pixel's devices are renumbered after extraction, so the saturation
+* voltage is read from this copy on VBD with its drain at the measured tail.
+xtailcopy copy_drain vbd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+vcopy copy_drain 0 0.7
+
 .control
 set num_threads=1
 
@@ -72,7 +78,7 @@ echo "vout_minus_vref = $&const.vout"
 noise v(xpix.out) vthrs dec 10 1k 1G
 * ngspice integrates the noise to V rms
 let const.sigma = onoise_total
-save v(hit) v(xpix.out) v(vthr) v(in) v(xpix.xdisc.tail) @n.xpix.xdisc.xtail.nsg13_lv_pmos[vdss]
+save v(hit) v(xpix.out) v(vthr) v(in) v(xpix.xdisc.tail)
 
 * two thresholds: 1,400 e at code 7, 8,000 e at code 0
 let const.setting = 0
@@ -178,9 +184,10 @@ while const.setting < 2
     tran 1n 320n
     * the common source follows the lower input, so it is highest at the peak of OUT
     meas tran tail_top max v(xpix.xdisc.tail) from = 20n to = 320n
-    meas tran vdss_top max @n.xpix.xdisc.xtail.nsg13_lv_pmos[vdss] from = 20n to = 320n
     let const.tail_vsd = const.supply - tail_top
-    let const.tail_vdss = vdss_top
+    alter vcopy dc = $&tail_top
+    op
+    let const.tail_vdss = @n.xtailcopy.nsg13_lv_pmos[vdss]
     alter @ipulse[pulse] = [ 0 0 20n 0.1n 0.1n 1.9n 1 ]
   end
   let const.setting = const.setting + 1
