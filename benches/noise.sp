@@ -72,10 +72,12 @@ let rise_ns = (t90 - t10) * 1e9
 set gain_value = $&gain_uv_per_e
 set rise_value = $&rise_ns
 
-* total output noise
-noise v(xpix.out) ipulse dec 20 1k 1g
+* total output noise, with each device's share for the post script
+noise v(xpix.out) ipulse dec 20 1k 1g 1
 let total_noise_uv = onoise_total * 1e6
 set total_value = $&total_noise_uv
+set filetype = ascii
+write noise_summary.raw
 
 * output noise with the leakage share silenced
 alter rshot = 1e15

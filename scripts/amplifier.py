@@ -82,6 +82,8 @@ def noise_post(folder, count=5):
     for rank, (device, noise) in enumerate(ranked[:count], start=1):
         share = 100 * (noise / total) ** 2
         print(f"contributor {rank}: {device} {share:.1f} % of the output noise power ({noise * 1e6:.1f} uV rms)")
+    for device, noise in ranked[:count]:
+        print(f"share_pct_{device.replace('.', '_')} = {100 * (noise / total) ** 2:.2f}")
 
 
 def read_waveform(path):

@@ -167,3 +167,13 @@ def test_command_fails_without_data(tmp_path):
         result = subprocess.run([sys.executable, str(SCRIPTS / "amplifier.py"), *arguments],
                                 env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""}, capture_output=True, text=True)
         assert result.returncode != 0
+
+
+def test_noise_post_prints_shares(tmp_path):
+    print("checking the printed shares of the noise post command")
+    (tmp_path / "noise_summary.raw").write_text(raw_text(summary(3e-3, 2e-3, 1e-3)))
+    result = subprocess.run([sys.executable, str(SCRIPTS / "amplifier.py"), "noise"],
+                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""}, capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "share_pct_xpix_xcsa_xinput = 64.29" in result.stdout
+    assert "share_pct_rshot = 7.14" in result.stdout
