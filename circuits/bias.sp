@@ -28,9 +28,13 @@ xvbdref VBD VBD VDD VDD sg13_lv_pmos w=4u l=1u ng=1
 * VBCP, 1 uA cascode replica
 * The long top device stands in for the input-branch source, so the pixel
 * cascode holds its source 0.34 to 0.42 V below VDD.
-xvbcp VBCP IREF VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
-xvbcpref VBCP VBCP cascodesource VDD sg13_lv_pmos w=4u l=0.5u ng=1
-xvbcpdrop cascodesource VBCP VDD VDD sg13_lv_pmos w=1u l=10u ng=1
+xvbcp vbcpdiode IREF VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
+xvbcpref vbcpdiode vbcpdiode cascodesource VDD sg13_lv_pmos w=4u l=0.5u ng=1
+xvbcpdrop cascodesource vbcpdiode VDD VDD sg13_lv_pmos w=1u l=10u ng=1
+
+* VBCP filter, 100 kOhm and 1 pF
+xvbcpfilter vbcpdiode VBCP VSS rppd w=0.5u l=192u
+xvbcpcap VBCP VDD cap_cmim w=25.8u l=25.8u
 
 * VBCN, 1 uA self-cascode sink replica fed from VBD
 xvbcn vbcndiode VBD VDD VDD sg13_lv_pmos w=4u l=1u ng=1
@@ -68,21 +72,21 @@ xvbdsref20 VBDS VBDS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 * The cascode on VBCN holds the sink drain near the VBDS diode voltage.
 xvbfb feedbacksink VBDS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 xvbfbcascode VBFB VBCN feedbacksink VSS sg13_lv_nmos w=1u l=1u ng=1
-xvbfbref1 VBFB VBFB VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
-xvbfbref2 VBFB VBFB VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
-xvbfbref3 VBFB VBFB VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
-xvbfbref4 VBFB VBFB VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
-xvbfbref5 VBFB VBFB VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
-xvbfbref6 VBFB VBFB VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
-xvbfbref7 VBFB VBFB VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
-xvbfbref8 VBFB VBFB VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
-xvbfbref9 VBFB VBFB VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
-xvbfbref10 VBFB VBFB VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
-xvbfbref11 VBFB VBFB VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
-xvbfbref12 VBFB VBFB VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
-xvbfbref13 VBFB VBFB VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
-xvbfbref14 VBFB VBFB VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
-xvbfbref15 VBFB VBFB VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
+xvbfbref1 VBFB VBFB VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
+xvbfbref2 VBFB VBFB VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
+xvbfbref3 VBFB VBFB VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
+xvbfbref4 VBFB VBFB VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
+xvbfbref5 VBFB VBFB VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
+xvbfbref6 VBFB VBFB VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
+xvbfbref7 VBFB VBFB VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
+xvbfbref8 VBFB VBFB VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
+xvbfbref9 VBFB VBFB VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
+xvbfbref10 VBFB VBFB VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
+xvbfbref11 VBFB VBFB VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
+xvbfbref12 VBFB VBFB VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
+xvbfbref13 VBFB VBFB VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
+xvbfbref14 VBFB VBFB VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
+xvbfbref15 VBFB VBFB VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
 
 * VBFB decoupling, 1 pF
 xvbfbcap VBFB VDD cap_cmim w=25.8u l=25.8u
