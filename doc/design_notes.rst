@@ -42,6 +42,21 @@ Rise time lost to the larger pair
 Stability phase wrap
    The stability bench read 445 deg, because it took the continuous phase of the loop gain, which had turned by a full cycle. It now takes the wrapped phase and counts a margin above 180 deg as a negative one.
 
+Induced gate noise of the discharge units
+   The noise summary of the noise bench at ff_hot put 28% of the output noise power in the three 0.5 by 20 um tail units, most of it in the PSP term ``igig``, the noise that the channel induces on a large gate. It grows with the square of the gate capacitance over gm, so a long unit at a few nA is the worst case, and it reaches IN through the tail node. The tunnelling shot terms (``igs``, ``igd``) are below 0.1%, so the gate noise of the 25 um2 sink in the note above was this induced noise as well. The tail units, the half-tail units and the VBFB references are now 0.3 by 10 um, which took ENC at ff_hot from 137 e to 125 e. Units of 0.15 by 40 um, in stronger inversion, gave 2 e more than 0.3 by 10 um.
+
+Sink share and mirror length
+   A sink of one third of the tail through a 1:2 mirror put 13% of the noise power in the sink. The sink now mirrors two units through three diodes (two ninths of the tail) and the pair ratio is about 4:1, which gave 116 e at ff_hot. A one-sixth sink (one unit into two diodes) gained 2 e more but left the diode at 42 mV at ff_hot and the baseline offset at 29 mV. Lengthening the mirror from 15 to 20 um cut the baseline sigma from 2.6 to 2.4 mV but raised the sink's share from 14 to 19% (induced gate noise again) and ENC at ff_hot from 115 to 118 e, so the mirror is 0.3 by 15 um.
+
+VBCP noise
+   The VBCP branch of the bias cell gave 4% of the noise power at ff_hot, and it is common to every pixel. VBCP is now filtered by 100 kOhm and 1 pF like VBCN, which took 4 e off ENC at ff_hot.
+
+Longer discharge pair
+   A 3 um long pair (4 by 3 and 1 by 3 um) gave 111 e at ff_hot, but its gate on OUT stretched the rise to 17 ns. A 2 by 3 um VREF-side device alone slowed the tail node, so less charge left during the rise, the gain reached 21.8 uV/e and the rise 15.1 ns at ff_hot. The VREF-side device is 1.4 by 2 um, which lowers the baseline sigma to 2.6 mV and keeps the rise at 13.9 ns.
+
+Fold source noise against headroom
+   The fold source gives 15% of the noise power, about three times its long-channel share against the input device, because its noise follows the inversion charge, 2I/Vov, and not gm. A longer VBCP drop device that put the fold 0.55 V below VDD at ff_hot left that share unchanged and sped the rise at typical to 11.3 ns, so the drop device is unchanged. A larger Vov would need about 0.6 V of drop, which the cascode cannot give at ss_cold.
+
 Discriminator
 -------------
 
