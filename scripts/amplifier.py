@@ -72,6 +72,10 @@ def contributors(vectors):
         device = device_name(name)
         power[device] = power.get(device, 0.0) + value * value
 
+    # check that the parts add up to the total, to catch a clipped summary
+    if abs(sum(power.values()) - total ** 2) > 0.02 * total ** 2:
+        raise MeasureError(f"device noise adds up to {math.sqrt(sum(power.values())):.4g} V, not {total:.4g} V")
+
     ranked = sorted(power.items(), key=lambda item: -item[1])
     return total, [(device, math.sqrt(value)) for device, value in ranked]
 

@@ -110,6 +110,11 @@ def test_contributors_missing_or_garbled(tmp_path):
     del vectors["v(onoise_total)"]
     with pytest.raises(MeasureError):
         contributors(vectors)
+    vectors = summary(3e-3, 2e-3, 1e-3)
+    del vectors["v(onoise_total_n.xpix.xcsa.xhalfsink.nsg13_lv_nmos)"]
+    del vectors["v(onoise_total_n.xpix.xcsa.xhalfsink.nsg13_lv_nmos_idid)"]
+    with pytest.raises(MeasureError):
+        contributors(vectors)
 
 
 def test_discharge_known_answer():
