@@ -46,7 +46,7 @@ let v_in = v(in)
 let vout_minus_vref = v(xpix.out) - v(vref)
 print v_in vout_minus_vref
 
-* a failed operating point fails the run
+* fail the run outside the operating-point window
 let window_ok = 1
 if v_in < 0.1
   let window_ok = 0

@@ -72,7 +72,7 @@ let rise_ns = (t90 - t10) * 1e9
 set gain_value = $&gain_uv_per_e
 set rise_value = $&rise_ns
 
-* total output noise, with each device's share for the post script
+* total output noise, and each device's share for the post script
 noise v(xpix.out) ipulse dec 20 1k 1g 1
 let total_noise_uv = onoise_total * 1e6
 set total_value = $&total_noise_uv
