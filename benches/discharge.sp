@@ -1,32 +1,10 @@
 raitune discharge loop
 
-* supplies
-vdda vdda 0 {vdd}
-vddb vddb 0 {vdd}
-
-* bias cell from a 2 uA reference
-iref vddb iref 2u
-rref vddb iref 10meg
-xbias iref vbin vbcn vbcp vbfb vbd vbds vddb 0 bias
+* supplies, bias cell and controls
+.include $ROOT/benches/surroundings.inc
 
 * pixel with its injector idle and its discriminator quiet
-vrefsource vrefsource 0 0.3
-rvref vrefsource vref 10k
-xpix in vref vthr vtph vtpl tp ten t0 t1 t2 hit vbin vbcn vbcp vbfb vbd vbds vdda 0 pixel
-vthrsource vthrsource 0 0.6
-rvthr vthrsource vthr 10k
-vt0 t0source 0 0
-rt0 t0source t0 1k
-vt1 t1source 0 0
-rt1 t1source t1 1k
-vt2 t2source 0 0
-rt2 t2source t2 1k
-vtpsource tpsource 0 0
-rtp tpsource tp 1k
-vtensource tensource 0 0
-rten tensource ten 1k
-vtph vtph 0 0.6
-vtpl vtpl 0 0.6
+xpix in vref vthr vtph vtpl tp ten t0 t1 t2 hit vbin vbcn vbcp vbfb vbd vbds vdd 0 pixel
 
 * sensor
 csensor in 0 100f
