@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan and the specification added five cases. This table keeps each finding with its fix and the test or run that covers it. A run marked "to come" does not exist yet, and its part stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan and the specification added five cases, the review of the first circuit six more, and the reading of the revised plan six. The revised discriminator, trim DAC and bias cell were then given to one more reviewer, who had only the specification and the changed plan. These tables keep each finding with its fix and the test or run that covers it. A run marked "to come" does not exist yet, and its part stands in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -105,3 +105,91 @@ Cases from the second reading
      - Moderate
      - A break-before-make selector of two latch-based clock gates, each transparent only while its own clock is low. SHUTTER must change while CLK is low.
      - The logic testbench opens SHUTTER with CLK high. The sweep of SHUTTER edges across a HIT edge on the gate-level netlist is to come with the flow.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read from its netlists, CI was rerun on a clean clone, and four more fixed-seed samples of the uniformity array were run at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A constant trim unit over a weak-inversion gm makes the LSB follow absolute temperature (227 to 257 e at ss_cold, 277 to 305 e at ff_hot). The span reached only 5.6 sigma in one ss_cold sample, and at ff_hot the residual is the LSB's quantization (about 87 e).
+     - Serious
+     - The discriminator tail comes from a Widlar mirror in the bias cell, so the pair's gm is set by an rppd, and the trim units come from a constant reference of their own. The pair and its mirror load are larger, and the array bench reads the trimmed dispersion from a final sweep with every pixel at its picked code.
+     - ``trim_range``, ``uniformity`` and ``uniformity_stretch`` at every corner, and the 8-sample record in ``doc/mismatch.rst``.
+   * - C2
+     - ENC was 137 e at ff_hot on the schematic against the 150 e that the extracted pixel must meet, and more than half of the noise power came from the discharge network.
+     - Serious
+     - Short, narrow discharge units (0.3 by 10 um), whose induced gate noise was the largest term, a two-ninths sink through a 1:3 mirror, and a smaller VREF-side pair device.
+     - ``noise`` at every corner in both configurations, with the five largest contributors printed by the noise bench.
+   * - C3
+     - VBCP left the bias cell unfiltered and put 4% of the output noise power into every pixel at once.
+     - Moderate
+     - VBCP is filtered by 100 kOhm and 1 pF, as VBIN and VBCN are.
+     - The contributor list of the noise bench, where the bias cell no longer appears among the five largest.
+   * - C4
+     - The damping of the discharge loop (pair, Cf and tail node) was shown nowhere, and an earlier variant rang by 160 to 650 e.
+     - Moderate
+     - A discharge bench prints the undershoot after an 8,800 e pulse, the residual 500 ns later and the return time of a 6,100 e pulse.
+     - The project rows ``discharge_undershoot``, ``discharge_residual`` and ``return_time`` at every corner, beside ``stability``.
+   * - C5
+     - The same supplies, bias cell, global voltages and controls were written out in six decks and in the command benches.
+     - Style
+     - One include, ``benches/surroundings.inc``, which the decks include and the command benches read.
+     - Every bench that uses it, and ``tests/test_pixelbench.py``.
+   * - C6
+     - The power row measures the pixel's own supply alone, which the results did not say.
+     - Docs
+     - The README says beside the figure that the bias cell is shared by the matrix and that the counter's power comes with its flow.
+     - The results table in the README.
+
+Reading of the revised plan
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A source-degenerated discriminator pair needs about 110 mV across its resistor at -20 C against 122 mV of tail headroom.
+     - Serious
+     - No degeneration. The pair's gm is set through its tail current by the Widlar mirror.
+     - ``range_high`` and the tail headroom printed by the range bench at ss_cold, and the ss_cold crossing with bcs passives in ``doc/crossings.rst``.
+   * - V2
+     - Trim currents dropped across a resistor in the threshold path add up on the shared VTHR line.
+     - Serious
+     - Every trim current returns inside the pixel through the first-stage load, and the array bench measures the trimmed dispersion from a final sweep at the picked codes.
+     - ``uniformity`` from the final sweep, printed beside the dispersion predicted from the per-code sweeps.
+   * - V3
+     - A resistor-set LSB still moves about 10% with the rppd corner.
+     - Serious
+     - The span is sized at bcs and the residual at wcs.
+     - ``trim_range`` at every corner, and the crossings with the passives swapped (ss_cold with bcs, ff_hot with wcs).
+   * - V4
+     - A smaller discharge tail buys no noise and breaks the 8,800 e return.
+     - Serious
+     - The tail stays at 10 nA, and the units not on IN were resized for their own noise instead.
+     - ``noise`` with its contributors, ``range_high`` and ``discharge_residual`` at every corner.
+   * - V5
+     - The trim engine cannot keep the codes in the pixels' latches alone, because LOAD writes all five bits and they cannot be read back.
+     - Serious
+     - The engine keeps 4 bits a pixel.
+     - To come with the trim engine and its bench (``logic_bench``).
+   * - V6
+     - Three bits have no middle code, so the engine's search must name its code and direction.
+     - Moderate
+     - The engine and the datasheet name the code and the direction.
+     - To come with the trim engine and its bench (``logic_bench``).
