@@ -1,0 +1,319 @@
+# Pixel core layout
+import os
+import sys
+
+import klayout.db as db
+
+PITCH = 0.42
+GAP = 0.7
+TAP_MARGIN = 1.3
+
+layout = db.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+    "TopMetal1": (126, 0),
+}
+PIN_LAYERS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126}
+
+
+def layer(name, purpose=None):
+    if purpose is None:
+        return layout.layer(*LAYERS[name])
+    return layout.layer(PIN_LAYERS[name], purpose)
+
+
+pcells = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(name, "SG13_dev", params)
+    return pcells[key]
+
+
+def um(value):
+    return "%gu" % value
+
+
+class Pin:
+    def __init__(self, net, x, y, direction):
+        self.net, self.x, self.y, self.direction = net, round(x, 3), round(y, 3), direction
+
+
+class Device:
+    """Activ box and the access points of one placed transistor."""
+
+    def __init__(self, x, y, width, height, pins):
+        self.x, self.y, self.width, self.height, self.pins = x, y, width, height, pins
+
+    @property
+    def right(self):
+        return self.x + self.width
+
+    @property
+    def top(self):
+        return self.y + self.height
+
+
+class Block:
+    def __init__(self, name):
+        self.cell = layout.create_cell(name)
+        self.wires = {}
+        self.ports = {}
+
+    # drawing primitives
+    def box(self, name, x0, y0, x1, y1, net=None):
+        box = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        self.cell.shapes(layer(name)).insert(box)
+        if net is not None:
+            self.wires.setdefault(name, {}).setdefault(net, []).append(box)
+
+    def place(self, cell, x, y, rotation=0):
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, False, x, y)))
+
+    def via(self, bottom, top, x, y, net=None):
+        self.place(pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1), x, y)
+        if net is not None:
+            order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+            if bottom in order:
+                for name in order[order.index(bottom):order.index(top) + 1 if top in order else None]:
+                    self.box(name, x - 0.145, y - 0.105, x + 0.145, y + 0.105, net)
+
+    def label(self, net, metal, x, y):
+        self.cell.shapes(layer(metal, 2)).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+        self.cell.shapes(layer(metal, 25)).insert(db.DText(net, db.DTrans(x, y)))
+
+    # devices
+    def mos(self, kind, size, x, y, drain, gate, source, contact=None):
+        """Transistor with its Activ from (x, y); source and drain strips open upward, the gate downward."""
+        width, length, fingers = size
+        finger_width = width / fingers
+        pitch = length + 0.38
+        self.place(pcell(kind, w=um(width), l=um(length), ng=fingers), x, y)
+        pins = []
+        for strip in range(fingers + 1):
+            net = source if strip % 2 == 0 else drain
+            pins.append(Pin(net, x + strip * pitch + 0.15, y + finger_width - 0.105, "up"))
+
+        # gate bar and contact below the Activ
+        first = x + 0.34
+        last = x + 0.34 + (fingers - 1) * pitch + length
+        gx = x + 0.34 + length / 2 + (fingers // 2 - (1 if fingers > 1 else 0)) * pitch if contact is None else x + contact
+        for finger in range(fingers):
+            fx = x + 0.34 + finger * pitch
+            self.box("GatPoly", fx, y - 0.2, fx + length, y)
+        self.box("GatPoly", min(first, gx - 0.15), y - 0.45, max(last, gx + 0.15), y - 0.15)
+        self.place(pcell("via_stack", b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1), gx, y - 0.3)
+        self.box("Metal1", gx - 0.17, y - 0.5, gx + 0.17, y - 0.195)
+        pins.append(Pin(gate, gx, y - 0.3, "down"))
+        return Device(x, y, fingers * pitch + 0.3, finger_width, pins)
+
+    def long_mos(self, kind, size, x, y, drain, source):
+        """Transistor turned upright: drain on top, source below, gate poly shared sideways."""
+        width, length = size
+        extent = length + 0.68
+        self.place(pcell(kind, w=um(width), l=um(length), ng=1), x + width, y, rotation=1)
+        pins = [Pin(source, x + width / 2, y + 0.15, "down"), Pin(drain, x + width / 2, y + extent - 0.15, "up")]
+        return Device(x, y, width, extent, pins)
+
+    def gate_sheet(self, devices, length, net, side):
+        """Joins the gates of upright devices in one row and contacts them at one end."""
+        y = devices[0].y + 0.34
+        x0 = devices[0].x - 0.18
+        x1 = devices[-1].right + 0.18
+        self.box("GatPoly", x0, y, x1, y + length)
+        gy = y + length / 2
+        gx = x0 - 0.04 if side == "left" else x1 + 0.04
+        self.box("GatPoly", gx - 0.15 if side == "left" else x1, gy - 0.15, x0 if side == "left" else gx + 0.15, gy + 0.15)
+        self.place(pcell("via_stack", b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1), gx, gy)
+        self.box("Metal1", gx - 0.17, gy - 0.16, gx + 0.17, gy + 0.16)
+        return Pin(net, gx, gy, "down")
+
+    def tap(self, kind, x, y, net, direction="up"):
+        size = 1.0 if kind == "ntap1" else 0.78
+        self.place(pcell(kind, w=um(size), l=um(size)), x, y)
+        return Device(x, y, size, size, [Pin(net, x + size / 2, y + size / 2, direction)])
+
+    def well(self, devices, taps, margin=0.31):
+        """One NWell box over the devices, reaching far enough around each tap that the buried layer the
+        kit's deck derives from a wide well covers the tap's own buried layer whole."""
+        x0 = min([d.x - margin for d in devices] + [t.x - TAP_MARGIN for t in taps])
+        x1 = max([d.right + margin for d in devices] + [t.right + TAP_MARGIN for t in taps])
+        y0 = min([d.y - margin for d in devices] + [t.y - TAP_MARGIN for t in taps])
+        y1 = max([d.top + margin for d in devices] + [t.top + TAP_MARGIN for t in taps])
+        self.box("NWell", x0, y0, x1, y1)
+        return db.DBox(x0, y0, x1, y1)
+
+    # wiring
+    def drop(self, pin, y):
+        self.via("Metal1", "Metal2", pin.x, pin.y, pin.net)
+        self.box("Metal2", pin.x - 0.1, pin.y, pin.x + 0.1, y, pin.net)
+        self.via("Metal2", "Metal3", pin.x, y, pin.net)
+
+    def track(self, net, y, pins, reach=()):
+        xs = [p.x for p in pins] + list(reach)
+        for pin in pins:
+            self.drop(pin, y)
+        self.box("Metal3", min(xs) - 0.145, y - 0.1, max(xs) + 0.145, y + 0.1, net)
+        return y
+
+    def channel(self, y, groups):
+        """Tracks from y upward, one for each (net, pins) group; returns the track heights by net."""
+        heights = {}
+        for index, (net, pins) in enumerate(groups):
+            ty = y + index * PITCH
+            seen, unique = set(), []
+            for pin in pins:
+                if pin.net == net and (pin.x, pin.y) not in seen:
+                    seen.add((pin.x, pin.y))
+                    unique.append(pin)
+            self.track(net, ty, unique)
+            heights.setdefault(net, []).append(ty)
+        return heights
+
+    def riser(self, net, x, heights):
+        """Metal4 column joining the Metal3 tracks of one net."""
+        for y in heights:
+            self.extend(net, y, x)
+            self.via("Metal3", "Metal4", x, y, net)
+        self.box("Metal4", x - 0.1, min(heights), x + 0.1, max(heights), net)
+
+    def extend(self, net, y, x):
+        """Lengthens the Metal3 track of net at height y to reach x."""
+        self.box("Metal3", x - 0.145, y - 0.1, x + 0.145, y + 0.1, net)
+        boxes = [b for b in self.wires["Metal3"][net] if abs(b.center().y - y) < 0.01]
+        x0 = min(b.left for b in boxes)
+        x1 = max(b.right for b in boxes)
+        self.box("Metal3", x0, y - 0.1, x1, y + 0.1, net)
+
+    def check(self):
+        """Reports wires of different nets drawn closer than the metal spacing."""
+        problems = 0
+        for name, nets in self.wires.items():
+            regions = {}
+            for net, boxes in nets.items():
+                regions[net] = db.Region([b.enlarged(db.DVector(0.105, 0.105)).to_itype(layout.dbu) for b in boxes])
+            names = sorted(regions)
+            for i, first in enumerate(names):
+                for second in names[i + 1:]:
+                    overlap = regions[first] & regions[second]
+                    if not overlap.is_empty():
+                        problems += 1
+                        print("%s: %s too close to %s at %s" % (self.cell.name, first, second, overlap.bbox().to_dtype(layout.dbu)))
+        return problems
+
+
+def row_pins(devices, direction):
+    return [p for d in devices for p in d.pins if p.direction == direction]
+
+
+def top_of(devices):
+    return max(d.top for d in devices)
+
+
+def down_channel(row_y, count):
+    """Base height of a channel that takes count gate tracks below a row."""
+    return row_y - 0.8 - (count - 1) * PITCH
+
+
+def channel_height(count):
+    return 0.35 + (count - 1) * PITCH + 0.8
+
+
+def disc():
+    tail_size = (4, 1, 1)
+    pair_size = (5, 0.2, 4)
+    dummy_size = (pair_size[0] / pair_size[2], pair_size[1], 1)
+    mirror_size = (2, 2, 1)
+    gain_size = (1.5, 0.5, 1)
+    load_size = (4, 1, 1)
+    inverter_p = (1, 0.13, 1)
+    inverter_n = (0.5, 0.13, 1)
+
+    block = Block("disc")
+
+    # mirror load, gain stage and output pull-down
+    y = 0.0
+    x = 0.0
+    lower = []
+    lower.append(block.tap("ptap1", x, y, "VSS"))
+    x = lower[-1].right + GAP
+    for drain, gate, source, size in [("TRIMB", "TRIMB", "VSS", mirror_size), ("TRIMA", "TRIMB", "VSS", mirror_size),
+                                      ("stage", "TRIMA", "VSS", gain_size), ("HIT", "stage", "VSS", inverter_n)]:
+        lower.append(block.mos("nmos", size, x, y, drain, gate, source))
+        x = lower[-1].right + GAP
+    below = block.channel(down_channel(y, 3), [(net, row_pins(lower, "down")) for net in ["TRIMB", "TRIMA", "stage"]])
+
+    # input pair, ABBA over BAAB with a dummy at each end
+    up_nets = ["VSS", "stage", "HIT", "TRIMA", "TRIMB"]
+    gate_nets = ["INP", "INN", "tail"]
+    y = top_of(lower) + channel_height(len(up_nets) + len(gate_nets))
+    halves = {"A": ("TRIMB", "INP"), "B": ("TRIMA", "INN")}
+    rows = []
+    for order in ["ABBA", "BAAB"]:
+        x = 0.0
+        row = [block.mos("pmos", dummy_size, x, y, "tail", "tail", "tail")]
+        x = row[-1].right - 0.3
+        for half in order:
+            drain, gate = halves[half]
+            row.append(block.mos("pmos", pair_size, x, y, drain, gate, "tail"))
+            x = row[-1].right - 0.3
+        row.append(block.mos("pmos", dummy_size, x, y, "tail", "tail", "tail"))
+        rows.append(row)
+        if len(rows) == 1:
+            y = top_of(row) + channel_height(6)
+    tail_tap = block.tap("ntap1", rows[0][-1].right + 0.9, rows[0][0].y, "tail")
+    block.well(rows[0] + rows[1], [tail_tap])
+
+    first = block.channel(top_of(lower) + 0.35, [(net, row_pins(lower, "up")) for net in up_nets] +
+                          [(net, row_pins(rows[0], "down")) for net in gate_nets])
+    middle = block.channel(top_of(rows[0]) + 0.35,
+                           [(net, row_pins(rows[0] + [tail_tap], "up")) for net in ["tail", "TRIMA", "TRIMB"]] +
+                           [(net, row_pins(rows[1], "down")) for net in gate_nets])
+
+    # tail source, second-stage load and output pull-up
+    y = top_of(rows[1]) + max(channel_height(5), 0.31 + 1.8 + TAP_MARGIN)
+    x = 0.0
+    upper = []
+    for drain, gate, source, size in [("tail", "VBD", "VDD", tail_size), ("stage", "VBD", "VDD", load_size),
+                                      ("HIT", "stage", "VDD", inverter_p)]:
+        upper.append(block.mos("pmos", size, x, y, drain, gate, source))
+        x = upper[-1].right + GAP
+    upper.append(block.tap("ntap1", x + 0.3, y, "VDD"))
+    block.well(upper[:-1], upper[-1:])
+    third = block.channel(top_of(rows[1]) + 0.35,
+                          [(net, row_pins(rows[1], "up")) for net in ["tail", "TRIMA", "TRIMB"]] +
+                          [(net, row_pins(upper, "down")) for net in ["VBD", "stage"]])
+    above = block.channel(top_of(upper) + 0.35, [(net, row_pins(upper, "up")) for net in ["VDD", "tail", "stage", "HIT"]])
+
+    # risers between channels
+    channels = [below, first, middle, third, above]
+    x = -0.7
+    for net in ["tail", "TRIMA", "TRIMB", "INP", "INN", "stage", "HIT"]:
+        heights = [h for c in channels for h in c.get(net, [])]
+        block.riser(net, x, heights)
+        x -= 0.55
+    block.ports = {net: [h for c in channels for h in c.get(net, [])]
+                   for net in ["INP", "INN", "TRIMA", "TRIMB", "HIT", "VBD", "VDD", "VSS", "tail"]}
+    return block
+
+
+def main():
+    target = os.environ.get("PIXEL_BLOCK", "")
+    if target:
+        block = globals()[target]()
+        for net, heights in block.ports.items():
+            boxes = [b for b in block.wires["Metal3"][net] if abs(b.center().y - heights[0]) < 0.01]
+            block.label(net, "Metal3", boxes[0].center().x, heights[0])
+        problems = block.check()
+        os.makedirs("build/gds", exist_ok=True)
+        layout.write("build/gds/%s.gds" % target)
+        print("wrote build/gds/%s.gds with %d spacing problems" % (target, problems))
+
+
+main()
