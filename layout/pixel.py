@@ -98,7 +98,9 @@ class Block:
         pins = []
         for strip in range(fingers + 1):
             net = source if strip % 2 == 0 else drain
-            pins.append(Pin(net, x + strip * pitch + 0.15, y + finger_width - 0.105, "up"))
+            sx = x + strip * pitch + 0.15
+            pins.append(Pin(net, sx, y + finger_width - 0.105, "up"))
+            self.box("Metal1", sx - 0.15, y + finger_width - 0.21, sx + 0.15, y + finger_width + 0.1)
 
         # gate bar and contact below the Activ
         first = x + 0.34
@@ -159,7 +161,10 @@ class Block:
         xs = [p.x for p in pins] + list(reach)
         for pin in pins:
             self.drop(pin, y)
-        self.box("Metal3", min(xs) - 0.145, y - 0.1, max(xs) + 0.145, y + 0.1, net)
+        middle = (min(xs) + max(xs)) / 2
+        x0 = min(min(xs) - 0.145, middle - 0.4)
+        x1 = max(max(xs) + 0.145, middle + 0.4)
+        self.box("Metal3", x0, y - 0.1, x1, y + 0.1, net)
         return y
 
     def channel(self, y, groups):
@@ -300,6 +305,74 @@ def disc():
         x -= 0.55
     block.ports = {net: [h for c in channels for h in c.get(net, [])]
                    for net in ["INP", "INN", "TRIMA", "TRIMB", "HIT", "VBD", "VDD", "VSS", "tail"]}
+    return block
+
+
+def trimdac():
+    unit_size = (1.25, 4)
+    switch_size = (0.5, 0.3, 1)
+    inverter_p = (0.3, 0.13, 1)
+    inverter_n = (0.3, 0.13, 1)
+    # units and pedestal in mirror order about the middle, dummies at both ends
+    unit_order = [("u2a", "d2", "VSS"), ("ph1", "dp", "half"), ("p1", "dp", "VSS"), ("u1a", "d1", "VSS"),
+                  ("u2b", "d2", "VSS"), ("u0", "d0", "VSS"), ("p3", "dp", "VSS"), ("u2c", "d2", "VSS"),
+                  ("u1b", "d1", "VSS"), ("p2", "dp", "VSS"), ("ph2", "half", "VSS"), ("u2d", "d2", "VSS")]
+    switches = [("TRIMA", "T0", "d0"), ("VDD", "T0B", "d0"), ("TRIMA", "T1", "d1"), ("VDD", "T1B", "d1"),
+                ("TRIMA", "T2", "d2"), ("VDD", "T2B", "d2"), ("TRIMB", "VDD", "dp")]
+
+    block = Block("trimdac")
+
+    # control inverters, then the switches
+    y = 0.0
+    x = 0.0
+    lower = []
+    for bit in range(3):
+        lower.append(block.mos("pmos", inverter_p, x, y, "T%dB" % bit, "T%d" % bit, "VDD"))
+        x = lower[-1].right + GAP
+    lower.append(block.tap("ntap1", x + 0.2, y, "VDD"))
+    well = block.well(lower[:-1], lower[-1:])
+    x = well.right + 0.5
+    for bit in range(3):
+        lower.append(block.mos("nmos", inverter_n, x, y, "T%dB" % bit, "T%d" % bit, "VSS"))
+        x = lower[-1].right + GAP
+    for drain, gate, source in switches:
+        lower.append(block.mos("nmos", switch_size, x, y, drain, gate, source))
+        x = lower[-1].right + GAP
+    lower.append(block.tap("ptap1", x, y, "VSS"))
+    gate_nets = ["T0", "T1", "T2", "T0B", "T1B", "T2B", "VDD"]
+    below = block.channel(down_channel(y, len(gate_nets)), [(net, row_pins(lower, "down")) for net in gate_nets])
+
+    # unit row
+    up_nets = ["VDD", "VSS", "T0B", "T1B", "T2B", "TRIMA", "TRIMB", "d0", "d1", "d2", "dp"]
+    unit_down = ["VSS", "half"]
+    y = top_of(lower) + channel_height(len(up_nets) + len(unit_down) + 1)
+    left_tap = block.tap("ptap1", 0.0, y, "VSS")
+    dummy_left = block.long_mos("nmos", unit_size, left_tap.right + 1.0, y, "VSS", "VSS")
+    dummy_left.pins.append(block.gate_sheet([dummy_left], unit_size[1], "VSS", "left"))
+    x = dummy_left.right + 1.0
+    units = []
+    for name, drain, source in unit_order:
+        units.append(block.long_mos("nmos", unit_size, x, y, drain, source))
+        x = units[-1].right + 0.36
+    units[0].pins.append(block.gate_sheet(units, unit_size[1], "VBDS", "left"))
+    dummy_right = block.long_mos("nmos", unit_size, units[-1].right + 1.0, y, "VSS", "VSS")
+    dummy_right.pins.append(block.gate_sheet([dummy_right], unit_size[1], "VSS", "right"))
+    right_tap = block.tap("ptap1", dummy_right.right + 0.8, y, "VSS")
+    units = [left_tap, dummy_left] + units + [dummy_right, right_tap]
+    middle = block.channel(top_of(lower) + 0.35, [(net, row_pins(lower, "up")) for net in up_nets] +
+                           [(net, row_pins(units, "down")) for net in unit_down + ["VBDS"]])
+    above = block.channel(top_of(units) + 0.35, [(net, row_pins(units, "up")) for net in ["d0", "d1", "d2", "dp", "half", "VSS"]])
+
+    # risers between channels
+    channels = [below, middle, above]
+    x = -0.7
+    for net in ["VDD", "VSS", "T0B", "T1B", "T2B", "d0", "d1", "d2", "dp", "half"]:
+        heights = [h for c in channels for h in c.get(net, [])]
+        if len(heights) > 1:
+            block.riser(net, x, heights)
+            x -= 0.55
+    block.ports = {net: [h for c in channels for h in c.get(net, [])]
+                   for net in ["T0", "T1", "T2", "TRIMA", "TRIMB", "VBDS", "VDD", "VSS"]}
     return block
 
 
