@@ -151,6 +151,23 @@ class Block:
         self.box("NWell", x0, y0, x1, y1)
         return db.DBox(x0, y0, x1, y1)
 
+    def cmim(self, size, x, y):
+        """MIM capacitor with its MIM layer from (x, y); returns the MIM box."""
+        self.place(pcell("cmim", w=um(size), l=um(size)), x, y)
+        return db.DBox(x, y, x + size, y + size)
+
+    def bottom_plate(self, net, mim, x, y, track_y):
+        """Drops the Metal5 plate to a Metal3 track through a stack at (x, y) on the plate rim."""
+        self.via("Metal3", "Metal5", x, y)
+        self.riser(net, x, [y, track_y])
+
+    def top_plate(self, net, mim, x, y, track_y):
+        """Carries the TopMetal1 plate out to a stack at (x, y) and down to a Metal3 track."""
+        c = mim.center()
+        self.box("TopMetal1", min(c.x, x) - 0.82, min(c.y, y) - 0.82, max(c.x, x) + 0.82, max(c.y, y) + 0.82, net)
+        self.via("Metal3", "TopMetal1", x, y)
+        self.riser(net, x, [y, track_y])
+
     # wiring
     def drop(self, pin, y):
         self.via("Metal1", "Metal2", pin.x, pin.y, pin.net)
@@ -190,7 +207,7 @@ class Block:
 
     def extend(self, net, y, x):
         """Lengthens the Metal3 track of net at height y to reach x."""
-        self.box("Metal3", x - 0.145, y - 0.1, x + 0.145, y + 0.1, net)
+        self.box("Metal3", x - 0.4, y - 0.1, x + 0.4, y + 0.1, net)
         boxes = [b for b in self.wires["Metal3"][net] if abs(b.center().y - y) < 0.01]
         x0 = min(b.left for b in boxes)
         x1 = max(b.right for b in boxes)
@@ -373,6 +390,97 @@ def trimdac():
             x -= 0.55
     block.ports = {net: [h for c in channels for h in c.get(net, [])]
                    for net in ["T0", "T1", "T2", "TRIMA", "TRIMB", "VBDS", "VDD", "VSS"]}
+    return block
+
+
+def csa():
+    input_size = (8, 0.5, 1)
+    source_size = (1.4, 2, 1)
+    cascode_size = (4, 0.5, 1)
+    sink_top = (1, 1, 1)
+    sink_bottom = (1, 4, 1)
+    feedback = 2.07
+    tail_unit = (0.5, 20)
+    pair_out = (4, 1.5, 1)
+    pair_ref = (2, 1.5, 1)
+    half_diode = (0.5, 10)
+    half_cap = 9.9
+
+    block = Block("csa")
+
+    # discharge tail units and half-tail sources, upright and sharing one gate
+    y = 0.0
+    vdd_tap = block.tap("ntap1", 0.0, y, "VDD", "down")
+    x = vdd_tap.right + 0.9
+    sources = []
+    for drain in ["tail", "tail", "tail", "halfdiode", "halfdiode"]:
+        sources.append(block.long_mos("pmos", tail_unit, x, y, drain, "VDD"))
+        x = sources[-1].right + 0.36
+    sources[-1].pins.append(block.gate_sheet(sources, tail_unit[1], "VBFB", "right"))
+    well = block.well(sources, [vdd_tap])
+
+    # half-tail diode and sink on IN
+    x = well.right + 0.7
+    sinks = []
+    for drain in ["halfdiode", "halfdiode", "IN"]:
+        sinks.append(block.long_mos("nmos", half_diode, x, y, drain, "VSS"))
+        x = sinks[-1].right + 0.36
+    sinks[0].pins.append(block.gate_sheet(sinks, half_diode[1], "halfdiode", "left"))
+    sinks.append(block.tap("ptap1", x + 0.4, y, "VSS", "down"))
+
+    # discharge pair, input source and cascode
+    x = sinks[-1].right + 1.2
+    pmos_row = []
+    for drain, gate, source, size in [("VSS", "OUT", "tail", pair_out), ("IN", "VREF", "tail", pair_ref),
+                                      ("fold", "VBIN", "VDD", source_size), ("OUT", "VBCP", "fold", cascode_size)]:
+        pmos_row.append(block.mos("pmos", size, x, y, drain, gate, source))
+        x = pmos_row[-1].right + GAP
+    pmos_row.append(block.tap("ntap1", x + 0.2, y, "VDD"))
+    well = block.well(pmos_row[:-1], pmos_row[-1:])
+
+    # input device and output sink
+    mid_nets = ["VSS", "tail", "VDD", "fold", "OUT"]
+    y = max(top_of(pmos_row[:-1]), well.top - 0.31) + channel_height(len(mid_nets) + 2) + 0.3
+    x = pmos_row[0].x
+    nmos_row = []
+    for drain, gate, source, size in [("fold", "IN", "VSS", input_size), ("OUT", "VBCN", "sinkmid", sink_top),
+                                      ("sinkmid", "VBCN", "VSS", sink_bottom)]:
+        nmos_row.append(block.mos("nmos", size, x, y, drain, gate, source))
+        x = nmos_row[-1].right + GAP
+    nmos_row.append(block.tap("ptap1", x, y, "VSS"))
+
+    # channels below, between and above the rows
+    lower = [vdd_tap] + sources + sinks + pmos_row
+    bottom_nets = ["VDD", "VSS", "VBFB", "halfdiode", "OUT", "VREF", "VBIN", "VBCP"]
+    below = block.channel(down_channel(0.0, len(bottom_nets)), [(net, row_pins(lower, "down")) for net in bottom_nets])
+    middle = block.channel(well.top - 0.31 + 0.35, [(net, row_pins(pmos_row, "up")) for net in mid_nets] +
+                           [("IN", row_pins(pmos_row, "up") + row_pins(nmos_row, "down")),
+                            ("VBCN", row_pins(nmos_row, "down"))])
+    top_nets = ["fold", "VSS", "OUT", "sinkmid", "tail", "halfdiode", "IN"]
+    above = block.channel(max(top_of(sources), top_of(nmos_row)) + 0.35,
+                          [(net, row_pins(nmos_row + sources + sinks, "up")) for net in top_nets])
+
+    # risers between channels
+    channels = [below, middle, above]
+    risers = {}
+    x = pmos_row[-1].right + 1.5
+    for net in ["VDD", "VSS", "OUT", "fold", "tail", "halfdiode", "IN"]:
+        heights = [h for c in channels for h in c.get(net, [])]
+        block.riser(net, x, heights)
+        risers[net] = x
+        x += 0.55
+
+    # capacitors over the devices
+    cap = block.cmim(half_cap, sources[0].x, 4.0)
+    block.bottom_plate("VSS", cap, cap.left + 1.0, cap.bottom - 0.3, below["VSS"][0])
+    block.top_plate("halfdiode", cap, cap.right + 1.6, cap.center().y, above["halfdiode"][0])
+    cap = block.cmim(feedback, nmos_row[1].x, top_of(nmos_row) - 4.0)
+    block.bottom_plate("OUT", cap, cap.left + 0.5, cap.bottom - 0.3, above["OUT"][0])
+    block.top_plate("IN", cap, cap.right + 1.6, cap.center().y, above["IN"][0])
+
+    block.ports = {net: [h for c in channels for h in c.get(net, [])]
+                   for net in ["IN", "OUT", "VREF", "VBIN", "VBCN", "VBCP", "VBFB", "VDD", "VSS"]}
+    block.risers = risers
     return block
 
 
