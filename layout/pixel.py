@@ -484,6 +484,59 @@ def csa():
     return block
 
 
+def injector():
+    gate_n = (0.3, 0.13, 1)
+    gate_p = (0.3, 0.13, 1)
+    inverter_n = (0.3, 0.13, 1)
+    inverter_p = (0.6, 0.13, 1)
+    switch_n = (0.5, 0.13, 1)
+    switch_p = (1, 0.13, 1)
+    test_cap = 3.1
+
+    block = Block("injector")
+
+    # NAND, inverter and switches, p side in its well
+    y = 0.0
+    x = 0.0
+    devices = [block.tap("ntap1", x, y, "VDD")]
+    x = devices[-1].right + 0.9
+    for drain, gate, source, size in [("fire_n", "TP", "VDD", gate_p), ("fire_n", "TEN", "VDD", gate_p),
+                                      ("fire", "fire_n", "VDD", inverter_p), ("TPN", "fire", "VTPH", switch_p),
+                                      ("TPN", "fire_n", "VTPL", switch_p)]:
+        devices.append(block.mos("pmos", size, x, y, drain, gate, source))
+        x = devices[-1].right + GAP
+    well = block.well(devices[1:], devices[:1])
+    x = well.right + 0.5
+    for drain, gate, source, size in [("nandmid", "TP", "VSS", gate_n), ("fire_n", "TEN", "nandmid", gate_n),
+                                      ("fire", "fire_n", "VSS", inverter_n), ("TPN", "fire_n", "VTPH", switch_n),
+                                      ("TPN", "fire", "VTPL", switch_n)]:
+        devices.append(block.mos("nmos", size, x, y, drain, gate, source))
+        x = devices[-1].right + GAP
+    devices.append(block.tap("ptap1", x, y, "VSS"))
+
+    up_nets = ["VDD", "VSS", "VTPH", "VTPL", "TPN", "fire", "fire_n", "nandmid"]
+    down_nets = ["TP", "TEN", "fire", "fire_n"]
+    below = block.channel(down_channel(y, len(down_nets)), [(net, row_pins(devices, "down")) for net in down_nets])
+    above = block.channel(max(top_of(devices[1:]), well.top - 0.31) + 0.35,
+                          [(net, row_pins(devices, "up")) for net in up_nets])
+
+    # risers between channels
+    channels = [below, above]
+    x = -1.6
+    for net in ["fire", "fire_n"]:
+        block.riser(net, x, [h for c in channels for h in c.get(net, [])])
+        x -= 0.55
+
+    # test capacitor over the devices
+    cap = block.cmim(test_cap, 1.5, above["nandmid"][0] + 1.2)
+    block.bottom_plate("TPN", cap, cap.right + 0.3, cap.bottom + 0.5, above["TPN"][0])
+    block.cap = cap
+
+    block.ports = {net: [h for c in channels for h in c.get(net, [])]
+                   for net in ["TP", "TEN", "VTPH", "VTPL", "VDD", "VSS"]}
+    return block
+
+
 def main():
     target = os.environ.get("PIXEL_BLOCK", "")
     if target:
@@ -491,6 +544,8 @@ def main():
         for net, heights in block.ports.items():
             boxes = [b for b in block.wires["Metal3"][net] if abs(b.center().y - heights[0]) < 0.01]
             block.label(net, "Metal3", boxes[0].center().x, heights[0])
+        if target == "injector":
+            block.label("IN", "TopMetal1", block.cap.center().x, block.cap.center().y)
         problems = block.check()
         os.makedirs("build/gds", exist_ok=True)
         layout.write("build/gds/%s.gds" % target)
