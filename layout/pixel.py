@@ -67,9 +67,10 @@ class Block:
         self.ports = {}
 
     # drawing primitives
-    def box(self, name, x0, y0, x1, y1, net=None):
+    def box(self, name, x0, y0, x1, y1, net=None, draw=True):
         box = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-        self.cell.shapes(layer(name)).insert(box)
+        if draw:
+            self.cell.shapes(layer(name)).insert(box)
         if net is not None:
             self.wires.setdefault(name, {}).setdefault(net, []).append(box)
 
@@ -82,9 +83,10 @@ class Block:
             order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
             if bottom in order:
                 for name in order[order.index(bottom):order.index(top) + 1 if top in order else None]:
-                    self.box(name, x - 0.145, y - 0.105, x + 0.145, y + 0.105, net)
+                    self.box(name, x - 0.145, y - 0.105, x + 0.145, y + 0.105, net, draw=False)
 
     def label(self, net, metal, x, y):
+        x, y = round(x / 0.005) * 0.005, round(y / 0.005) * 0.005
         self.cell.shapes(layer(metal, 2)).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
         self.cell.shapes(layer(metal, 25)).insert(db.DText(net, db.DTrans(x, y)))
 
@@ -158,14 +160,14 @@ class Block:
 
     def bottom_plate(self, net, mim, x, y, track_y):
         """Drops the Metal5 plate to a Metal3 track through a stack at (x, y) on the plate rim."""
-        self.via("Metal3", "Metal5", x, y)
+        self.via("Metal3", "Metal5", x, y, net)
         self.riser(net, x, [y, track_y])
 
     def top_plate(self, net, mim, x, y, track_y):
         """Carries the TopMetal1 plate out to a stack at (x, y) and down to a Metal3 track."""
         c = mim.center()
         self.box("TopMetal1", min(c.x, x) - 0.82, min(c.y, y) - 0.82, max(c.x, x) + 0.82, max(c.y, y) + 0.82, net)
-        self.via("Metal3", "TopMetal1", x, y)
+        self.via("Metal3", "TopMetal1", x, y, net)
         self.riser(net, x, [y, track_y])
 
     # wiring
@@ -464,11 +466,14 @@ def csa():
     channels = [below, middle, above]
     risers = {}
     x = pmos_row[-1].right + 1.5
-    for net in ["VDD", "VSS", "OUT", "fold", "tail", "halfdiode", "IN"]:
+    for net in ["VDD", "VSS", "OUT", "fold", "tail", "halfdiode"]:
         heights = [h for c in channels for h in c.get(net, [])]
         block.riser(net, x, heights)
         risers[net] = x
         x += 0.55
+
+    # IN stays on the side away from the discriminator and the trim lines
+    block.riser("IN", pmos_row[0].x - 0.6, middle["IN"] + above["IN"])
 
     # capacitors over the devices
     cap = block.cmim(half_cap, sources[0].x, 4.0)
@@ -477,6 +482,7 @@ def csa():
     cap = block.cmim(feedback, nmos_row[1].x, top_of(nmos_row) - 4.0)
     block.bottom_plate("OUT", cap, cap.left + 0.5, cap.bottom - 0.3, above["OUT"][0])
     block.top_plate("IN", cap, cap.right + 1.6, cap.center().y, above["IN"][0])
+    block.feedback = cap
 
     block.ports = {net: [h for c in channels for h in c.get(net, [])]
                    for net in ["IN", "OUT", "VREF", "VBIN", "VBCN", "VBCP", "VBFB", "VDD", "VSS"]}
@@ -484,7 +490,7 @@ def csa():
     return block
 
 
-def injector():
+def injector(cap_x=1.5):
     gate_n = (0.3, 0.13, 1)
     gate_p = (0.3, 0.13, 1)
     inverter_n = (0.3, 0.13, 1)
@@ -528,13 +534,105 @@ def injector():
         x -= 0.55
 
     # test capacitor over the devices
-    cap = block.cmim(test_cap, 1.5, above["nandmid"][0] + 1.2)
+    cap = block.cmim(test_cap, cap_x, above["nandmid"][0] + 1.2)
     block.bottom_plate("TPN", cap, cap.right + 0.3, cap.bottom + 0.5, above["TPN"][0])
     block.cap = cap
 
     block.ports = {net: [h for c in channels for h in c.get(net, [])]
                    for net in ["TP", "TEN", "VTPH", "VTPL", "VDD", "VSS"]}
     return block
+
+
+def pixel():
+    amplifier = csa()
+    feedback = amplifier.feedback
+    blocks = {"csa": amplifier, "injector": injector(feedback.center().x - 1.55),
+              "trimdac": trimdac(), "disc": disc()}
+    top = Block("pixel")
+    shift = {}
+
+    # amplifier and injector on the left, trim DAC and discriminator on the right
+    box = {name: b.cell.dbbox() for name, b in blocks.items()}
+    shift["csa"] = db.DVector(-box["csa"].left, -box["csa"].bottom)
+    shift["injector"] = db.DVector(shift["csa"].x, box["csa"].top + shift["csa"].y + 0.6 - box["injector"].bottom)
+    left = max(box[n].right + shift[n].x for n in ["csa", "injector"])
+    spine_nets = ["VSS", "VDD", "OUT", "TRIMA", "TRIMB"]
+    spine = {net: left + 0.6 + i * 0.55 for i, net in enumerate(spine_nets)}
+    right = left + 0.6 + (len(spine_nets) - 1) * 0.55 + 0.6
+    shift["trimdac"] = db.DVector(right - box["trimdac"].left, -box["trimdac"].bottom)
+    shift["disc"] = db.DVector(right - box["disc"].left, box["trimdac"].top + shift["trimdac"].y + 0.6 - box["disc"].bottom)
+    for name, block in blocks.items():
+        top.cell.insert(db.DCellInstArray(block.cell.cell_index(), db.DTrans(shift[name])))
+
+    # track ends carried to the spine
+    def track_end(name, net, y):
+        boxes = [b for b in blocks[name].wires["Metal3"][net] if abs(b.center().y - y) < 0.01]
+        return min(b.left for b in boxes) + shift[name].x, max(b.right for b in boxes) + shift[name].x, y + shift[name].y
+
+    joints = {net: [] for net in spine_nets}
+    for name, net, local in [("csa", "VSS", "VSS"), ("csa", "VDD", "VDD"), ("csa", "OUT", "OUT"),
+                             ("injector", "VSS", "VSS"), ("injector", "VDD", "VDD"),
+                             ("trimdac", "VSS", "VSS"), ("trimdac", "VDD", "VDD"), ("trimdac", "TRIMA", "TRIMA"),
+                             ("trimdac", "TRIMB", "TRIMB"), ("disc", "VSS", "VSS"), ("disc", "VDD", "VDD"),
+                             ("disc", "OUT", "INP"), ("disc", "TRIMA", "TRIMA"), ("disc", "TRIMB", "TRIMB")]:
+        heights = blocks[name].ports[local]
+        x0, x1, y = track_end(name, local, heights[-1] if name in ("csa", "trimdac") else heights[0])
+        x = spine[net]
+        if name in ("csa", "injector"):
+            top.box("Metal3", x1 - 0.2, y - 0.1, x + 0.145, y + 0.1, net)
+        else:
+            top.box("Metal3", x - 0.145, y - 0.1, x0 + 0.2, y + 0.1, net)
+        top.via("Metal3", "Metal4", x, y, net)
+        joints[net].append(y)
+    for net, heights in joints.items():
+        top.box("Metal4", spine[net] - 0.1, min(heights), spine[net] + 0.1, max(heights), net)
+
+    # IN from the feedback capacitor up to the test capacitor on TopMetal1
+    test = blocks["injector"].cap
+    x = feedback.center().x + shift["csa"].x
+    y0 = feedback.center().y + shift["csa"].y
+    y1 = test.center().y + shift["injector"].y
+    top.box("TopMetal1", x - 0.82, y0 - 0.63, x + 0.82, y1 + 0.63, "IN")
+    top.label("IN", "TopMetal1", x, (y0 + y1) / 2)
+
+    # port and probe labels
+    for name, net, local in [("csa", "VREF", "VREF"), ("csa", "VBIN", "VBIN"), ("csa", "VBCN", "VBCN"),
+                             ("csa", "VBCP", "VBCP"), ("csa", "VBFB", "VBFB"), ("injector", "TP", "TP"),
+                             ("injector", "TEN", "TEN"), ("injector", "VTPH", "VTPH"), ("injector", "VTPL", "VTPL"),
+                             ("disc", "VTHR", "INN"), ("disc", "HIT", "HIT"), ("disc", "VBD", "VBD"),
+                             ("trimdac", "T0", "T0"), ("trimdac", "T1", "T1"), ("trimdac", "T2", "T2"),
+                             ("trimdac", "VBDS", "VBDS"), ("disc", "TRIMA", "TRIMA"), ("disc", "TRIMB", "TRIMB")]:
+        x0, x1, y = track_end(name, local, blocks[name].ports[local][0])
+        top.box("Metal3", x0, y - 0.1, x0 + 0.4, y + 0.1, net)
+        top.label(net, "Metal3", x0 + 0.2, y)
+    for net in ["VDD", "VSS", "OUT"]:
+        y = min(joints[net])
+        top.label(net, "Metal4", spine[net], y)
+    x0, x1, y = track_end("disc", "tail", blocks["disc"].ports["tail"][0])
+    top.box("Metal3", x0, y - 0.1, x0 + 0.4, y + 0.1, "disc.tail")
+    top.cell.shapes(layer("Metal3", 25)).insert(db.DText("tail", db.DTrans(x0 + 0.2, y)))
+
+    # spacing check over the whole core
+    for name, block in blocks.items():
+        for metal, nets in block.wires.items():
+            for net, boxes in nets.items():
+                owner = CONNECTIONS[name].get(net, name + "." + net)
+                top.wires.setdefault(metal, {}).setdefault(owner, []).extend(b.moved(shift[name]) for b in boxes)
+    return top
+
+
+def ports(*names, **renamed):
+    table = {name: name for name in names}
+    table.update(renamed)
+    return table
+
+
+CONNECTIONS = {
+    "csa": ports("IN", "OUT", "VREF", "VBIN", "VBCN", "VBCP", "VBFB", "VDD", "VSS"),
+    "injector": ports("IN", "TP", "TEN", "VTPH", "VTPL", "VDD", "VSS"),
+    "disc": ports("TRIMA", "TRIMB", "HIT", "VBD", "VDD", "VSS", INP="OUT", INN="VTHR"),
+    "trimdac": ports("T0", "T1", "T2", "TRIMA", "TRIMB", "VBDS", "VDD", "VSS"),
+}
 
 
 def main():
@@ -550,6 +648,13 @@ def main():
         os.makedirs("build/gds", exist_ok=True)
         layout.write("build/gds/%s.gds" % target)
         print("wrote build/gds/%s.gds with %d spacing problems" % (target, problems))
+        return
+    top = pixel()
+    problems = top.check()
+    os.makedirs("build/gds", exist_ok=True)
+    layout.write("build/gds/pixel.gds")
+    print("wrote build/gds/pixel.gds, %.2f x %.2f um, with %d spacing problems"
+          % (top.cell.dbbox().width(), top.cell.dbbox().height(), problems))
 
 
 main()
