@@ -1,4 +1,4 @@
-# Pixel layout picture
+# Picture of the drawn pixel for doc/pixel_layout.png
 import os
 import sys
 
