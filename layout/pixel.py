@@ -317,11 +317,11 @@ def disc():
 
     # risers between channels
     channels = [below, first, middle, third, above]
-    x = -0.7
+    x = 0.5
     for net in ["tail", "TRIMA", "TRIMB", "INP", "INN", "stage", "HIT"]:
         heights = [h for c in channels for h in c.get(net, [])]
         block.riser(net, x, heights)
-        x -= 0.55
+        x += 0.55
     block.ports = {net: [h for c in channels for h in c.get(net, [])]
                    for net in ["INP", "INN", "TRIMA", "TRIMB", "HIT", "VBD", "VDD", "VSS", "tail"]}
     return block
@@ -384,12 +384,12 @@ def trimdac():
 
     # risers between channels
     channels = [below, middle, above]
-    x = -0.7
+    x = 0.5
     for net in ["VDD", "VSS", "T0B", "T1B", "T2B", "d0", "d1", "d2", "dp", "half"]:
         heights = [h for c in channels for h in c.get(net, [])]
         if len(heights) > 1:
             block.riser(net, x, heights)
-            x -= 0.55
+            x += 0.55
     block.ports = {net: [h for c in channels for h in c.get(net, [])]
                    for net in ["T0", "T1", "T2", "TRIMA", "TRIMB", "VBDS", "VDD", "VSS"]}
     return block
@@ -465,7 +465,7 @@ def csa():
     # risers between channels
     channels = [below, middle, above]
     risers = {}
-    x = pmos_row[-1].right + 1.5
+    x = sinks[0].x
     for net in ["VDD", "VSS", "OUT", "fold", "tail", "halfdiode"]:
         heights = [h for c in channels for h in c.get(net, [])]
         block.riser(net, x, heights)
@@ -479,9 +479,9 @@ def csa():
     cap = block.cmim(half_cap, sources[0].x, 4.0)
     block.bottom_plate("VSS", cap, cap.left + 1.0, cap.bottom - 0.3, below["VSS"][0])
     block.top_plate("halfdiode", cap, cap.right + 1.6, cap.center().y, above["halfdiode"][0])
-    cap = block.cmim(feedback, nmos_row[1].x, top_of(nmos_row) - 4.0)
+    cap = block.cmim(feedback, nmos_row[1].x, top_of(sources) - 0.6 - feedback)
     block.bottom_plate("OUT", cap, cap.left + 0.5, cap.bottom - 0.3, above["OUT"][0])
-    block.top_plate("IN", cap, cap.right + 1.6, cap.center().y, above["IN"][0])
+    block.top_plate("IN", cap, cap.left - 1.6, cap.center().y, above["IN"][0])
     block.feedback = cap
 
     block.ports = {net: [h for c in channels for h in c.get(net, [])]
@@ -490,14 +490,13 @@ def csa():
     return block
 
 
-def injector(cap_x=1.5):
+def injector():
     gate_n = (0.3, 0.13, 1)
     gate_p = (0.3, 0.13, 1)
     inverter_n = (0.3, 0.13, 1)
     inverter_p = (0.6, 0.13, 1)
     switch_n = (0.5, 0.13, 1)
     switch_p = (1, 0.13, 1)
-    test_cap = 3.1
 
     block = Block("injector")
 
@@ -528,25 +527,20 @@ def injector(cap_x=1.5):
 
     # risers between channels
     channels = [below, above]
-    x = -1.6
+    x = 0.5
     for net in ["fire", "fire_n"]:
         block.riser(net, x, [h for c in channels for h in c.get(net, [])])
-        x -= 0.55
-
-    # test capacitor over the devices
-    cap = block.cmim(test_cap, cap_x, above["nandmid"][0] + 1.2)
-    block.bottom_plate("TPN", cap, cap.right + 0.3, cap.bottom + 0.5, above["TPN"][0])
-    block.cap = cap
+        x += 0.55
 
     block.ports = {net: [h for c in channels for h in c.get(net, [])]
-                   for net in ["TP", "TEN", "VTPH", "VTPL", "VDD", "VSS"]}
+                   for net in ["TP", "TEN", "VTPH", "VTPL", "VDD", "VSS", "TPN"]}
     return block
 
 
 def pixel():
     amplifier = csa()
     feedback = amplifier.feedback
-    blocks = {"csa": amplifier, "injector": injector(feedback.center().x - 1.55),
+    blocks = {"csa": amplifier, "injector": injector(),
               "trimdac": trimdac(), "disc": disc()}
     top = Block("pixel")
     shift = {}
@@ -587,13 +581,23 @@ def pixel():
     for net, heights in joints.items():
         top.box("Metal4", spine[net] - 0.1, min(heights), spine[net] + 0.1, max(heights), net)
 
-    # IN from the feedback capacitor up to the test capacitor on TopMetal1
-    test = blocks["injector"].cap
-    x = feedback.center().x + shift["csa"].x
-    y0 = feedback.center().y + shift["csa"].y
-    y1 = test.center().y + shift["injector"].y
-    top.box("TopMetal1", x - 0.82, y0 - 0.63, x + 0.82, y1 + 0.63, "IN")
-    top.label("IN", "TopMetal1", x, (y0 + y1) / 2)
+    # test capacitor beside the feedback capacitor, their top plates joined on TopMetal1 as IN
+    test_cap = 3.1
+    feedback = feedback.moved(shift["csa"])
+    test = top.cmim(test_cap, feedback.right + 1.5, feedback.bottom)
+    top.box("TopMetal1", feedback.center().x - 0.63, feedback.center().y - 0.82,
+            test.center().x + 0.82, feedback.center().y + 0.82, "IN")
+    top.label("IN", "TopMetal1", (feedback.center().x + test.center().x) / 2, feedback.center().y)
+
+    # test capacitor's bottom plate up to TPN in the injector
+    x = test.right - 0.5
+    y = test.bottom - 0.3
+    x0, x1, track = track_end("injector", "TPN", blocks["injector"].ports["TPN"][0])
+    top.via("Metal3", "Metal5", x, y, "injector.TPN")
+    top.box("Metal3", x - 0.4, y - 0.1, x + 0.4, y + 0.1, "injector.TPN")
+    top.box("Metal4", x - 0.1, y, x + 0.1, track, "injector.TPN")
+    top.box("Metal3", min(x0, x - 0.4), track - 0.1, max(x1, x + 0.4), track + 0.1, "injector.TPN")
+    top.via("Metal3", "Metal4", x, track, "injector.TPN")
 
     # port and probe labels
     for name, net, local in [("csa", "VREF", "VREF"), ("csa", "VBIN", "VBIN"), ("csa", "VBCN", "VBCN"),
@@ -642,8 +646,6 @@ def main():
         for net, heights in block.ports.items():
             boxes = [b for b in block.wires["Metal3"][net] if abs(b.center().y - heights[0]) < 0.01]
             block.label(net, "Metal3", boxes[0].center().x, heights[0])
-        if target == "injector":
-            block.label("IN", "TopMetal1", block.cap.center().x, block.cap.center().y)
         problems = block.check()
         os.makedirs("build/gds", exist_ok=True)
         layout.write("build/gds/%s.gds" % target)
