@@ -276,7 +276,7 @@ def disc():
     # input pair, ABBA over BAAB with a dummy at each end
     up_nets = ["VSS", "stage", "HIT", "TRIMA", "TRIMB"]
     gate_nets = ["INP", "INN", "tail"]
-    y = top_of(lower) + channel_height(len(up_nets) + len(gate_nets))
+    y = top_of(lower) + channel_height(len(up_nets) + len(gate_nets) + 2)
     halves = {"A": ("TRIMB", "INP"), "B": ("TRIMA", "INN")}
     rows = []
     for order in ["ABBA", "BAAB"]:
@@ -292,17 +292,11 @@ def disc():
         if len(rows) == 1:
             y = top_of(row) + channel_height(6)
     tail_tap = block.tap("ntap1", rows[0][-1].right + 0.9, rows[0][0].y, "tail")
-    block.well(rows[0] + rows[1], [tail_tap])
+    well = block.well(rows[0] + rows[1], [tail_tap])
 
-    first = block.channel(top_of(lower) + 0.35, [(net, row_pins(lower, "up")) for net in up_nets] +
-                          [(net, row_pins(rows[0], "down")) for net in gate_nets])
-    middle = block.channel(top_of(rows[0]) + 0.35,
-                           [(net, row_pins(rows[0] + [tail_tap], "up")) for net in ["tail", "TRIMA", "TRIMB"]] +
-                           [(net, row_pins(rows[1], "down")) for net in gate_nets])
-
-    # tail source, second-stage load and output pull-up
-    y = top_of(rows[1]) + max(channel_height(5), 0.31 + 1.8 + TAP_MARGIN)
-    x = 0.0
+    # tail source, second-stage load and output pull-up, in their own well beside the pair
+    y = rows[0][0].y
+    x = well.right + 1.8 + 0.31
     upper = []
     for drain, gate, source, size in [("tail", "VBD", "VDD", tail_size), ("stage", "VBD", "VDD", load_size),
                                       ("HIT", "stage", "VDD", inverter_p)]:
@@ -310,13 +304,18 @@ def disc():
         x = upper[-1].right + GAP
     upper.append(block.tap("ntap1", x + 0.3, y, "VDD"))
     block.well(upper[:-1], upper[-1:])
-    third = block.channel(top_of(rows[1]) + 0.35,
-                          [(net, row_pins(rows[1], "up")) for net in ["tail", "TRIMA", "TRIMB"]] +
+
+    first = block.channel(top_of(lower) + 0.35, [(net, row_pins(lower, "up")) for net in up_nets] +
+                          [(net, row_pins(rows[0], "down")) for net in gate_nets] +
                           [(net, row_pins(upper, "down")) for net in ["VBD", "stage"]])
-    above = block.channel(top_of(upper) + 0.35, [(net, row_pins(upper, "up")) for net in ["VDD", "tail", "stage", "HIT"]])
+    middle = block.channel(top_of(rows[0]) + 0.35,
+                           [(net, row_pins(rows[0] + [tail_tap], "up")) for net in ["tail", "TRIMA", "TRIMB"]] +
+                           [(net, row_pins(rows[1], "down")) for net in gate_nets])
+    third = block.channel(top_of(rows[1]) + 0.35,
+                          [(net, row_pins(rows[1] + upper, "up")) for net in ["tail", "TRIMA", "TRIMB", "VDD", "stage", "HIT"]])
 
     # risers between channels
-    channels = [below, first, middle, third, above]
+    channels = [below, first, middle, third]
     x = 0.5
     for net in ["tail", "TRIMA", "TRIMB", "INP", "INN", "stage", "HIT"]:
         heights = [h for c in channels for h in c.get(net, [])]
