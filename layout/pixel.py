@@ -123,6 +123,8 @@ class Block:
         extent = length + 0.68
         self.place(pcell(kind, w=um(width), l=um(length), ng=1), x + width, y, rotation=1)
         pins = [Pin(source, x + width / 2, y + 0.15, "down"), Pin(drain, x + width / 2, y + extent - 0.15, "up")]
+        for pin in pins:
+            self.box("Metal1", pin.x - 0.17, pin.y - 0.15, pin.x + 0.17, pin.y + 0.15)
         return Device(x, y, width, extent, pins)
 
     def gate_sheet(self, devices, length, net, side):
@@ -132,7 +134,7 @@ class Block:
         x1 = devices[-1].right + 0.18
         self.box("GatPoly", x0, y, x1, y + length)
         gy = y + length / 2
-        gx = x0 - 0.04 if side == "left" else x1 + 0.04
+        gx = x0 - 0.17 if side == "left" else x1 + 0.17
         self.box("GatPoly", gx - 0.15 if side == "left" else x1, gy - 0.15, x0 if side == "left" else gx + 0.15, gy + 0.15)
         self.place(pcell("via_stack", b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1), gx, gy)
         self.box("Metal1", gx - 0.17, gy - 0.16, gx + 0.17, gy + 0.16)
@@ -291,8 +293,11 @@ def disc():
         rows.append(row)
         if len(rows) == 1:
             y = top_of(row) + channel_height(6)
-    tail_tap = block.tap("ntap1", rows[0][-1].right + 0.9, rows[0][0].y, "tail")
-    well = block.well(rows[0] + rows[1], [tail_tap])
+    tail_taps = [block.tap("ntap1", rows[0][-1].right + 0.9, rows[0][0].y, "tail")]
+    if rows[0][-1].right - rows[0][0].x > 18:
+        # a second tap keeps the far end of a long pair within the latch-up reach of 20 um
+        tail_taps.append(block.tap("ntap1", rows[0][0].x - 1.9, rows[0][0].y, "tail"))
+    well = block.well(rows[0] + rows[1], tail_taps)
 
     # tail source, second-stage load and output pull-up, in their own well beside the pair
     y = rows[0][0].y
@@ -309,7 +314,7 @@ def disc():
                           [(net, row_pins(rows[0], "down")) for net in gate_nets] +
                           [(net, row_pins(upper, "down")) for net in ["VBD", "stage"]])
     middle = block.channel(top_of(rows[0]) + 0.35,
-                           [(net, row_pins(rows[0] + [tail_tap], "up")) for net in ["tail", "TRIMA", "TRIMB"]] +
+                           [(net, row_pins(rows[0] + tail_taps, "up")) for net in ["tail", "TRIMA", "TRIMB"]] +
                            [(net, row_pins(rows[1], "down")) for net in gate_nets])
     third = block.channel(top_of(rows[1]) + 0.35,
                           [(net, row_pins(rows[1] + upper, "up")) for net in ["tail", "TRIMA", "TRIMB", "VDD", "stage", "HIT"]])
@@ -418,10 +423,11 @@ def csa():
         sources.append(block.long_mos("pmos", tail_unit, x, y, drain, "VDD"))
         x = sources[-1].right + 0.36
     sources[-1].pins.append(block.gate_sheet(sources, tail_unit[1], "VBFB", "right"))
-    well = block.well(sources, [vdd_tap])
+    vdd_tap_top = block.tap("ntap1", 0.0, top_of(sources) - 1.0, "VDD")
+    source_well = block.well(sources, [vdd_tap, vdd_tap_top])
 
     # half-tail diode and sink on IN
-    x = well.right + 0.7
+    x = source_well.right + 1.0
     sinks = []
     for drain in ["halfdiode", "halfdiode", "IN"]:
         sinks.append(block.long_mos("nmos", half_diode, x, y, drain, "VSS"))
@@ -457,14 +463,14 @@ def csa():
     middle = block.channel(well.top - 0.31 + 0.35, [(net, row_pins(pmos_row, "up")) for net in mid_nets] +
                            [("IN", row_pins(pmos_row, "up") + row_pins(nmos_row, "down")),
                             ("VBCN", row_pins(nmos_row, "down"))])
-    top_nets = ["fold", "VSS", "OUT", "sinkmid", "tail", "halfdiode", "IN"]
+    top_nets = ["VDD", "fold", "VSS", "OUT", "sinkmid", "tail", "halfdiode", "IN"]
     above = block.channel(max(top_of(sources), top_of(nmos_row)) + 0.35,
-                          [(net, row_pins(nmos_row + sources + sinks, "up")) for net in top_nets])
+                          [(net, row_pins(nmos_row + sources + sinks + [vdd_tap_top], "up")) for net in top_nets])
 
     # risers between channels
     channels = [below, middle, above]
     risers = {}
-    x = sinks[0].x
+    x = source_well.left + 0.5
     for net in ["VDD", "VSS", "OUT", "fold", "tail", "halfdiode"]:
         heights = [h for c in channels for h in c.get(net, [])]
         block.riser(net, x, heights)
@@ -476,8 +482,8 @@ def csa():
 
     # capacitors over the devices
     cap = block.cmim(half_cap, sources[0].x, 4.0)
-    block.bottom_plate("VSS", cap, cap.left + 1.0, cap.bottom - 0.3, below["VSS"][0])
-    block.top_plate("halfdiode", cap, cap.right + 1.6, cap.center().y, above["halfdiode"][0])
+    block.bottom_plate("VSS", cap, cap.right - 1.0, cap.bottom - 0.3, below["VSS"][0])
+    block.top_plate("halfdiode", cap, cap.center().x, cap.bottom - 1.6, below["halfdiode"][0])
     cap = block.cmim(feedback, nmos_row[1].x, top_of(sources) - 0.6 - feedback)
     block.bottom_plate("OUT", cap, cap.left + 0.5, cap.bottom - 0.3, above["OUT"][0])
     block.top_plate("IN", cap, cap.left - 1.6, cap.center().y, above["IN"][0])
