@@ -79,19 +79,23 @@ class Block:
 
     def via(self, bottom, top, x, y, net=None):
         self.place(pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1), x, y)
-        if net is not None:
-            order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-            if bottom in order:
-                for name in order[order.index(bottom):order.index(top) + 1 if top in order else None]:
-                    self.box(name, x - 0.145, y - 0.105, x + 0.145, y + 0.105, net, draw=False)
+        metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+        last = metals.index(top) if top in metals else len(metals) - 1
+        for name in metals[metals.index(bottom):last + 1] if net is not None else []:
+            self.box(name, x - 0.145, y - 0.105, x + 0.145, y + 0.105, net, draw=False)
+
+    def text(self, net, metal, x, y):
+        # snap to the 5 nm grid that the deck asks of pin and text shapes
+        x, y = round(x / 0.005) * 0.005, round(y / 0.005) * 0.005
+        self.cell.shapes(layer(metal, 25)).insert(db.DText(net, db.DTrans(x, y)))
+        return x, y
 
     def label(self, net, metal, x, y):
-        x, y = round(x / 0.005) * 0.005, round(y / 0.005) * 0.005
+        x, y = self.text(net, metal, x, y)
         self.cell.shapes(layer(metal, 2)).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
-        self.cell.shapes(layer(metal, 25)).insert(db.DText(net, db.DTrans(x, y)))
 
     # devices
-    def mos(self, kind, size, x, y, drain, gate, source, contact=None):
+    def mos(self, kind, size, x, y, drain, gate, source):
         """Transistor with its Activ from (x, y); source and drain strips open upward, the gate downward."""
         width, length, fingers = size
         finger_width = width / fingers
@@ -102,12 +106,13 @@ class Block:
             net = source if strip % 2 == 0 else drain
             sx = x + strip * pitch + 0.15
             pins.append(Pin(net, sx, y + finger_width - 0.105, "up"))
+            # pad each strip end, because a narrow strip alone is under the 0.09 um2 Metal1 area
             self.box("Metal1", sx - 0.15, y + finger_width - 0.21, sx + 0.15, y + finger_width + 0.1)
 
         # gate bar and contact below the Activ
         first = x + 0.34
         last = x + 0.34 + (fingers - 1) * pitch + length
-        gx = x + 0.34 + length / 2 + (fingers // 2 - (1 if fingers > 1 else 0)) * pitch if contact is None else x + contact
+        gx = x + 0.34 + length / 2 + max(fingers // 2 - 1, 0) * pitch
         for finger in range(fingers):
             fx = x + 0.34 + finger * pitch
             self.box("GatPoly", fx, y - 0.2, fx + length, y)
@@ -160,7 +165,7 @@ class Block:
         self.place(pcell("cmim", w=um(size), l=um(size)), x, y)
         return db.DBox(x, y, x + size, y + size)
 
-    def bottom_plate(self, net, mim, x, y, track_y):
+    def bottom_plate(self, net, x, y, track_y):
         """Drops the Metal5 plate to a Metal3 track through a stack at (x, y) on the plate rim."""
         self.via("Metal3", "Metal5", x, y, net)
         self.riser(net, x, [y, track_y])
@@ -178,8 +183,8 @@ class Block:
         self.box("Metal2", pin.x - 0.1, pin.y, pin.x + 0.1, y, pin.net)
         self.via("Metal2", "Metal3", pin.x, y, pin.net)
 
-    def track(self, net, y, pins, reach=()):
-        xs = [p.x for p in pins] + list(reach)
+    def track(self, net, y, pins):
+        xs = [p.x for p in pins]
         for pin in pins:
             self.drop(pin, y)
         middle = (min(xs) + max(xs)) / 2
@@ -276,7 +281,7 @@ def disc():
     below = block.channel(down_channel(y, 3), [(net, row_pins(lower, "down")) for net in ["TRIMB", "TRIMA", "stage"]])
 
     # input pair, ABBA over BAAB with a dummy at each end
-    up_nets = ["VSS", "stage", "HIT", "TRIMA", "TRIMB"]
+    up_nets = ["HIT", "stage", "VSS", "TRIMA", "TRIMB"]
     gate_nets = ["INP", "INN", "tail"]
     y = top_of(lower) + channel_height(len(up_nets) + len(gate_nets) + 2)
     halves = {"A": ("TRIMB", "INP"), "B": ("TRIMA", "INN")}
@@ -322,7 +327,7 @@ def disc():
     # risers between channels
     channels = [below, first, middle, third]
     x = 0.5
-    for net in ["tail", "TRIMA", "TRIMB", "INP", "INN", "stage", "HIT"]:
+    for net in ["INP", "INN", "tail", "TRIMA", "TRIMB", "stage", "HIT"]:
         heights = [h for c in channels for h in c.get(net, [])]
         block.riser(net, x, heights)
         x += 0.55
@@ -446,7 +451,8 @@ def csa():
     well = block.well(pmos_row[:-1], pmos_row[-1:])
 
     # input device and output sink
-    mid_nets = ["VSS", "tail", "VDD", "fold", "OUT"]
+    # IN runs between supply and bias tracks, away from OUT and fold
+    mid_nets = ["OUT", "fold", "tail", "VSS", "VDD"]
     y = max(top_of(pmos_row[:-1]), well.top - 0.31) + channel_height(len(mid_nets) + 2) + 0.3
     x = pmos_row[0].x
     nmos_row = []
@@ -463,18 +469,15 @@ def csa():
     middle = block.channel(well.top - 0.31 + 0.35, [(net, row_pins(pmos_row, "up")) for net in mid_nets] +
                            [("IN", row_pins(pmos_row, "up") + row_pins(nmos_row, "down")),
                             ("VBCN", row_pins(nmos_row, "down"))])
-    top_nets = ["VDD", "fold", "VSS", "OUT", "sinkmid", "tail", "halfdiode", "IN"]
+    top_nets = ["IN", "VDD", "fold", "VSS", "OUT", "sinkmid", "tail", "halfdiode"]
     above = block.channel(max(top_of(sources), top_of(nmos_row)) + 0.35,
                           [(net, row_pins(nmos_row + sources + sinks + [vdd_tap_top], "up")) for net in top_nets])
 
     # risers between channels
     channels = [below, middle, above]
-    risers = {}
     x = source_well.left + 0.5
     for net in ["VDD", "VSS", "OUT", "fold", "tail", "halfdiode"]:
-        heights = [h for c in channels for h in c.get(net, [])]
-        block.riser(net, x, heights)
-        risers[net] = x
+        block.riser(net, x, [h for c in channels for h in c.get(net, [])])
         x += 0.55
 
     # IN stays on the side away from the discriminator and the trim lines
@@ -482,16 +485,15 @@ def csa():
 
     # capacitors over the devices
     cap = block.cmim(half_cap, sources[0].x, 4.0)
-    block.bottom_plate("VSS", cap, cap.right - 1.0, cap.bottom - 0.3, below["VSS"][0])
+    block.bottom_plate("VSS", cap.right - 1.0, cap.bottom - 0.3, below["VSS"][0])
     block.top_plate("halfdiode", cap, cap.center().x, cap.bottom - 1.6, below["halfdiode"][0])
     cap = block.cmim(feedback, nmos_row[1].x, top_of(sources) - 0.6 - feedback)
-    block.bottom_plate("OUT", cap, cap.left + 0.5, cap.bottom - 0.3, above["OUT"][0])
+    block.bottom_plate("OUT", cap.left + 0.5, cap.bottom - 0.3, above["OUT"][0])
     block.top_plate("IN", cap, cap.left - 1.6, cap.center().y, above["IN"][0])
     block.feedback = cap
 
     block.ports = {net: [h for c in channels for h in c.get(net, [])]
                    for net in ["IN", "OUT", "VREF", "VBIN", "VBCN", "VBCP", "VBFB", "VDD", "VSS"]}
-    block.risers = risers
     return block
 
 
@@ -502,8 +504,10 @@ def injector():
     inverter_p = (0.6, 0.13, 1)
     switch_n = (0.5, 0.13, 1)
     switch_p = (1, 0.13, 1)
+    test_cap = 3.1
 
     block = Block("injector")
+    block.test_cap = test_cap
 
     # NAND, inverter and switches, p side in its well
     y = 0.0
@@ -587,9 +591,8 @@ def pixel():
         top.box("Metal4", spine[net] - 0.1, min(heights), spine[net] + 0.1, max(heights), net)
 
     # test capacitor beside the feedback capacitor, their top plates joined on TopMetal1 as IN
-    test_cap = 3.1
     feedback = feedback.moved(shift["csa"])
-    test = top.cmim(test_cap, feedback.right + 1.5, feedback.bottom)
+    test = top.cmim(blocks["injector"].test_cap, feedback.right + 1.5, feedback.bottom)
     top.box("TopMetal1", feedback.center().x - 0.63, feedback.center().y - 0.82,
             test.center().x + 0.82, feedback.center().y + 0.82, "IN")
     top.label("IN", "TopMetal1", (feedback.center().x + test.center().x) / 2, feedback.center().y)
@@ -610,16 +613,16 @@ def pixel():
                              ("injector", "TEN", "TEN"), ("injector", "VTPH", "VTPH"), ("injector", "VTPL", "VTPL"),
                              ("disc", "VTHR", "INN"), ("disc", "HIT", "HIT"), ("disc", "VBD", "VBD"),
                              ("trimdac", "T0", "T0"), ("trimdac", "T1", "T1"), ("trimdac", "T2", "T2"),
-                             ("trimdac", "VBDS", "VBDS"), ("disc", "TRIMA", "TRIMA"), ("disc", "TRIMB", "TRIMB")]:
+                             ("trimdac", "VBDS", "VBDS")]:
         x0, x1, y = track_end(name, local, blocks[name].ports[local][0])
         top.box("Metal3", x0, y - 0.1, x0 + 0.4, y + 0.1, net)
         top.label(net, "Metal3", x0 + 0.2, y)
-    for net in ["VDD", "VSS", "OUT"]:
-        y = min(joints[net])
-        top.label(net, "Metal4", spine[net], y)
+    for net in ["VDD", "VSS"]:
+        top.label(net, "Metal4", spine[net], min(joints[net]))
+    top.text("OUT", "Metal4", spine["OUT"], min(joints["OUT"]))
     x0, x1, y = track_end("disc", "tail", blocks["disc"].ports["tail"][0])
     top.box("Metal3", x0, y - 0.1, x0 + 0.4, y + 0.1, "disc.tail")
-    top.cell.shapes(layer("Metal3", 25)).insert(db.DText("tail", db.DTrans(x0 + 0.2, y)))
+    top.text("tail", "Metal3", x0 + 0.2, y)
 
     # spacing check over the whole core
     for name, block in blocks.items():
@@ -645,23 +648,15 @@ CONNECTIONS = {
 
 
 def main():
-    target = os.environ.get("PIXEL_BLOCK", "")
-    if target:
-        block = globals()[target]()
-        for net, heights in block.ports.items():
-            boxes = [b for b in block.wires["Metal3"][net] if abs(b.center().y - heights[0]) < 0.01]
-            block.label(net, "Metal3", boxes[0].center().x, heights[0])
-        problems = block.check()
-        os.makedirs("build/gds", exist_ok=True)
-        layout.write("build/gds/%s.gds" % target)
-        print("wrote build/gds/%s.gds with %d spacing problems" % (target, problems))
-        return
     top = pixel()
     problems = top.check()
     os.makedirs("build/gds", exist_ok=True)
     layout.write("build/gds/pixel.gds")
-    print("wrote build/gds/pixel.gds, %.2f x %.2f um, with %d spacing problems"
-          % (top.cell.dbbox().width(), top.cell.dbbox().height(), problems))
+    box = top.cell.dbbox()
+    print("wrote build/gds/pixel.gds, %.2f x %.2f um" % (box.width(), box.height()))
+    if problems:
+        print("%d spacing problems between nets" % problems)
+        sys.exit(1)
 
 
 main()
