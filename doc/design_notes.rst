@@ -69,6 +69,24 @@ pMOS steering switches in the trim DAC
 LSB read from one half of the pair
    At the trip point the two halves carry unequal currents, so the gm of one half predicted the LSB 5 to 15% low. The block bench uses the differential gm of both halves in series.
 
+Pixel layout
+------------
+
+Buried layer beside the well taps
+   The kit's deck derives a buried n-layer under every NWell wider than 3 um, and the ntap1 cell draws its own. Where a tap sat near a well edge, the two layers left slivers under 1 um (NBL.a) and notches under 1.5 um (NBL.b). Each well is now one rectangle that reaches 1.3 um around each of its taps, so the tap's buried layer lies inside the derived one.
+
+Trim DAC dummies on the bias gate
+   The first trim row shared one gate strip over the units and both dummies, and LVS kept the two dummies as an extra device, because only a device with every terminal on one net is dropped. Each dummy now has its own gate strip on VSS.
+
+Minimum metal areas
+   A contact on a 0.3 um strip, a lone gate contact and a via pad at a track end fell under the 0.09 um2 Metal1 and 0.144 um2 Metal3 minimum areas. Every strip end and gate contact carries a Metal1 pad, and every track is at least 0.8 um long.
+
+Test capacitor far from the feedback capacitor
+   The test capacitor was first drawn over the injector, and a 20 um TopMetal1 strap carried IN over the TP and TEN lines. It now sits beside the feedback capacitor, and the two top plates are joined by a 6 um strap over the amplifier.
+
+IN beside OUT in the amplifier channels
+   The first track order put IN next to OUT and the half-tail diode node, and the extraction gave 0.74 fF from IN to OUT, which adds to the 6.8 fF feedback capacitor, and 3.6 fF to the diode node. IN now runs between the supply and bias tracks, and the extraction gives 0.51 fF and 0.84 fF. The HIT track was moved away from INP in the discriminator for the same reason (0.17 fF to 0.06 fF).
+
 Pixel logic and d_cosim
 -----------------------
 
