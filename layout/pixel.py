@@ -74,8 +74,8 @@ class Block:
         if net is not None:
             self.wires.setdefault(name, {}).setdefault(net, []).append(box)
 
-    def place(self, cell, x, y, rotation=0):
-        self.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, False, x, y)))
+    def place(self, cell, x, y, rotation=0, mirror=False):
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, mirror, x, y)))
 
     def via(self, bottom, top, x, y, net=None):
         self.place(pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1), x, y)
@@ -95,31 +95,40 @@ class Block:
         self.cell.shapes(layer(metal, 2)).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
 
     # devices
-    def mos(self, kind, size, x, y, drain, gate, source):
-        """Transistor with its Activ from (x, y); source and drain strips open upward, the gate downward."""
+    def mos(self, kind, size, x, y, drain, gate, source, flip=False):
+        """Transistor with its Activ from (x, y); source and drain strips open upward and the gate
+        downward, or the other way round when flipped."""
         width, length, fingers = size
         finger_width = width / fingers
         pitch = length + 0.38
-        self.place(pcell(kind, w=um(width), l=um(length), ng=fingers), x, y)
+        self.place(pcell(kind, w=um(width), l=um(length), ng=fingers), x, y + (finger_width if flip else 0), mirror=flip)
+
+        def up(height):
+            return y + finger_width - height if flip else y + height
+
+        def span(name, x0, h0, x1, h1):
+            self.box(name, x0, up(h0), x1, up(h1))
+
+        outward, inward = ("down", "up") if flip else ("up", "down")
         pins = []
         for strip in range(fingers + 1):
             net = source if strip % 2 == 0 else drain
             sx = x + strip * pitch + 0.15
-            pins.append(Pin(net, sx, y + finger_width - 0.105, "up"))
+            pins.append(Pin(net, sx, up(finger_width - 0.105), outward))
             # pad each strip end, because a narrow strip alone is under the 0.09 um2 Metal1 area
-            self.box("Metal1", sx - 0.15, y + finger_width - 0.21, sx + 0.15, y + finger_width + 0.1)
+            span("Metal1", sx - 0.15, finger_width - 0.21, sx + 0.15, finger_width + 0.1)
 
-        # gate bar and contact below the Activ
+        # gate bar and contact on the other side of the Activ
         first = x + 0.34
         last = x + 0.34 + (fingers - 1) * pitch + length
         gx = x + 0.34 + length / 2 + max(fingers // 2 - 1, 0) * pitch
         for finger in range(fingers):
             fx = x + 0.34 + finger * pitch
-            self.box("GatPoly", fx, y - 0.2, fx + length, y)
-        self.box("GatPoly", min(first, gx - 0.15), y - 0.45, max(last, gx + 0.15), y - 0.15)
-        self.place(pcell("via_stack", b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1), gx, y - 0.3)
-        self.box("Metal1", gx - 0.17, y - 0.5, gx + 0.17, y - 0.195)
-        pins.append(Pin(gate, gx, y - 0.3, "down"))
+            span("GatPoly", fx, -0.2, fx + length, 0)
+        span("GatPoly", min(first, gx - 0.15), -0.45, max(last, gx + 0.15), -0.15)
+        self.place(pcell("via_stack", b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1), gx, up(-0.3))
+        span("Metal1", gx - 0.17, -0.5, gx + 0.17, -0.195)
+        pins.append(Pin(gate, gx, up(-0.3), inward))
         return Device(x, y, fingers * pitch + 0.3, finger_width, pins)
 
     def long_mos(self, kind, size, x, y, drain, source):
@@ -450,35 +459,41 @@ def csa():
     pmos_row.append(block.tap("ntap1", x + 0.2, y, "VDD"))
     well = block.well(pmos_row[:-1], pmos_row[-1:])
 
-    # input device and output sink
-    # IN runs between supply and bias tracks, away from OUT and fold
-    mid_nets = ["OUT", "fold", "tail", "VSS", "VDD"]
-    y = max(top_of(pmos_row[:-1]), well.top - 0.31) + channel_height(len(mid_nets) + 2) + 0.3
+    # input device and output sink, flipped so their drains face the pmos row
+    pmos_nets = ["OUT", "fold", "tail", "VSS", "VDD", "IN"]
+    nmos_nets = ["fold", "OUT", "sinkmid", "VSS"]
+    base = max(top_of(pmos_row[:-1]), well.top - 0.31) + 0.35
+    y = base + (len(pmos_nets) + len(nmos_nets) - 1) * PITCH + 0.35
     x = pmos_row[0].x
     nmos_row = []
     for drain, gate, source, size in [("fold", "IN", "VSS", input_size), ("OUT", "VBCN", "sinkmid", sink_top),
                                       ("sinkmid", "VBCN", "VSS", sink_bottom)]:
-        nmos_row.append(block.mos("nmos", size, x, y, drain, gate, source))
+        nmos_row.append(block.mos("nmos", size, x, y, drain, gate, source, flip=True))
         x = nmos_row[-1].right + GAP
-    nmos_row.append(block.tap("ptap1", x, y, "VSS"))
+    nmos_row.append(block.tap("ptap1", x, y, "VSS", "down"))
 
     # channels below, between and above the rows
     lower = [vdd_tap] + sources + sinks + pmos_row
     bottom_nets = ["VDD", "VSS", "VBFB", "halfdiode", "OUT", "VREF", "VBIN", "VBCP"]
     below = block.channel(down_channel(0.0, len(bottom_nets)), [(net, row_pins(lower, "down")) for net in bottom_nets])
-    middle = block.channel(well.top - 0.31 + 0.35, [(net, row_pins(pmos_row, "up")) for net in mid_nets] +
-                           [("IN", row_pins(pmos_row, "up") + row_pins(nmos_row, "down")),
-                            ("VBCN", row_pins(nmos_row, "down"))])
-    top_nets = ["IN", "VDD", "fold", "VSS", "OUT", "sinkmid", "tail", "halfdiode"]
-    above = block.channel(max(top_of(sources), top_of(nmos_row)) + 0.35,
+    middle = block.channel(base, [(net, row_pins(pmos_row, "up")) for net in pmos_nets] +
+                           [(net, row_pins(nmos_row, "down")) for net in nmos_nets])
+    top_nets = ["IN", "VDD", "tail", "halfdiode", "VBCN"]
+    above = block.channel(max(top_of(sources), top_of(nmos_row) + 0.45) + 0.35,
                           [(net, row_pins(nmos_row + sources + sinks + [vdd_tap_top], "up")) for net in top_nets])
 
-    # risers between channels
+    # supplies on the left, signal risers next to their pins
     channels = [below, middle, above]
     x = source_well.left + 0.5
-    for net in ["VDD", "VSS", "OUT", "fold", "tail", "halfdiode"]:
+    for net in ["VDD", "VSS"]:
         block.riser(net, x, [h for c in channels for h in c.get(net, [])])
         x += 0.55
+    block.riser("halfdiode", sources[0].x + half_cap / 2, below["halfdiode"] + above["halfdiode"])
+    block.riser("tail", sources[2].x + tail_unit[0] / 2, middle["tail"] + above["tail"])
+    block.riser("fold", [p.x for p in nmos_row[0].pins if p.net == "fold"][0], middle["fold"])
+    # OUT rises in the gap beside the pair, under the feedback capacitor's own drop
+    out_x = nmos_row[1].x + 0.5
+    block.riser("OUT", out_x, below["OUT"] + middle["OUT"])
 
     # IN stays on the side away from the discriminator and the trim lines
     block.riser("IN", pmos_row[0].x - 0.6, middle["IN"] + above["IN"])
@@ -487,9 +502,9 @@ def csa():
     cap = block.cmim(half_cap, sources[0].x, 4.0)
     block.bottom_plate("VSS", cap.right - 1.0, cap.bottom - 0.3, below["VSS"][0])
     block.top_plate("halfdiode", cap, cap.center().x, cap.bottom - 1.6, below["halfdiode"][0])
-    cap = block.cmim(feedback, nmos_row[1].x, top_of(sources) - 0.6 - feedback)
-    block.bottom_plate("OUT", cap.left + 0.5, cap.bottom - 0.3, above["OUT"][0])
-    block.top_plate("IN", cap, cap.left - 1.6, cap.center().y, above["IN"][0])
+    cap = block.cmim(feedback, nmos_row[1].x, y + 1.0)
+    block.bottom_plate("OUT", out_x, cap.bottom - 0.3, middle["OUT"][-1])
+    block.top_plate("IN", cap, cap.center().x, cap.top + 1.6, above["IN"][0])
     block.feedback = cap
 
     block.ports = {net: [h for c in channels for h in c.get(net, [])]
