@@ -492,7 +492,9 @@ def csa():
     block.riser("tail", sources[2].x + tail_unit[0] / 2, middle["tail"] + above["tail"])
     block.riser("fold", [p.x for p in nmos_row[0].pins if p.net == "fold"][0], middle["fold"])
     # OUT rises in the gap beside the pair, under the feedback capacitor's own drop
-    out_x = nmos_row[1].x + 0.5
+    # the feedback capacitor's plate keeps clear of the filter capacitor's plate
+    feedback_x = max(nmos_row[1].x, sources[0].x + half_cap + 2.0)
+    out_x = feedback_x + 0.5
     block.riser("OUT", out_x, below["OUT"] + middle["OUT"])
 
     # IN stays on the side away from the discriminator and the trim lines
@@ -502,7 +504,7 @@ def csa():
     cap = block.cmim(half_cap, sources[0].x, 4.0)
     block.bottom_plate("VSS", cap.right - 1.0, cap.bottom - 0.3, below["VSS"][0])
     block.top_plate("halfdiode", cap, cap.center().x, cap.bottom - 1.6, below["halfdiode"][0])
-    cap = block.cmim(feedback, nmos_row[1].x, y + 1.0)
+    cap = block.cmim(feedback, feedback_x, y + 1.0)
     block.bottom_plate("OUT", out_x, cap.bottom - 0.3, middle["OUT"][-1])
     block.top_plate("IN", cap, cap.center().x, cap.top + 1.6, above["IN"][0])
     block.feedback = cap
