@@ -359,23 +359,25 @@ def trimdac():
 
     block = Block("trimdac")
 
-    # control inverters, then the switches
+    # switches next to the spine, then the control inverters
     y = 0.0
     x = 0.0
-    lower = []
-    for bit in range(3):
-        lower.append(block.mos("pmos", inverter_p, x, y, "T%dB" % bit, "T%d" % bit, "VDD"))
-        x = lower[-1].right + GAP
-    lower.append(block.tap("ntap1", x + 0.2, y, "VDD"))
-    well = block.well(lower[:-1], lower[-1:])
-    x = well.right + 0.5
-    for bit in range(3):
-        lower.append(block.mos("nmos", inverter_n, x, y, "T%dB" % bit, "T%d" % bit, "VSS"))
-        x = lower[-1].right + GAP
+    lower = [block.tap("ptap1", x, y, "VSS")]
+    x = lower[-1].right + GAP
     for drain, gate, source in switches:
         lower.append(block.mos("nmos", switch_size, x, y, drain, gate, source))
         x = lower[-1].right + GAP
-    lower.append(block.tap("ptap1", x, y, "VSS"))
+    for bit in range(3):
+        lower.append(block.mos("nmos", inverter_n, x, y, "T%dB" % bit, "T%d" % bit, "VSS"))
+        x = lower[-1].right + GAP
+    x += 0.3
+    inverters = []
+    for bit in range(3):
+        inverters.append(block.mos("pmos", inverter_p, x, y, "T%dB" % bit, "T%d" % bit, "VDD"))
+        x = inverters[-1].right + GAP
+    inverters.append(block.tap("ntap1", x + 0.2, y, "VDD"))
+    block.well(inverters[:-1], inverters[-1:])
+    lower += inverters
     gate_nets = ["T0", "T1", "T2", "T0B", "T1B", "T2B", "VDD"]
     below = block.channel(down_channel(y, len(gate_nets)), [(net, row_pins(lower, "down")) for net in gate_nets])
 
