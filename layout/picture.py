@@ -1,6 +1,5 @@
 # Picture of the drawn pixel for doc/pixel_layout.png
 import os
-import sys
 
 import klayout.lay as lay
 
