@@ -85,7 +85,7 @@ Test capacitor far from the feedback capacitor
    The test capacitor was first drawn over the injector, and a 20 um TopMetal1 strap carried IN over the TP and TEN lines. It now sits beside the feedback capacitor, and the two top plates are joined by a 6 um strap over the amplifier.
 
 IN beside OUT in the amplifier channels
-   The first track order put IN next to OUT and the half-tail diode node, and the extraction gave 0.74 fF from IN to OUT, which adds to the 6.8 fF feedback capacitor, and 3.6 fF to the diode node. IN now runs between the supply and bias tracks, and the extraction gives 0.70 fF to OUT and 1.2 fF to the diode node. The HIT track was moved away from INP in the discriminator for the same reason (0.17 fF to 0.06 fF).
+   The first track order put IN next to OUT and the half-tail diode node, and the extraction gave 0.74 fF from IN to OUT, which adds to the 6.8 fF feedback capacitor, and 3.6 fF to the diode node. IN now runs between the supply and bias tracks, and OUT and fold have a supply track between them, so the extraction gives 0.49 fF from IN to OUT, 0.9 fF from OUT to fold and 1.2 fF from IN to the diode node. INP and INN of the discriminator are kept apart by the tail track (OUT to VTHR fell from 3.5 fF to 1.1 fF). The HIT track was moved away from INP in the discriminator for the same reason (0.17 fF to 0.06 fF).
 
 Wiring on the amplifier's fast nodes
    With every riser of the amplifier in one column at its left edge, the extraction gave 37 fF of wiring on OUT, 22 fF on the fold node and 15 fF on the tail, and the noise bench rise grew from 10 ns on the schematic to 18.5 ns at typical. The input device and the output sink are now flipped so that their drains face the pmos row, and each signal riser stands beside its pins, which gives 22, 5 and 8 fF and a rise of 15 ns.

@@ -291,7 +291,7 @@ def disc():
 
     # input pair, ABBA over BAAB with a dummy at each end
     up_nets = ["HIT", "stage", "VSS", "TRIMA", "TRIMB"]
-    gate_nets = ["INP", "INN", "tail"]
+    gate_nets = ["INP", "tail", "INN"]
     y = top_of(lower) + channel_height(len(up_nets) + len(gate_nets) + 2)
     halves = {"A": ("TRIMB", "INP"), "B": ("TRIMA", "INN")}
     rows = []
@@ -462,8 +462,8 @@ def csa():
     well = block.well(pmos_row[:-1], pmos_row[-1:])
 
     # input device and output sink, flipped so their drains face the pmos row
-    pmos_nets = ["OUT", "fold", "tail", "VSS", "VDD", "IN"]
-    nmos_nets = ["fold", "OUT", "sinkmid", "VSS"]
+    pmos_nets = ["OUT", "VSS", "fold", "tail", "VDD", "IN"]
+    nmos_nets = ["sinkmid", "fold", "VSS", "OUT"]
     base = max(top_of(pmos_row[:-1]), well.top - 0.31) + 0.35
     y = base + (len(pmos_nets) + len(nmos_nets) - 1) * PITCH + 0.35
     x = pmos_row[0].x
