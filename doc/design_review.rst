@@ -193,3 +193,38 @@ Reading of the revised plan
      - Moderate
      - The engine and the datasheet name the code and the direction.
      - To come with the trim engine and its bench (``logic_bench``).
+
+Review of the revised discriminator, trim DAC and bias cell
+-----------------------------------------------------------
+
+One reviewer had only the specification and the changed plan of these blocks. The figures below are the reviewer's, by hand or from operating-point runs of single devices and of the bias cell written from the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - At ss_cold the first stage (gm about 16 uS) charges about 23 fF on TRIMA, and a real amplifier pulse stays above the trip point for only 15 to 25 ns, so a pulse must peak 15 to 20 mV (750 to 1,000 e) over the DC threshold to fire. The 50 ns delay goal holds only for a step at the input.
+     - Moderate
+     - The wiring on TRIMA and TRIMB of the drawn pixel is kept short. The range bench sets its thresholds from real pulses, so the offset between the DC noise edge and the pulse threshold is inside its rows, and the 1,400 e setting must stay 5 noise sigma above the noise edge. The pixel model must take that offset from a pulse run, not from the DC edge alone. A first stage at four times the current was not taken, because it costs about 4 uW and needs a unit current three times larger for the same LSB.
+     - ``range_low`` and ``range_high`` on the extracted pixel at every corner, and the printed ``low_margin_sigma``. The model's pulse offset is to come with ``model_agreement``.
+   * - W2
+     - In a 64 x 64 matrix, VBDS carries about 0.74 nF of unit gates and settles with a time constant of about 26 us, so a code load that swings every unit drain dips VBDS by about 17 mV for about 100 us. VTHR through 10 kOhm into about 0.25 nF needs about 10 us a step. The 32-pixel benches cannot show this.
+     - Moderate
+     - The trim procedure waits at least 150 us after each code load and 10 us after each VTHR step before it counts, and the datasheet gives both waits.
+     - To come with the trim engine, its bench (``logic_bench``) and the datasheet.
+   * - W3
+     - Over the crossings the LSB moves by about 32% (2.99 mV at ff_cold with bcs passives to 3.96 mV at ss, 1.08 V, 85 C), because the unit current moves 54 to 61 nA with the drain voltage and the IREF source resistance, and ln(N I1/I2) falls with temperature. At ss_hot the residual LSB/sqrt(12) is 54 to 63 e.
+     - Minor
+     - No change to the circuit. The larger sink mirror that the reviewer proposes to lower the untrimmed spread raises the induced gate noise on IN (a 0.3 by 20 um mirror raised ENC at ff_hot from 115 to 118 e), so it was not taken.
+     - The crossing record in ``doc/crossings.rst`` (trim DAC LSB and DNL at each crossing). The stretch row ``uniformity_stretch`` at the three corners.
+   * - W4
+     - At ss, 1.08 V, -20 C with VTHR at 0.517 V the 4/1 um tail has 0.18 V of Vsd and its current falls to 90% at 0.09 V, so the margin to that point is 0.03 to 0.09 V against the 0.1 V of the plan.
+     - Minor
+     - See the design notes for the change taken, if any, and the tail headroom that the range bench prints at ss_cold.
+     - ``range_high`` at ss_cold and the ss_cold crossing with bcs passives, with the printed ``tail_headroom_mv``.
