@@ -129,6 +129,9 @@ Vectors made in one plot
 Integrated noise
    The range bench took the square root of ``onoise_total`` and read 58 mV of output noise. ngspice already integrates to V rms, so the figure is now used as it is.
 
+Device probe on the extracted pixel
+   The range bench read the tail device's saturation voltage through ``@n.xpix.xdisc.xtail.nsg13_lv_pmos[vdss]``. The extracted pixel renumbers its devices, so that probe gave 0 and voided the run. The bench now reads the saturation voltage from a copy of the tail device on VBD, with its drain held at the highest tail voltage found in the transient.
+
 Tail headroom measure at ff_hot
    The range bench took the tail voltage when OUT crossed 2 mV below the 8,800 e boundary. At code 0 the effective threshold on OUT lies 3.5 LSB below VTHR, and at ff_hot the larger LSB kept OUT from ever reaching that level, so the measure failed and voided the run. The bench now takes the highest tail voltage during the pulse, because the common source follows the lower input and peaks with OUT.
 
