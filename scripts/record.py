@@ -20,7 +20,7 @@ CROSSING_FIGURES = {
     "discharge": ["undershoot_e", "residual_e", "return_half_ns"],
 }
 
-MISMATCH_FIGURES = ["untrimmed_rms_e", "trimmed_rms_e", "predicted_trimmed_rms_e", "span_over_sigma", "lsb_e"]
+MISMATCH_FIGURES = ["untrimmed_rms_e", "trimmed_rms_e", "trimmed_predicted_rms_e", "span_over_sigma", "lsb_e"]
 
 
 class RecordError(Exception):
