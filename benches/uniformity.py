@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
-from trim import MeasureError, converged_rows, dispersion, find_edge, pulse_height  # noqa: E402
+from trim import MeasureError, converged_rows, dispersion, final_dispersion, find_edge, pulse_height  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from pixelbench import (BenchError, code_levels, environment, pixel, pulse_amps,  # noqa: E402
@@ -22,9 +22,11 @@ WINDOW_V = 0.014
 MARGIN_V = 0.005
 LSB_GUESS_V = 0.004
 GAIN_STOP_S = 400e-9
+FINAL_MARGIN_V = 0.010
 
 
-def deck(header, netlist, vdd):
+def array(header, netlist, vdd):
+    """The array netlist, kept the same in both runs so the mismatch draw is the same."""
     pulse_a = pulse_amps(CHARGE_E)
     lines = [
         "raitune threshold uniformity array",
@@ -34,14 +36,25 @@ def deck(header, netlist, vdd):
         *surroundings(vdd),
     ]
     for k in range(PIXELS):
+        code_nodes = [f"code{k}_{bit}" for bit in range(3)]
         lines += [
             f"* pixel {k}",
             f"csensor{k} in{k} 0 100f",
             f"ileak{k} in{k} 0 1n",
             *([f"ipulse{k} in{k} 0 pulse(0 {pulse_a:.6e} {GAIN_PIXELS[k]} 0.1n 0.1n 1.9n 1)"] if k in GAIN_PIXELS else []),
-            pixel(f"xpix{k}", f"in{k}", f"hit{k}"),
+            *[line for node in code_nodes for line in (f"v{node} {node}_src 0 0", f"r{node} {node}_src {node} 1k")],
+            pixel(f"xpix{k}", f"in{k}", f"hit{k}", code_nodes),
         ]
-    hits = " ".join(f"v(hit{k})" for k in range(PIXELS))
+    return lines
+
+
+def hit_vectors():
+    return " ".join(f"v(hit{k})" for k in range(PIXELS))
+
+
+def deck(header, netlist, vdd):
+    lines = array(header, netlist, vdd)
+    hits = hit_vectors()
     outs = " ".join(f"v(xpix{k}.out)" for k in GAIN_PIXELS)
     average = "(" + " + ".join(f"v(hit{k})" for k in range(PIXELS)) + f") / {PIXELS}"
     mean_out = "(" + " + ".join(f"v(xpix{k}.out)[0]" for k in GAIN_PIXELS) + f") / {len(GAIN_PIXELS)}"
@@ -112,8 +125,46 @@ def deck(header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
+def final_deck(header, netlist, vdd, codes, low, high):
+    lines = array(header, netlist, vdd)
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        "",
+        "* sweep once with every pixel at its own code",
+    ]
+    for k, code in enumerate(codes):
+        lines += alter_pixel_code(k, code, vdd)
+    lines += [
+        f"save v(vthr) {hit_vectors()}",
+        f"dc vthrs {low:.6f} {high:.6f} {STEP_V}",
+        f"wrdata final v(vthr) {hit_vectors()}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def alter_pixel_code(pixel_index, code, vdd):
+    return [f"alter vcode{pixel_index}_{bit} dc = {level}" for bit, level in enumerate(code_levels(code, vdd))]
+
+
 def alter_code(code, vdd):
-    return [f"alter vt{bit} dc = {level}" for bit, level in enumerate(code_levels(code, vdd))]
+    return [line for k in range(PIXELS) for line in alter_pixel_code(k, code, vdd)]
+
+
+def sweep_edges(table, vdd, label):
+    """Each pixel's noise edge in one written threshold sweep."""
+    rows = converged_rows(table["v(vthr)"])
+    if len(rows) < len(table["v(vthr)"]):
+        print(f"{label}: {len(table['v(vthr)']) - len(rows)} unconverged sweep points left out", flush=True)
+    vthr = [table["v(vthr)"][row] for row in rows]
+    return [find_edge(vthr, [table[f"v(hit{k})"][row] for row in rows], vdd) for k in range(PIXELS)]
 
 
 def read_table(path):
@@ -152,16 +203,26 @@ def main():
         mean_gain = sum(pixel_gains) / len(pixel_gains)
         edges = [[0.0] * 8 for _ in range(PIXELS)]
         for code in range(8):
-            table = read_table(folder / f"edges{code}")
-            rows = converged_rows(table["v(vthr)"])
-            if len(rows) < len(table["v(vthr)"]):
-                print(f"code {code}: {len(table['v(vthr)']) - len(rows)} unconverged sweep points left out", flush=True)
-            vthr = [table["v(vthr)"][row] for row in rows]
-            for k in range(PIXELS):
-                edges[k][code] = find_edge(vthr, [table[f"v(hit{k})"][row] for row in rows], vdd)
+            for k, edge in enumerate(sweep_edges(read_table(folder / f"edges{code}"), vdd, f"code {code}")):
+                edges[k][code] = edge
         result = dispersion(edges, mean_gain)
     except MeasureError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
+        return 1
+
+    # sweep again at the picked codes, so any interaction between pixels shows
+    predicted = [row[code] for row, code in zip(edges, result["codes"])]
+    low = min(predicted) - FINAL_MARGIN_V
+    high = max(predicted) + FINAL_MARGIN_V
+    print(f"sweeping the array at its picked codes from {low * 1e3:.1f} to {high * 1e3:.1f} mV", flush=True)
+    try:
+        run_ngspice(folder, "final.sp", final_deck(header, netlist, vdd, result["codes"], low, high))
+        final = final_dispersion(sweep_edges(read_table(folder / "final"), vdd, "final"), predicted, mean_gain)
+    except BenchError as error:
+        print(error, file=sys.stderr)
+        return 1
+    except MeasureError as error:
+        print(f"final sweep failed: {error}", file=sys.stderr)
         return 1
 
     lsb_v = sum(abs(row[0] - row[7]) for row in edges) / PIXELS / 7
@@ -170,7 +231,9 @@ def main():
     print(f"lsb_e = {lsb_v / mean_gain:.1f}")
     print(f"target_mv = {result['target_v'] * 1e3:.2f}")
     print(f"untrimmed_rms_e = {result['untrimmed_rms_e']:.1f}")
-    print(f"trimmed_rms_e = {result['trimmed_rms_e']:.1f}")
+    print(f"trimmed_rms_e = {final['trimmed_rms_e']:.1f}")
+    print(f"trimmed_predicted_rms_e = {final['predicted_rms_e']:.1f}")
+    print(f"largest_edge_shift_e = {final['largest_shift_e']:.1f}")
     print(f"span_over_sigma = {result['span_over_sigma']:.2f}")
     print("codes picked (0 to 7): " + " ".join(map(str, histogram)))
     return 0

@@ -95,6 +95,27 @@ def dispersion(edges, gain_v_per_e):
     }
 
 
+def final_dispersion(final_edges, predicted_edges, gain_v_per_e):
+    """Trimmed dispersion read from a sweep with every pixel at its own code.
+
+    final_edges and predicted_edges hold one edge a pixel in volts, the second
+    taken from the per-code sweeps at the picked code. Gives both dispersions
+    in electrons and the largest shift of a pixel's edge between the two.
+    """
+    if not gain_v_per_e > 0:
+        raise MeasureError(f"gain {gain_v_per_e} is not positive")
+    if len(final_edges) != len(predicted_edges):
+        raise MeasureError(f"{len(final_edges)} final edges for {len(predicted_edges)} pixels")
+    if any(math.isnan(edge) for edge in list(final_edges) + list(predicted_edges)):
+        raise MeasureError("an edge is NaN")
+    shifts = [final - predicted for final, predicted in zip(final_edges, predicted_edges)]
+    return {
+        "trimmed_rms_e": sigma(final_edges) / gain_v_per_e,
+        "predicted_rms_e": sigma(predicted_edges) / gain_v_per_e,
+        "largest_shift_e": max(shifts, key=abs) / gain_v_per_e,
+    }
+
+
 def pulse_height(time, out, start_s):
     """Peak of a pulse above the level just before it starts."""
     if len(time) != len(out) or not time:

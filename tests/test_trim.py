@@ -10,7 +10,8 @@ import pytest
 
 SCRIPTS = Path(__file__).resolve().parent.parent / "scripts"
 sys.path.insert(0, str(SCRIPTS))
-from trim import MeasureError, converged_rows, dispersion, equalize, find_edge, linearity, pulse_height  # noqa: E402
+from trim import (MeasureError, converged_rows, dispersion, equalize, final_dispersion, find_edge,  # noqa: E402
+                  linearity, pulse_height)
 
 VDD = 1.2
 LSB = 0.0033
@@ -114,6 +115,37 @@ def test_bad_inputs_fail():
         dispersion([pixel(0.0), pixel(0.001)], 0.0)
     with pytest.raises(MeasureError):
         dispersion([pixel(0.0)], 19e-6)
+
+
+def test_final_dispersion_known_answer():
+    predicted = [0.3150, 0.3160, 0.3140, 0.3150]
+    final = [0.3152, 0.3164, 0.3136, 0.3150]
+    gain = 16e-6
+    result = final_dispersion(final, predicted, gain)
+    final_sigma = math.sqrt(sum((v - 0.31505) ** 2 for v in final) / 3)
+    assert result["trimmed_rms_e"] == pytest.approx(final_sigma / gain)
+    assert result["predicted_rms_e"] == pytest.approx(math.sqrt(2e-6 / 3) / gain)
+    assert result["largest_shift_e"] == pytest.approx(0.0004 / gain)
+    assert final_dispersion(final, predicted, 2 * gain)["trimmed_rms_e"] == pytest.approx(final_sigma / gain / 2)
+
+
+def test_final_dispersion_keeps_the_sign_of_the_largest_shift_in_either_order():
+    predicted = [0.315, 0.315, 0.315]
+    up_first = final_dispersion([0.3155, 0.3142, 0.315], predicted, 16e-6)
+    down_first = final_dispersion([0.3142, 0.3155, 0.315], predicted, 16e-6)
+    assert up_first["largest_shift_e"] == pytest.approx(-0.0008 / 16e-6)
+    assert down_first["largest_shift_e"] == pytest.approx(up_first["largest_shift_e"])
+
+
+def test_final_dispersion_bad_inputs_fail():
+    with pytest.raises(MeasureError):
+        final_dispersion([0.315, 0.316], [0.315], 16e-6)
+    with pytest.raises(MeasureError):
+        final_dispersion([0.315, math.nan], [0.315, 0.316], 16e-6)
+    with pytest.raises(MeasureError):
+        final_dispersion([0.315, 0.316], [0.315, 0.316], 0.0)
+    with pytest.raises(MeasureError):
+        final_dispersion([0.315], [0.315], 16e-6)
 
 
 def test_pulse_height_known_answer():
