@@ -4,12 +4,12 @@ vdddisc vdddisc 0 {vdd}
 vddtrim vddtrim 0 {vdd}
 vddref vddref 0 {vdd}
 
-* bias references
-* the diodes are fed directly, so the figures do not depend on the bias cell
-xrefd vbd vbd vddref vddref sg13_lv_pmos w=4u l=1u ng=1
-ibd vbd 0 1u
-xrefs vbds vbds 0 0 sg13_lv_nmos w=1u l=4u ng=1
-ibds vddref vbds 50n
+* bias cell from a 2 uA reference
+* The tail comes from the Widlar mirror, because the LSB holds over
+* temperature only through it.
+iref vddref iref 2u
+rref vddref iref 10meg
+xbias iref vbin vbcn vbcp vbfb vbd vbds vddref 0 bias
 
 * amplifier output and threshold
 vinp inpsrc 0 dc 0.3 ac 1 pwl(0 0.3 1 0.3)

@@ -21,8 +21,25 @@ xvbinref vbindiode vbindiode VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 xvbinfilter vbindiode VBIN VSS rppd w=0.5u l=192u
 xvbincap VBIN VDD cap_cmim w=36.5u l=36.5u
 
-* VBD, 1 uA discriminator source reference
-xvbd VBD IREF VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
+* constant 1 uA pMOS reference for the trim units and VBCN
+xconst constref IREF VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
+xconstref constref constref VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+
+* VBD, discriminator tail from a Widlar mirror
+* The diode and the eight output devices run in weak inversion, so the
+* resistor carries n UT ln(8 I1 / I2). The pair's gm, I2 / 2 n UT, is then set
+* by the resistor alone and holds the trim LSB over temperature.
+xwidlarfeed widlardiode constref VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+xwidlardiode widlardiode widlardiode VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+xwidlar1 VBD widlardiode widlarsource VSS sg13_lv_nmos w=2u l=1u ng=1
+xwidlar2 VBD widlardiode widlarsource VSS sg13_lv_nmos w=2u l=1u ng=1
+xwidlar3 VBD widlardiode widlarsource VSS sg13_lv_nmos w=2u l=1u ng=1
+xwidlar4 VBD widlardiode widlarsource VSS sg13_lv_nmos w=2u l=1u ng=1
+xwidlar5 VBD widlardiode widlarsource VSS sg13_lv_nmos w=2u l=1u ng=1
+xwidlar6 VBD widlardiode widlarsource VSS sg13_lv_nmos w=2u l=1u ng=1
+xwidlar7 VBD widlardiode widlarsource VSS sg13_lv_nmos w=2u l=1u ng=1
+xwidlar8 VBD widlardiode widlarsource VSS sg13_lv_nmos w=2u l=1u ng=1
+xwidlarres widlarsource VSS VSS rppd w=0.5u l=135u
 xvbdref VBD VBD VDD VDD sg13_lv_pmos w=4u l=1u ng=1
 
 * VBCP, 1 uA cascode replica
@@ -32,8 +49,8 @@ xvbcp VBCP IREF VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
 xvbcpref VBCP VBCP cascodesource VDD sg13_lv_pmos w=4u l=0.5u ng=1
 xvbcpdrop cascodesource VBCP VDD VDD sg13_lv_pmos w=1u l=10u ng=1
 
-* VBCN, 1 uA self-cascode sink replica fed from VBD
-xvbcn vbcndiode VBD VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+* VBCN, 1 uA self-cascode sink replica
+xvbcn vbcndiode constref VDD VDD sg13_lv_pmos w=4u l=1u ng=1
 xvbcntop vbcndiode vbcndiode sinkmid VSS sg13_lv_nmos w=1u l=1u ng=1
 xvbcnbottom sinkmid vbcndiode VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 
@@ -41,8 +58,8 @@ xvbcnbottom sinkmid vbcndiode VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 xvbcnfilter vbcndiode VBCN VSS rppd w=0.5u l=192u
 xvbcncap VBCN VSS cap_cmim w=25.8u l=25.8u
 
-* VBDS, twenty 50 nA units carrying 1 uA from VBD
-xvbds VBDS VBD VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+* VBDS, twenty 50 nA units carrying the constant 1 uA
+xvbds VBDS constref VDD VDD sg13_lv_pmos w=4u l=1u ng=1
 xvbdsref1 VBDS VBDS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 xvbdsref2 VBDS VBDS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 xvbdsref3 VBDS VBDS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
