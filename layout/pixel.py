@@ -267,9 +267,9 @@ def channel_height(count):
 
 def disc():
     tail_size = (4, 1, 1)
-    pair_size = (5, 0.2, 4)
+    pair_size = (4, 0.8, 2)
     dummy_size = (pair_size[0] / pair_size[2], pair_size[1], 1)
-    mirror_size = (2, 2, 1)
+    mirror_size = (2, 4, 1)
     gain_size = (1.5, 0.5, 1)
     load_size = (4, 1, 1)
     inverter_p = (1, 0.13, 1)
@@ -346,7 +346,7 @@ def disc():
 
 
 def trimdac():
-    unit_size = (1.25, 4)
+    unit_size = (1, 4)
     switch_size = (0.5, 0.3, 1)
     inverter_p = (0.3, 0.13, 1)
     inverter_n = (0.3, 0.13, 1)
@@ -422,10 +422,10 @@ def csa():
     sink_top = (1, 1, 1)
     sink_bottom = (1, 4, 1)
     feedback = 2.07
-    tail_unit = (0.5, 20)
+    tail_unit = (0.3, 10)
     pair_out = (4, 1.5, 1)
-    pair_ref = (2, 1.5, 1)
-    half_diode = (0.5, 10)
+    pair_ref = (1.4, 2, 1)
+    half_diode = (0.3, 15)
     half_cap = 9.9
 
     block = Block("csa")
@@ -445,7 +445,7 @@ def csa():
     # half-tail diode and sink on IN
     x = source_well.right + 1.0
     sinks = []
-    for drain in ["halfdiode", "halfdiode", "IN"]:
+    for drain in ["halfdiode", "halfdiode", "halfdiode", "IN"]:
         sinks.append(block.long_mos("nmos", half_diode, x, y, drain, "VSS"))
         x = sinks[-1].right + 0.36
     sinks[0].pins.append(block.gate_sheet(sinks, half_diode[1], "halfdiode", "left"))
