@@ -95,7 +95,7 @@ class Block:
         self.cell.shapes(layer(metal, 2)).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
 
     # devices
-    def mos(self, kind, size, x, y, drain, gate, source, flip=False):
+    def mos(self, kind, size, x, y, drain, gate, source, flip=False, gate_finger=None):
         """Transistor with its Activ from (x, y); source and drain strips open upward and the gate
         downward, or the other way round when flipped."""
         width, length, fingers = size
@@ -121,7 +121,9 @@ class Block:
         # gate bar and contact on the other side of the Activ
         first = x + 0.34
         last = x + 0.34 + (fingers - 1) * pitch + length
-        gx = x + 0.34 + length / 2 + max(fingers // 2 - 1, 0) * pitch
+        if gate_finger is None:
+            gate_finger = max(fingers // 2 - 1, 0)
+        gx = x + 0.34 + length / 2 + gate_finger * pitch
         for finger in range(fingers):
             fx = x + 0.34 + finger * pitch
             span("GatPoly", fx, -0.2, fx + length, 0)
@@ -189,7 +191,11 @@ class Block:
     # wiring
     def drop(self, pin, y):
         self.via("Metal1", "Metal2", pin.x, pin.y, pin.net)
-        self.box("Metal2", pin.x - 0.1, pin.y, pin.x + 0.1, y, pin.net)
+        # carry a short drop back past its pin, because a stub alone is under the 0.144 um2 Metal2 area
+        start = pin.y
+        if abs(y - pin.y) < 0.3:
+            start = y - 0.75 if y > pin.y else y + 0.75
+        self.box("Metal2", pin.x - 0.1, start, pin.x + 0.1, y, pin.net)
         self.via("Metal2", "Metal3", pin.x, y, pin.net)
 
     def track(self, net, y, pins):
@@ -203,10 +209,13 @@ class Block:
         return y
 
     def channel(self, y, groups):
-        """Tracks from y upward, one for each (net, pins) group; returns the track heights by net."""
+        """Tracks from y upward, one for each (net, pins) group, a net of None leaving its slot empty;
+        returns the track heights by net."""
         heights = {}
         for index, (net, pins) in enumerate(groups):
             ty = y + index * PITCH
+            if net is None:
+                continue
             seen, unique = set(), []
             for pin in pins:
                 if pin.net == net and (pin.x, pin.y) not in seen:
@@ -290,27 +299,30 @@ def disc():
     below = block.channel(down_channel(y, 3), [(net, row_pins(lower, "down")) for net in ["TRIMB", "TRIMA", "stage"]])
 
     # input pair, ABBA over BAAB with a dummy at each end
-    up_nets = ["HIT", "stage", "VSS", "TRIMA", "TRIMB"]
+    # The lower row is flipped so that both rows bring their gates into the middle channel, which leaves
+    # OUT and VTHR one short track each, and TRIMA and TRIMB meet the mirror in the first channel.
+    first_nets = ["HIT", "stage", "VSS", "TRIMA", None, "TRIMB", "tail", "VBD"]
     gate_nets = ["INP", "tail", "INN"]
-    y = top_of(lower) + channel_height(len(up_nets) + len(gate_nets) + 2)
+    third_nets = ["TRIMA", "VDD", "TRIMB", "tail", "stage", "HIT"]
+    y = top_of(lower) + channel_height(len(first_nets) + 1)
     halves = {"A": ("TRIMB", "INP"), "B": ("TRIMA", "INN")}
     rows = []
-    for order in ["ABBA", "BAAB"]:
+    for order, flip in [("ABBA", True), ("BAAB", False)]:
         x = 0.0
-        row = [block.mos("pmos", dummy_size, x, y, "tail", "tail", "tail")]
+        row = [block.mos("pmos", dummy_size, x, y, "tail", "tail", "tail", flip)]
         x = row[-1].right - 0.3
         for half in order:
             drain, gate = halves[half]
-            row.append(block.mos("pmos", pair_size, x, y, drain, gate, "tail"))
+            row.append(block.mos("pmos", pair_size, x, y, drain, gate, "tail", flip, 0 if flip else 1))
             x = row[-1].right - 0.3
-        row.append(block.mos("pmos", dummy_size, x, y, "tail", "tail", "tail"))
+        row.append(block.mos("pmos", dummy_size, x, y, "tail", "tail", "tail", flip))
         rows.append(row)
         if len(rows) == 1:
-            y = top_of(row) + channel_height(6)
-    tail_taps = [block.tap("ntap1", rows[0][-1].right + 0.9, rows[0][0].y, "tail")]
+            y = top_of(row) + channel_height(len(gate_nets) + 1)
+    tail_taps = [block.tap("ntap1", rows[0][-1].right + 0.9, rows[0][0].y, "tail", "down")]
     if rows[0][-1].right - rows[0][0].x > 18:
         # a second tap keeps the far end of a long pair within the latch-up reach of 20 um
-        tail_taps.append(block.tap("ntap1", rows[0][0].x - 1.9, rows[0][0].y, "tail"))
+        tail_taps.append(block.tap("ntap1", rows[0][0].x - 1.9, rows[0][0].y, "tail", "down"))
     well = block.well(rows[0] + rows[1], tail_taps)
 
     # tail source, second-stage load and output pull-up, in their own well beside the pair
@@ -324,22 +336,20 @@ def disc():
     upper.append(block.tap("ntap1", x + 0.3, y, "VDD"))
     block.well(upper[:-1], upper[-1:])
 
-    first = block.channel(top_of(lower) + 0.35, [(net, row_pins(lower, "up")) for net in up_nets] +
-                          [(net, row_pins(rows[0], "down")) for net in gate_nets] +
-                          [(net, row_pins(upper, "down")) for net in ["VBD", "stage"]])
-    middle = block.channel(top_of(rows[0]) + 0.35,
-                           [(net, row_pins(rows[0] + tail_taps, "up")) for net in ["tail", "TRIMA", "TRIMB"]] +
-                           [(net, row_pins(rows[1], "down")) for net in gate_nets])
-    third = block.channel(top_of(rows[1]) + 0.35,
-                          [(net, row_pins(rows[1] + upper, "up")) for net in ["tail", "TRIMA", "TRIMB", "VDD", "stage", "HIT"]])
+    # channels below, between and above the pair rows
+    facing = row_pins(lower, "up") + row_pins(rows[0] + tail_taps + upper, "down")
+    first = block.channel(top_of(lower) + 0.35, [(net, facing) for net in first_nets])
+    middle = block.channel(top_of(rows[0]) + 0.35, [(net, row_pins(rows[0], "up") + row_pins(rows[1], "down"))
+                                                    for net in gate_nets])
+    third = block.channel(top_of(rows[1]) + 0.35, [(net, row_pins(rows[1] + upper, "up")) for net in third_nets])
 
-    # risers between channels
+    # risers next to their own pins, TRIMA and TRIMB apart
     channels = [below, first, middle, third]
-    x = 0.5
-    for net in ["INP", "INN", "tail", "TRIMA", "TRIMB", "stage", "HIT"]:
-        heights = [h for c in channels for h in c.get(net, [])]
-        block.riser(net, x, heights)
-        x += 0.55
+    centre = (rows[0][2].right + rows[0][3].x) / 2
+    places = {"TRIMA": centre, "TRIMB": rows[0][1].x + 0.6, "tail": rows[0][-1].right - 0.4,
+              "stage": upper[1].x + 0.6, "HIT": upper[2].x + 0.4}
+    for net, x in places.items():
+        block.riser(net, x, [h for c in channels for h in c.get(net, [])])
     block.ports = {net: [h for c in channels for h in c.get(net, [])]
                    for net in ["INP", "INN", "TRIMA", "TRIMB", "HIT", "VBD", "VDD", "VSS", "tail"]}
     return block
@@ -573,16 +583,16 @@ def pixel():
     top = Block("pixel")
     shift = {}
 
-    # amplifier and injector on the left, trim DAC and discriminator on the right
+    # amplifier and injector on the left, discriminator beside the amplifier and the trim DAC above it
     box = {name: b.cell.dbbox() for name, b in blocks.items()}
     shift["csa"] = db.DVector(-box["csa"].left, -box["csa"].bottom)
     shift["injector"] = db.DVector(shift["csa"].x, box["csa"].top + shift["csa"].y + 0.6 - box["injector"].bottom)
     left = max(box[n].right + shift[n].x for n in ["csa", "injector"])
-    spine_nets = ["VSS", "VDD", "OUT", "TRIMA", "TRIMB"]
+    spine_nets = ["OUT", "VSS", "TRIMA", "VDD", "TRIMB"]
     spine = {net: left + 0.6 + i * 0.55 for i, net in enumerate(spine_nets)}
     right = left + 0.6 + (len(spine_nets) - 1) * 0.55 + 0.6
-    shift["trimdac"] = db.DVector(right - box["trimdac"].left, -box["trimdac"].bottom)
-    shift["disc"] = db.DVector(right - box["disc"].left, box["trimdac"].top + shift["trimdac"].y + 0.6 - box["disc"].bottom)
+    shift["disc"] = db.DVector(right - box["disc"].left, -box["disc"].bottom)
+    shift["trimdac"] = db.DVector(right - box["trimdac"].left, box["disc"].top + shift["disc"].y + 0.6 - box["trimdac"].bottom)
     for name, block in blocks.items():
         top.cell.insert(db.DCellInstArray(block.cell.cell_index(), db.DTrans(shift[name])))
 
@@ -591,14 +601,24 @@ def pixel():
         boxes = [b for b in blocks[name].wires["Metal3"][net] if abs(b.center().y - y) < 0.01]
         return min(b.left for b in boxes) + shift[name].x, max(b.right for b in boxes) + shift[name].x, y + shift[name].y
 
+    def heights(name, local):
+        return [h + shift[name].y for h in blocks[name].ports[local]]
+
+    # join each signal at the pair of track heights closest to each other, to keep the spine short
+    ends = [("csa", "OUT", "OUT"), ("disc", "OUT", "INP"), ("trimdac", "TRIMA", "TRIMA"), ("disc", "TRIMA", "TRIMA"),
+            ("trimdac", "TRIMB", "TRIMB"), ("disc", "TRIMB", "TRIMB")]
+    chosen = {}
+    for first, second in zip(ends[::2], ends[1::2]):
+        pairs = [(abs(a - b), a, b) for a in heights(*first[::2]) for b in heights(*second[::2])]
+        _, chosen[first], chosen[second] = min(pairs)
+    for name, net, local in [("csa", "VSS", "VSS"), ("csa", "VDD", "VDD"), ("injector", "VSS", "VSS"),
+                             ("injector", "VDD", "VDD"), ("trimdac", "VSS", "VSS"), ("trimdac", "VDD", "VDD"),
+                             ("disc", "VSS", "VSS"), ("disc", "VDD", "VDD")]:
+        chosen[(name, net, local)] = heights(name, local)[-1 if name == "csa" else 0]
+
     joints = {net: [] for net in spine_nets}
-    for name, net, local in [("csa", "VSS", "VSS"), ("csa", "VDD", "VDD"), ("csa", "OUT", "OUT"),
-                             ("injector", "VSS", "VSS"), ("injector", "VDD", "VDD"),
-                             ("trimdac", "VSS", "VSS"), ("trimdac", "VDD", "VDD"), ("trimdac", "TRIMA", "TRIMA"),
-                             ("trimdac", "TRIMB", "TRIMB"), ("disc", "VSS", "VSS"), ("disc", "VDD", "VDD"),
-                             ("disc", "OUT", "INP"), ("disc", "TRIMA", "TRIMA"), ("disc", "TRIMB", "TRIMB")]:
-        heights = blocks[name].ports[local]
-        x0, x1, y = track_end(name, local, heights[-1] if name in ("csa", "trimdac") else heights[0])
+    for (name, net, local), y in chosen.items():
+        x0, x1, _ = track_end(name, local, y - shift[name].y)
         x = spine[net]
         if name in ("csa", "injector"):
             top.box("Metal3", x1 - 0.2, y - 0.1, x + 0.145, y + 0.1, net)
