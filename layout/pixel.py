@@ -440,20 +440,9 @@ def csa():
 
     block = Block("csa")
 
-    # discharge tail units and half-tail sources, upright and sharing one gate
+    # half-tail diode and sink on IN, upright and sharing one gate
     y = 0.0
-    vdd_tap = block.tap("ntap1", 0.0, y, "VDD", "down")
-    x = vdd_tap.right + 0.9
-    sources = []
-    for drain in ["tail", "tail", "tail", "halfdiode", "halfdiode"]:
-        sources.append(block.long_mos("pmos", tail_unit, x, y, drain, "VDD"))
-        x = sources[-1].right + 0.36
-    sources[-1].pins.append(block.gate_sheet(sources, tail_unit[1], "VBFB", "right"))
-    vdd_tap_top = block.tap("ntap1", 0.0, top_of(sources) - 1.0, "VDD")
-    source_well = block.well(sources, [vdd_tap, vdd_tap_top])
-
-    # half-tail diode and sink on IN
-    x = source_well.right + 1.0
+    x = 0.0
     sinks = []
     for drain in ["halfdiode", "halfdiode", "halfdiode", "IN"]:
         sinks.append(block.long_mos("nmos", half_diode, x, y, drain, "VSS"))
@@ -461,8 +450,23 @@ def csa():
     sinks[0].pins.append(block.gate_sheet(sinks, half_diode[1], "halfdiode", "left"))
     sinks.append(block.tap("ptap1", x + 0.4, y, "VSS", "down"))
 
+    # half-tail sources and discharge tail units, the tail units last and turned so that the tail
+    # node sits at the bottom beside the pair
+    vdd_tap = block.tap("ntap1", sinks[-1].right + 1.8, y, "VDD", "down")
+    x = vdd_tap.right + 0.9
+    sources = []
+    for drain in ["halfdiode", "halfdiode"]:
+        sources.append(block.long_mos("pmos", tail_unit, x, y, drain, "VDD"))
+        x = sources[-1].right + 0.36
+    for unit in range(3):
+        sources.append(block.long_mos("pmos", tail_unit, x, y, "VDD", "tail"))
+        x = sources[-1].right + 0.36
+    sources[-1].pins.append(block.gate_sheet(sources, tail_unit[1], "VBFB", "right"))
+    vdd_tap_top = block.tap("ntap1", vdd_tap.x, top_of(sources) - 1.0, "VDD")
+    source_well = block.well(sources, [vdd_tap, vdd_tap_top])
+
     # discharge pair, input source and cascode
-    x = sinks[-1].right + 1.2
+    x = source_well.right + 1.2
     pmos_row = []
     for drain, gate, source, size in [("VSS", "OUT", "tail", pair_out), ("IN", "VREF", "tail", pair_ref),
                                       ("fold", "VBIN", "VDD", source_size), ("OUT", "VBCP", "fold", cascode_size)]:
@@ -486,11 +490,11 @@ def csa():
 
     # channels below, between and above the rows
     lower = [vdd_tap] + sources + sinks + pmos_row
-    bottom_nets = ["VDD", "VSS", "VBFB", "halfdiode", "OUT", "VREF", "VBIN", "VBCP"]
+    bottom_nets = ["VDD", "VSS", "halfdiode", "OUT", "VREF", "VBIN", "VBCP", "VBFB", "tail"]
     below = block.channel(down_channel(0.0, len(bottom_nets)), [(net, row_pins(lower, "down")) for net in bottom_nets])
     middle = block.channel(base, [(net, row_pins(pmos_row, "up")) for net in pmos_nets] +
                            [(net, row_pins(nmos_row, "down")) for net in nmos_nets])
-    top_nets = ["IN", "VDD", "tail", "halfdiode", "VBCN"]
+    top_nets = ["IN", "VDD", "halfdiode", "VBCN"]
     above = block.channel(max(top_of(sources), top_of(nmos_row) + 0.45) + 0.35,
                           [(net, row_pins(nmos_row + sources + sinks + [vdd_tap_top], "up")) for net in top_nets])
 
@@ -500,12 +504,13 @@ def csa():
     for net in ["VDD", "VSS"]:
         block.riser(net, x, [h for c in channels for h in c.get(net, [])])
         x += 0.55
-    block.riser("halfdiode", sources[0].x + half_cap / 2, below["halfdiode"] + above["halfdiode"])
-    block.riser("tail", sources[2].x + tail_unit[0] / 2, middle["tail"] + above["tail"])
+    half_x = sinks[1].x + sinks[1].width / 2
+    block.riser("halfdiode", half_x, below["halfdiode"] + above["halfdiode"])
+    block.riser("tail", pmos_row[0].x + 0.15, below["tail"] + middle["tail"])
     block.riser("fold", [p.x for p in nmos_row[0].pins if p.net == "fold"][0], middle["fold"])
     # OUT rises in the gap beside the pair, under the feedback capacitor's own drop
     # the feedback capacitor's plate keeps clear of the filter capacitor's plate
-    feedback_x = max(nmos_row[1].x, sources[0].x + half_cap + 2.0)
+    feedback_x = max(nmos_row[1].x, sinks[0].x + half_cap + 2.0)
     out_x = feedback_x + 0.5
     block.riser("OUT", out_x, below["OUT"] + middle["OUT"])
 
@@ -513,9 +518,9 @@ def csa():
     block.riser("IN", pmos_row[0].x - 0.6, middle["IN"] + above["IN"])
 
     # capacitors over the devices
-    cap = block.cmim(half_cap, sources[0].x, 4.0)
+    cap = block.cmim(half_cap, sinks[0].x, 4.0)
     block.bottom_plate("VSS", cap.right - 1.0, cap.bottom - 0.3, below["VSS"][0])
-    block.top_plate("halfdiode", cap, cap.center().x, cap.bottom - 1.6, below["halfdiode"][0])
+    block.top_plate("halfdiode", cap, half_x, cap.bottom - 1.6, below["halfdiode"][0])
     cap = block.cmim(feedback, feedback_x, y + 1.0)
     block.bottom_plate("OUT", out_x, cap.bottom - 0.3, middle["OUT"][-1])
     block.top_plate("IN", cap, cap.center().x, cap.top + 1.6, above["IN"][0])
