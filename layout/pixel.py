@@ -350,6 +350,7 @@ def disc():
               "stage": upper[1].x + 0.6, "HIT": upper[2].x + 0.4}
     for net, x in places.items():
         block.riser(net, x, [h for c in channels for h in c.get(net, [])])
+    block.places = places
     block.ports = {net: [h for c in channels for h in c.get(net, [])]
                    for net in ["INP", "INN", "TRIMA", "TRIMB", "HIT", "VBD", "VDD", "VSS", "tail"]}
     return block
@@ -364,18 +365,18 @@ def trimdac():
     unit_order = [("u2a", "d2", "VSS"), ("ph1", "dp", "half"), ("p1", "dp", "VSS"), ("u1a", "d1", "VSS"),
                   ("u2b", "d2", "VSS"), ("u0", "d0", "VSS"), ("p3", "dp", "VSS"), ("u2c", "d2", "VSS"),
                   ("u1b", "d1", "VSS"), ("p2", "dp", "VSS"), ("ph2", "half", "VSS"), ("u2d", "d2", "VSS")]
-    switches = [("TRIMA", "T0", "d0"), ("VDD", "T0B", "d0"), ("TRIMA", "T1", "d1"), ("VDD", "T1B", "d1"),
-                ("TRIMA", "T2", "d2"), ("VDD", "T2B", "d2"), ("TRIMB", "VDD", "dp")]
+    switches = [("TRIMB", "VDD", "dp"), ("TRIMA", "T0", "d0"), ("VDD", "T0B", "d0"), ("TRIMA", "T1", "d1"),
+                ("VDD", "T1B", "d1"), ("TRIMA", "T2", "d2"), ("VDD", "T2B", "d2")]
 
     block = Block("trimdac")
 
-    # switches next to the spine, then the control inverters
+    # switches above the discriminator, flipped so that TRIMA and TRIMB face it, then the control inverters
     y = 0.0
     x = 0.0
     lower = [block.tap("ptap1", x, y, "VSS")]
     x = lower[-1].right + GAP
     for drain, gate, source in switches:
-        lower.append(block.mos("nmos", switch_size, x, y, drain, gate, source))
+        lower.append(block.mos("nmos", switch_size, x, y, drain, gate, source, flip=True))
         x = lower[-1].right + GAP
     for bit in range(3):
         lower.append(block.mos("nmos", inverter_n, x, y, "T%dB" % bit, "T%d" % bit, "VSS"))
@@ -388,11 +389,11 @@ def trimdac():
     inverters.append(block.tap("ntap1", x + 0.2, y, "VDD"))
     block.well(inverters[:-1], inverters[-1:])
     lower += inverters
-    gate_nets = ["T0", "T1", "T2", "T0B", "T1B", "T2B", "VDD"]
-    below = block.channel(down_channel(y, len(gate_nets)), [(net, row_pins(lower, "down")) for net in gate_nets])
+    down_nets = ["T0", "T1", "T2", "d0", "d1", "d2", "dp", "TRIMB", "VDD", "TRIMA"]
+    below = block.channel(down_channel(y, len(down_nets)), [(net, row_pins(lower, "down")) for net in down_nets])
 
     # unit row
-    up_nets = ["VDD", "VSS", "T0B", "T1B", "T2B", "TRIMA", "TRIMB", "d0", "d1", "d2", "dp"]
+    up_nets = ["VDD", "VSS", "T0B", "T1B", "T2B", "T0", "T1", "T2"]
     unit_down = ["VSS", "half"]
     y = top_of(lower) + channel_height(len(up_nets) + len(unit_down) + 1)
     left_tap = block.tap("ptap1", 0.0, y, "VSS")
@@ -412,10 +413,10 @@ def trimdac():
                            [(net, row_pins(units, "down")) for net in unit_down + ["VBDS"]])
     above = block.channel(top_of(units) + 0.35, [(net, row_pins(units, "up")) for net in ["d0", "d1", "d2", "dp", "half", "VSS"]])
 
-    # risers between channels
+    # risers between channels, clear of the switches where TRIMA and TRIMB come up from the discriminator
     channels = [below, middle, above]
-    x = 0.5
-    for net in ["VDD", "VSS", "T0B", "T1B", "T2B", "d0", "d1", "d2", "dp", "half"]:
+    x = lower[len(switches) + 1].x + 0.3
+    for net in ["VDD", "VSS", "T0", "T1", "T2", "T0B", "T1B", "T2B", "d0", "d1", "d2", "dp", "half"]:
         heights = [h for c in channels for h in c.get(net, [])]
         if len(heights) > 1:
             block.riser(net, x, heights)
@@ -593,7 +594,7 @@ def pixel():
     shift["csa"] = db.DVector(-box["csa"].left, -box["csa"].bottom)
     shift["injector"] = db.DVector(shift["csa"].x, box["csa"].top + shift["csa"].y + 0.6 - box["injector"].bottom)
     left = max(box[n].right + shift[n].x for n in ["csa", "injector"])
-    spine_nets = ["OUT", "VSS", "TRIMA", "VDD", "TRIMB"]
+    spine_nets = ["OUT", "VSS", "VDD"]
     spine = {net: left + 0.6 + i * 0.55 for i, net in enumerate(spine_nets)}
     right = left + 0.6 + (len(spine_nets) - 1) * 0.55 + 0.6
     shift["disc"] = db.DVector(right - box["disc"].left, -box["disc"].bottom)
@@ -606,20 +607,19 @@ def pixel():
         boxes = [b for b in blocks[name].wires["Metal3"][net] if abs(b.center().y - y) < 0.01]
         return min(b.left for b in boxes) + shift[name].x, max(b.right for b in boxes) + shift[name].x, y + shift[name].y
 
-    def heights(name, local):
+    def levels(name, local):
         return [h + shift[name].y for h in blocks[name].ports[local]]
 
     # join each signal at the pair of track heights closest to each other, to keep the spine short
-    ends = [("csa", "OUT", "OUT"), ("disc", "OUT", "INP"), ("trimdac", "TRIMA", "TRIMA"), ("disc", "TRIMA", "TRIMA"),
-            ("trimdac", "TRIMB", "TRIMB"), ("disc", "TRIMB", "TRIMB")]
+    ends = [("csa", "OUT", "OUT"), ("disc", "OUT", "INP")]
     chosen = {}
     for first, second in zip(ends[::2], ends[1::2]):
-        pairs = [(abs(a - b), a, b) for a in heights(*first[::2]) for b in heights(*second[::2])]
+        pairs = [(abs(a - b), a, b) for a in levels(*first[::2]) for b in levels(*second[::2])]
         _, chosen[first], chosen[second] = min(pairs)
     for name, net, local in [("csa", "VSS", "VSS"), ("csa", "VDD", "VDD"), ("injector", "VSS", "VSS"),
                              ("injector", "VDD", "VDD"), ("trimdac", "VSS", "VSS"), ("trimdac", "VDD", "VDD"),
                              ("disc", "VSS", "VSS"), ("disc", "VDD", "VDD")]:
-        chosen[(name, net, local)] = heights(name, local)[-1 if name == "csa" else 0]
+        chosen[(name, net, local)] = levels(name, local)[-1 if name == "csa" else 0]
 
     joints = {net: [] for net in spine_nets}
     for (name, net, local), y in chosen.items():
@@ -633,6 +633,17 @@ def pixel():
         joints[net].append(y)
     for net, heights in joints.items():
         top.box("Metal4", spine[net] - 0.1, min(heights), spine[net] + 0.1, max(heights), net)
+
+    # TRIMA and TRIMB go straight up from the discriminator's risers into the switch channel above
+    for net in ["TRIMA", "TRIMB"]:
+        x = blocks["disc"].places[net] + shift["disc"].x
+        low = max(levels("disc", net))
+        high = min(levels("trimdac", net))
+        x0, x1, _ = track_end("trimdac", net, high - shift["trimdac"].y)
+        top.box("Metal3", min(x0, x - 0.4), high - 0.1, max(x1, x + 0.4), high + 0.1, net)
+        for y in [low, high]:
+            top.via("Metal3", "Metal4", x, y, net)
+        top.box("Metal4", x - 0.1, low, x + 0.1, high, net)
 
     # test capacitor beside the feedback capacitor, their top plates joined on TopMetal1 as IN
     feedback = feedback.moved(shift["csa"])
