@@ -301,9 +301,9 @@ def disc():
     # input pair, ABBA over BAAB with a dummy at each end
     # The lower row is flipped so that both rows bring their gates into the middle channel, which leaves
     # OUT and VTHR one short track each, and TRIMA and TRIMB meet the mirror in the first channel.
-    first_nets = ["HIT", "stage", "VSS", "TRIMA", None, "TRIMB", "tail", "VBD"]
-    gate_nets = ["INP", "tail", "INN"]
-    third_nets = ["TRIMA", "VDD", "TRIMB", "tail", "stage", "HIT"]
+    first_nets = ["HIT", "stage", "VSS", "TRIMA", None, "TRIMB", "VBD", "tail"]
+    gate_nets = ["INP", None, "tail", None, "INN"]
+    third_nets = ["TRIMA", "VDD", "TRIMB", None, "tail", "stage", "HIT"]
     y = top_of(lower) + channel_height(len(first_nets) + 1)
     halves = {"A": ("TRIMB", "INP"), "B": ("TRIMA", "INN")}
     rows = []
@@ -469,15 +469,17 @@ def csa():
     # discharge pair, input source and cascode
     x = source_well.right + 1.2
     pmos_row = []
-    for drain, gate, source, size in [("VSS", "OUT", "tail", pair_out), ("IN", "VREF", "tail", pair_ref),
-                                      ("fold", "VBIN", "VDD", source_size), ("OUT", "VBCP", "fold", cascode_size)]:
-        pmos_row.append(block.mos("pmos", size, x, y, drain, gate, source))
+    # the OUT device is flipped, so its gate joins OUT above and its source the tail units below
+    for drain, gate, source, size, flip in [("VSS", "OUT", "tail", pair_out, True), ("IN", "VREF", "tail", pair_ref, False),
+                                            ("fold", "VBIN", "VDD", source_size, False),
+                                            ("OUT", "VBCP", "fold", cascode_size, False)]:
+        pmos_row.append(block.mos("pmos", size, x, y, drain, gate, source, flip))
         x = pmos_row[-1].right + GAP
     pmos_row.append(block.tap("ntap1", x + 0.2, y, "VDD"))
     well = block.well(pmos_row[:-1], pmos_row[-1:])
 
     # input device and output sink, flipped so their drains face the pmos row
-    pmos_nets = ["OUT", "VSS", "fold", "tail", "VDD", "IN"]
+    pmos_nets = ["OUT", None, "fold", "tail", "VDD", "IN"]
     nmos_nets = ["sinkmid", "fold", "VSS", "OUT"]
     base = max(top_of(pmos_row[:-1]), well.top - 0.31) + 0.35
     y = base + (len(pmos_nets) + len(nmos_nets) - 1) * PITCH + 0.35
@@ -491,7 +493,7 @@ def csa():
 
     # channels below, between and above the rows
     lower = [vdd_tap] + sources + sinks + pmos_row
-    bottom_nets = ["VDD", "VSS", "halfdiode", "OUT", "VREF", "VBIN", "VBCP", "VBFB", "tail"]
+    bottom_nets = ["VDD", "VSS", "halfdiode", "VREF", "VBIN", "VBCP", "VBFB", "tail"]
     below = block.channel(down_channel(0.0, len(bottom_nets)), [(net, row_pins(lower, "down")) for net in bottom_nets])
     middle = block.channel(base, [(net, row_pins(pmos_row, "up")) for net in pmos_nets] +
                            [(net, row_pins(nmos_row, "down")) for net in nmos_nets])
@@ -507,13 +509,13 @@ def csa():
         x += 0.55
     half_x = sinks[1].x + sinks[1].width / 2
     block.riser("halfdiode", half_x, below["halfdiode"] + above["halfdiode"])
-    block.riser("tail", pmos_row[0].x + 0.15, below["tail"] + middle["tail"])
+    block.riser("tail", pmos_row[1].x + 0.15, below["tail"] + middle["tail"])
     block.riser("fold", [p.x for p in nmos_row[0].pins if p.net == "fold"][0], middle["fold"])
     # OUT rises in the gap beside the pair, under the feedback capacitor's own drop
     # the feedback capacitor's plate keeps clear of the filter capacitor's plate
     feedback_x = max(nmos_row[1].x, sinks[0].x + half_cap + 2.0)
     out_x = feedback_x + 0.5
-    block.riser("OUT", out_x, below["OUT"] + middle["OUT"])
+    block.riser("OUT", out_x, middle["OUT"])
 
     # IN stays on the side away from the discriminator and the trim lines
     block.riser("IN", pmos_row[0].x - 0.6, middle["IN"] + above["IN"])
@@ -614,12 +616,18 @@ def pixel():
     ends = [("csa", "OUT", "OUT"), ("disc", "OUT", "INP")]
     chosen = {}
     for first, second in zip(ends[::2], ends[1::2]):
-        pairs = [(abs(a - b), a, b) for a in levels(*first[::2]) for b in levels(*second[::2])]
+        spine_x = spine[first[1]]
+        pairs = []
+        for a in levels(*first[::2]):
+            for b in levels(*second[::2]):
+                reach = spine_x - track_end(first[0], first[2], a - shift[first[0]].y)[1]
+                reach += track_end(second[0], second[2], b - shift[second[0]].y)[0] - spine_x
+                pairs.append((abs(a - b) + reach, a, b))
         _, chosen[first], chosen[second] = min(pairs)
     for name, net, local in [("csa", "VSS", "VSS"), ("csa", "VDD", "VDD"), ("injector", "VSS", "VSS"),
                              ("injector", "VDD", "VDD"), ("trimdac", "VSS", "VSS"), ("trimdac", "VDD", "VDD"),
                              ("disc", "VSS", "VSS"), ("disc", "VDD", "VDD")]:
-        chosen[(name, net, local)] = levels(name, local)[-1 if name == "csa" else 0]
+        chosen[(name, net, local)] = levels(name, local)[-1 if name in ("csa", "trimdac") else 0]
 
     joints = {net: [] for net in spine_nets}
     for (name, net, local), y in chosen.items():
