@@ -470,9 +470,9 @@ def csa():
     x = source_well.right + 1.2
     pmos_row = []
     # the OUT device is flipped, so its gate joins OUT above and its source the tail units below
-    for drain, gate, source, size, flip in [("VSS", "OUT", "tail", pair_out, True), ("IN", "VREF", "tail", pair_ref, False),
-                                            ("fold", "VBIN", "VDD", source_size, False),
-                                            ("OUT", "VBCP", "fold", cascode_size, False)]:
+    for drain, gate, source, size, flip in [("IN", "VREF", "tail", pair_ref, False), ("VSS", "OUT", "tail", pair_out, True),
+                                            ("OUT", "VBCP", "fold", cascode_size, False),
+                                            ("fold", "VBIN", "VDD", source_size, False)]:
         pmos_row.append(block.mos("pmos", size, x, y, drain, gate, source, flip))
         x = pmos_row[-1].right + GAP
     pmos_row.append(block.tap("ntap1", x + 0.2, y, "VDD"))
@@ -509,7 +509,7 @@ def csa():
         x += 0.55
     half_x = sinks[1].x + sinks[1].width / 2
     block.riser("halfdiode", half_x, below["halfdiode"] + above["halfdiode"])
-    block.riser("tail", pmos_row[1].x + 0.15, below["tail"] + middle["tail"])
+    block.riser("tail", pmos_row[0].x + 0.15, below["tail"] + middle["tail"])
     block.riser("fold", [p.x for p in nmos_row[0].pins if p.net == "fold"][0], middle["fold"])
     # OUT rises in the gap beside the pair, under the feedback capacitor's own drop
     # the feedback capacitor's plate keeps clear of the filter capacitor's plate
