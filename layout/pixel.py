@@ -349,8 +349,14 @@ def disc():
     places = {"TRIMA": centre, "TRIMB": rows[0][1].x + 0.6, "tail": rows[0][-1].right - 0.4,
               "stage": upper[1].x + 0.6, "HIT": upper[2].x + 0.4}
     for net, x in places.items():
-        block.riser(net, x, [h for c in channels for h in c.get(net, [])])
+        block.riser(net, x, [h for c in channels[1:] for h in c.get(net, [])])
     block.places = places
+
+    # mirror and gain gates joined on short risers beside their own devices
+    for net, device in [("TRIMB", lower[1]), ("TRIMA", lower[3])]:
+        gate = [p for p in device.pins if p.net == net and p.direction == "down"][0]
+        block.riser(net, gate.x, below[net] + first[net])
+    block.riser("stage", places["stage"], below["stage"] + first["stage"])
     block.ports = {net: [h for c in channels for h in c.get(net, [])]
                    for net in ["INP", "INN", "TRIMA", "TRIMB", "HIT", "VBD", "VDD", "VSS", "tail"]}
     return block
