@@ -572,7 +572,8 @@ def injector():
     devices.append(block.tap("ptap1", x, y, "VSS"))
 
     up_nets = ["VDD", "VSS", "VTPH", "VTPL", "TPN", "fire", "fire_n", "nandmid"]
-    down_nets = ["TP", "TEN", "fire", "fire_n"]
+    # TP runs farthest from the amplifier's IN and half-tail tracks below, because its edge must not reach IN
+    down_nets = ["TEN", "fire", "fire_n", "TP"]
     below = block.channel(down_channel(y, len(down_nets)), [(net, row_pins(devices, "down")) for net in down_nets])
     above = block.channel(max(top_of(devices[1:]), well.top - 0.31) + 0.35,
                           [(net, row_pins(devices, "up")) for net in up_nets])
