@@ -100,10 +100,56 @@ Test capacitor far from the feedback capacitor
    The test capacitor was first drawn over the injector, and a 20 um TopMetal1 strap carried IN over the TP and TEN lines. It now sits beside the feedback capacitor, and the two top plates are joined by a 6 um strap over the amplifier.
 
 IN beside OUT in the amplifier channels
-   The first track order put IN next to OUT and the half-tail diode node, and the extraction gave 0.74 fF from IN to OUT, which adds to the 6.8 fF feedback capacitor, and 3.6 fF to the diode node. IN now runs between the supply and bias tracks, and OUT and fold have a supply track between them, so the extraction gives 0.49 fF from IN to OUT, 0.9 fF from OUT to fold and 1.2 fF from IN to the diode node. INP and INN of the discriminator are kept apart by the tail track (OUT to VTHR fell from 3.5 fF to 1.1 fF). The HIT track was moved away from INP in the discriminator for the same reason (0.17 fF to 0.06 fF).
+   The first track order put IN next to OUT and the half-tail diode node, and the extraction gave 0.74 fF from IN to OUT, which adds to the 6.8 fF feedback capacitor, and 3.6 fF to the diode node. IN now runs between the supply and bias tracks, and OUT and fold have a supply track between them (now an empty track), so the extraction gave 0.49 fF from IN to OUT, 0.9 fF from OUT to fold and 1.2 fF from IN to the diode node. INP and INN of the discriminator are kept apart by the tail track (OUT to VTHR fell from 3.5 fF to 1.1 fF). The HIT track was moved away from INP in the discriminator for the same reason (0.17 fF to 0.06 fF).
 
 Wiring on the amplifier's fast nodes
    With every riser of the amplifier in one column at its left edge, the extraction gave 37 fF of wiring on OUT, 22 fF on the fold node and 15 fF on the tail, and the noise bench rise grew from 10 ns on the schematic to 18.5 ns at typical. The input device and the output sink are now flipped so that their drains face the pmos row, and each signal riser stands beside its pins, which gives 22, 5 and 8 fF and a rise of 15 ns.
+
+Sizes changed under the drawn core
+   The amplifier's discharge tail and half-tail moved to 0.3 um wide units (three half-tail diodes of 0.3/15 um), the discriminator pair to eight 4/0.8 um devices of two fingers, and the mirror load and trim units to 4 um length. LVS then reported six devices of the wrong size. The size tables at the top of each drawing function were updated and a third diode was drawn, and LVS matched with DRC clean.
+
+Wiring on the signal nodes
+   With the new sizes in the old floorplan, the extraction gave 23.5 fF on OUT, 29.8 fF on TRIMA and 27.0 fF on TRIMB (11.7 fF between them), and 8.8 fF on the amplifier tail. The noise bench on the extracted pixel gave a rise of 16.4 ns at typical. OUT climbed a 13 um spine to the discriminator, TRIMA and TRIMB ran side by side in every channel and in the spine, and the tail units' drains sat at the top of 10 um devices, 12 um above the pair. The floorplan and channels were changed as follows.
+
+   - The discriminator now sits beside the amplifier and the trim DAC above it, so OUT reaches INP over about 2 um of spine.
+   - The lower pair row is flipped, so both rows bring their gates into one channel and INP and VTHR are one short track each.
+   - The trim switches are flipped to face the discriminator, and TRIMA and TRIMB rise straight from the discriminator's risers into the switch channel. They no longer use the spine.
+   - Where TRIMA and TRIMB run side by side, a supply or an empty track lies between them, and their risers stand about 4 um apart.
+   - The mirror and gain gates join TRIMA and TRIMB on short risers beside their own devices.
+   - The tail units are turned so that their drains face the lower channel, and the discharge pair stands beside them. The OUT-side pair device is flipped, so its gate joins OUT in the middle channel.
+   - Empty tracks separate OUT from fold, INP and VTHR from the discriminator tail, and TRIMB from that tail.
+
+   The extraction now gives the wiring below, and the rise on the extracted pixel is back within 12 to 15 ns.
+
+   ===================  ===========  ===========
+   Net                  Before (fF)  Now (fF)
+   ===================  ===========  ===========
+   OUT                  23.5         11.8
+   IN                   9.6          9.0
+   TRIMA                29.8         11.3
+   TRIMB                27.0         11.4
+   TRIMA to TRIMB       11.7         1.1
+   Amplifier tail       8.8          3.0
+   Fold                 4.9          4.5
+   ===================  ===========  ===========
+
+Drops from both sides of one channel
+   Where a channel serves two rows, a drop that comes down from the upper row and one that comes up from the lower row met at the same x. The gate drops of the two pair rows collided for that reason (an A device sits over a B device), and in the first channel a mirror source drop crossed a pair drain drop. The upper pair row now contacts each gate on its second finger, and a channel lists the nets of the lower row first, then the shared nets, then those of the upper row.
+
+Short gate drop under the Metal2 area
+   In the flipped pair row the gate contact lies 0.05 um under its track, and the Metal2 drop fell under the 0.144 um2 minimum area (M2.d). A drop shorter than 0.3 um is now carried back 0.75 um past its pin.
+
+Two joints on one spine via
+   When the trim DAC moved above the discriminator, its lowest VDD track came to the height of another VDD joint, and the two Via3 cuts overlapped (V3.a). The trim DAC joins the spine on its upper VDD track.
+
+Test pulse reaching IN
+   The injector bench on the extracted pixel gave 53 to 76 e with TEN low, against 50 e. TP ran in the injector track nearest the amplifier, 0.6 um above its IN and half-tail tracks, and the extraction gave 0.25 fF from TP to the half-tail node, which sets the sink current on IN. TP now runs in the farthest track and TEN, which holds still during a pulse, in the nearest. The coupling to the half-tail node fell to 4 aF, and the bench gives 23 e at typical.
+
+Shared tracks tried in the middle channels
+   A single VSS track for both rows of the trim DAC and a single OUT track for both rows of the amplifier were tried to save height. In the trim DAC, drops of VSS from both rows met on the shared track and broke the Metal2 and Via2 spacing rules. In the amplifier, OUT rose from 11.8 fF to 12.8 fF, with 1.6 fF to the sink's middle node beside it. Both channels keep a track for each side.
+
+Height of the core
+   The core is 56.2 um wide and 37.3 um high. The discriminator and the trim DAC stand in one column, 18.5 um and 18.3 um high, while the amplifier and the injector need 30.6 um, and the 15 um half-tail diodes set the amplifier's height. The shorter tail units therefore did not lower the core. A core near 30 um high would need the trim units beside their switches, which would widen that column to about 35 um by the row widths.
 
 Pixel logic and d_cosim
 -----------------------

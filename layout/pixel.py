@@ -619,18 +619,15 @@ def pixel():
     def levels(name, local):
         return [h + shift[name].y for h in blocks[name].ports[local]]
 
-    # join each signal at the pair of track heights closest to each other, to keep the spine short
-    ends = [("csa", "OUT", "OUT"), ("disc", "OUT", "INP")]
+    # join OUT at the two tracks that need the least new wire
     chosen = {}
-    for first, second in zip(ends[::2], ends[1::2]):
-        spine_x = spine[first[1]]
-        pairs = []
-        for a in levels(*first[::2]):
-            for b in levels(*second[::2]):
-                reach = spine_x - track_end(first[0], first[2], a - shift[first[0]].y)[1]
-                reach += track_end(second[0], second[2], b - shift[second[0]].y)[0] - spine_x
-                pairs.append((abs(a - b) + reach, a, b))
-        _, chosen[first], chosen[second] = min(pairs)
+    options = []
+    for a in levels("csa", "OUT"):
+        for b in levels("disc", "INP"):
+            reach = spine["OUT"] - track_end("csa", "OUT", a - shift["csa"].y)[1]
+            reach += track_end("disc", "INP", b - shift["disc"].y)[0] - spine["OUT"]
+            options.append((abs(a - b) + reach, a, b))
+    _, chosen[("csa", "OUT", "OUT")], chosen[("disc", "OUT", "INP")] = min(options)
     for name, net, local in [("csa", "VSS", "VSS"), ("csa", "VDD", "VDD"), ("injector", "VSS", "VSS"),
                              ("injector", "VDD", "VDD"), ("trimdac", "VSS", "VSS"), ("trimdac", "VDD", "VDD"),
                              ("disc", "VSS", "VSS"), ("disc", "VDD", "VDD")]:
