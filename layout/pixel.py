@@ -5,6 +5,7 @@ import sys
 import klayout.db as db
 
 PITCH = 0.42
+SHARED = ["TRIMB", "VDD", "TRIMA"]
 GAP = 0.7
 TAP_MARGIN = 1.3
 
@@ -301,9 +302,10 @@ def disc():
     # input pair, ABBA over BAAB with a dummy at each end
     # The lower row is flipped so that both rows bring their gates into the middle channel, which leaves
     # OUT and VTHR one short track each, and TRIMA and TRIMB meet the mirror in the first channel.
-    first_nets = ["HIT", "stage", "VSS", "TRIMA", None, "TRIMB", "VBD", "tail"]
+    first_nets = ["HIT", "stage", "VSS", None, "TRIMA", None, "TRIMB", "VBD", "tail"]
     gate_nets = ["INP", None, "tail", None, "INN"]
-    third_nets = ["TRIMA", "VDD", "TRIMB", None, "tail", "stage", "HIT"]
+    # the top three tracks are shared with the trim switches above, which draw theirs at the same heights
+    third_nets = ["HIT", "stage", "tail", None] + SHARED
     y = top_of(lower) + channel_height(len(first_nets) + 1)
     halves = {"A": ("TRIMB", "INP"), "B": ("TRIMA", "INN")}
     rows = []
@@ -395,7 +397,7 @@ def trimdac():
     inverters.append(block.tap("ntap1", x + 0.2, y, "VDD"))
     block.well(inverters[:-1], inverters[-1:])
     lower += inverters
-    down_nets = ["T0", "T1", "T2", "d0", "d1", "d2", "dp", "TRIMB", "VDD", "TRIMA"]
+    down_nets = SHARED + [None, "dp", "d0", "d1", "d2", "T0", "T1", "T2"]
     below = block.channel(down_channel(y, len(down_nets)), [(net, row_pins(lower, "down")) for net in down_nets])
 
     # unit row
@@ -603,11 +605,19 @@ def pixel():
     shift["csa"] = db.DVector(-box["csa"].left, -box["csa"].bottom)
     shift["injector"] = db.DVector(shift["csa"].x, box["csa"].top + shift["csa"].y + 0.6 - box["injector"].bottom)
     left = max(box[n].right + shift[n].x for n in ["csa", "injector"])
-    spine_nets = ["OUT", "VSS", "VDD"]
+    spine_nets = ["VSS", "VDD"]
     spine = {net: left + 0.6 + i * 0.55 for i, net in enumerate(spine_nets)}
     right = left + 0.6 + (len(spine_nets) - 1) * 0.55 + 0.6
-    shift["disc"] = db.DVector(right - box["disc"].left, -box["disc"].bottom)
-    shift["trimdac"] = db.DVector(right - box["trimdac"].left, box["disc"].top + shift["disc"].y + 0.6 - box["trimdac"].bottom)
+    # the discriminator drops until INP lines up with the amplifier's OUT track nearest the spine, which
+    # costs no height while its column stays the taller one
+    out_tracks = blocks["csa"].ports["OUT"]
+    out_y = max(out_tracks, key=lambda h: max(w.right for w in blocks["csa"].wires["Metal3"]["OUT"]
+                                              if abs(w.center().y - h) < 0.01))
+    shift["disc"] = db.DVector(right - box["disc"].left, out_y + shift["csa"].y - blocks["disc"].ports["INP"][0])
+    # the trim DAC sits low enough that its switch channel and the discriminator's top channel are one
+    lowest = SHARED[0]
+    shift["trimdac"] = db.DVector(right - box["trimdac"].left,
+                                  blocks["disc"].ports[lowest][-1] + shift["disc"].y - blocks["trimdac"].ports[lowest][0])
     for name, block in blocks.items():
         top.cell.insert(db.DCellInstArray(block.cell.cell_index(), db.DTrans(shift[name])))
 
@@ -619,23 +629,23 @@ def pixel():
     def levels(name, local):
         return [h + shift[name].y for h in blocks[name].ports[local]]
 
-    # join OUT at the two tracks that need the least new wire
-    chosen = {}
-    options = []
-    for a in levels("csa", "OUT"):
-        for b in levels("disc", "INP"):
-            reach = spine["OUT"] - track_end("csa", "OUT", a - shift["csa"].y)[1]
-            reach += track_end("disc", "INP", b - shift["disc"].y)[0] - spine["OUT"]
-            options.append((abs(a - b) + reach, a, b))
-    _, chosen[("csa", "OUT", "OUT")], chosen[("disc", "OUT", "INP")] = min(options)
-    for name, net, local in [("csa", "VSS", "VSS"), ("csa", "VDD", "VDD"), ("injector", "VSS", "VSS"),
-                             ("injector", "VDD", "VDD"), ("trimdac", "VSS", "VSS"), ("trimdac", "VDD", "VDD"),
-                             ("disc", "VSS", "VSS"), ("disc", "VDD", "VDD")]:
-        chosen[(name, net, local)] = levels(name, local)[-1 if name in ("csa", "trimdac") else 0]
+    # OUT runs straight across from the amplifier's track to INP on the same height
+    y = out_y + shift["csa"].y
+    out_start = track_end("csa", "OUT", out_y)[1] - 0.2
+    out_end = track_end("disc", "INP", y - shift["disc"].y)[0] + 0.2
+    top.box("Metal3", out_start, y - 0.1, out_end, y + 0.1, "OUT")
 
+    # supplies join the spine on tracks at least 0.6 um apart, so no two Via3 cuts touch
     joints = {net: [] for net in spine_nets}
-    for (name, net, local), y in chosen.items():
-        x0, x1, _ = track_end(name, local, y - shift[name].y)
+    for name, net in [("csa", "VSS"), ("csa", "VDD"), ("injector", "VSS"), ("injector", "VDD"), ("trimdac", "VSS"),
+                      ("trimdac", "VDD"), ("disc", "VSS"), ("disc", "VDD")]:
+        candidates = levels(name, net)
+        if name in ("csa", "trimdac"):
+            candidates.reverse()
+        y = [h for h in candidates if all(abs(h - other) >= 0.6 or abs(h - other) < 0.001 for other in joints[net])][0]
+        if y in joints[net]:
+            continue
+        x0, x1, _ = track_end(name, net, y - shift[name].y)
         x = spine[net]
         if name in ("csa", "injector"):
             top.box("Metal3", x1 - 0.2, y - 0.1, x + 0.145, y + 0.1, net)
@@ -646,16 +656,11 @@ def pixel():
     for net, heights in joints.items():
         top.box("Metal4", spine[net] - 0.1, min(heights), spine[net] + 0.1, max(heights), net)
 
-    # TRIMA and TRIMB go straight up from the discriminator's risers into the switch channel above
+    # TRIMA and TRIMB tracks of both blocks joined into one each on the shared channel
     for net in ["TRIMA", "TRIMB"]:
-        x = blocks["disc"].places[net] + shift["disc"].x
-        low = max(levels("disc", net))
-        high = min(levels("trimdac", net))
-        x0, x1, _ = track_end("trimdac", net, high - shift["trimdac"].y)
-        top.box("Metal3", min(x0, x - 0.4), high - 0.1, max(x1, x + 0.4), high + 0.1, net)
-        for y in [low, high]:
-            top.via("Metal3", "Metal4", x, y, net)
-        top.box("Metal4", x - 0.1, low, x + 0.1, high, net)
+        y = max(levels("disc", net))
+        ends = track_end("disc", net, y - shift["disc"].y)[:2] + track_end("trimdac", net, y - shift["trimdac"].y)[:2]
+        top.box("Metal3", min(ends), y - 0.1, max(ends), y + 0.1, net)
 
     # test capacitor beside the feedback capacitor, their top plates joined on TopMetal1 as IN
     feedback = feedback.moved(shift["csa"])
@@ -686,7 +691,7 @@ def pixel():
         top.label(net, "Metal3", x0 + 0.2, y)
     for net in ["VDD", "VSS"]:
         top.label(net, "Metal4", spine[net], min(joints[net]))
-    top.text("OUT", "Metal4", spine["OUT"], min(joints["OUT"]))
+    top.text("OUT", "Metal3", (out_start + out_end) / 2, out_y + shift["csa"].y)
     x0, x1, y = track_end("disc", "tail", blocks["disc"].ports["tail"][0])
     top.box("Metal3", x0, y - 0.1, x0 + 0.4, y + 0.1, "disc.tail")
     top.text("tail", "Metal3", x0 + 0.2, y)
