@@ -111,24 +111,24 @@ Sizes changed under the drawn core
 Wiring on the signal nodes
    With the new sizes in the old floorplan, the extraction gave 23.5 fF on OUT, 29.8 fF on TRIMA and 27.0 fF on TRIMB (11.7 fF between them), and 8.8 fF on the amplifier tail. The noise bench on the extracted pixel gave a rise of 16.4 ns at typical. OUT climbed a 13 um spine to the discriminator, TRIMA and TRIMB ran side by side in every channel and in the spine, and the tail units' drains sat at the top of 10 um devices, 12 um above the pair. The floorplan and channels were changed as follows.
 
-   - The discriminator now sits beside the amplifier and the trim DAC above it, so OUT reaches INP over about 2 um of spine.
+   - The discriminator now sits beside the amplifier, lowered until INP lines up with the amplifier's OUT track, so OUT runs straight across on one Metal3 track. The trim DAC sits above the discriminator.
    - The lower pair row is flipped, so both rows bring their gates into one channel and INP and VTHR are one short track each.
-   - The trim switches are flipped to face the discriminator, and TRIMA and TRIMB rise straight from the discriminator's risers into the switch channel. They no longer use the spine.
+   - The trim switches are flipped to face the discriminator, and the discriminator's top channel and the switch channel are one channel, in which both blocks draw their TRIMA, TRIMB and VDD tracks at the same heights. TRIMA and TRIMB no longer use the spine.
    - Where TRIMA and TRIMB run side by side, a supply or an empty track lies between them, and their risers stand about 4 um apart.
    - The mirror and gain gates join TRIMA and TRIMB on short risers beside their own devices.
    - The tail units are turned so that their drains face the lower channel, and the discharge pair stands beside them. The OUT-side pair device is flipped, so its gate joins OUT in the middle channel.
    - Empty tracks separate OUT from fold, INP and VTHR from the discriminator tail, and TRIMB from that tail.
 
-   The extraction now gives the wiring below, and the rise on the extracted pixel is back within 12 to 15 ns.
+   The extraction now gives the wiring below, and the noise bench on the extracted pixel gives a rise of 13.1 ns at typical (12.0 ns at ss_cold and 14.6 ns at ff_hot).
 
    ===================  ===========  ===========
    Net                  Before (fF)  Now (fF)
    ===================  ===========  ===========
-   OUT                  23.5         11.8
+   OUT                  23.5         11.3
    IN                   9.6          9.0
-   TRIMA                29.8         11.3
-   TRIMB                27.0         11.4
-   TRIMA to TRIMB       11.7         1.1
+   TRIMA                29.8         10.8
+   TRIMB                27.0         11.5
+   TRIMA to TRIMB       11.7         1.2
    Amplifier tail       8.8          3.0
    Fold                 4.9          4.5
    ===================  ===========  ===========
@@ -139,17 +139,17 @@ Drops from both sides of one channel
 Short gate drop under the Metal2 area
    In the flipped pair row the gate contact lies 0.05 um under its track, and the Metal2 drop fell under the 0.144 um2 minimum area (M2.d). A drop shorter than 0.3 um is now carried back 0.75 um past its pin.
 
-Two joints on one spine via
-   When the trim DAC moved above the discriminator, its lowest VDD track came to the height of another VDD joint, and the two Via3 cuts overlapped (V3.a). The trim DAC joins the spine on its upper VDD track.
+Joints on the spine
+   When the trim DAC moved above the discriminator, two VDD joints came so close on the spine that their Via3 cuts overlapped (V3.a). Each supply now joins the spine on a track at least 0.6 um from the other joints of its net, or not at all where its track is one that has already joined. Once INP lined up with the amplifier's OUT track, the OUT spine shrank to a Metal4 stub under the 0.144 um2 minimum area (M4.d). OUT now runs on Metal3 alone, and its text label stands on that track.
 
 Test pulse reaching IN
-   The injector bench on the extracted pixel gave 53 to 76 e with TEN low, against 50 e. TP ran in the injector track nearest the amplifier, 0.6 um above its IN and half-tail tracks, and the extraction gave 0.25 fF from TP to the half-tail node, which sets the sink current on IN. TP now runs in the farthest track and TEN, which holds still during a pulse, in the nearest. The coupling to the half-tail node fell to 4 aF, and the bench gives 23 e at typical.
+   The injector bench on the extracted pixel gave 53 to 76 e with TEN low, against 50 e. TP ran in the injector track nearest the amplifier, whose top channel holds the IN and half-tail tracks, and the extraction gave 0.25 fF from TP to the half-tail node, which sets the sink current on IN. TP now runs in the farthest track and TEN, which holds still during a pulse, in the nearest. The coupling to the half-tail node fell to 4 aF, and the bench gives 23 e at typical.
 
 Shared tracks tried in the middle channels
    A single VSS track for both rows of the trim DAC and a single OUT track for both rows of the amplifier were tried to save height. In the trim DAC, drops of VSS from both rows met on the shared track and broke the Metal2 and Via2 spacing rules. In the amplifier, OUT rose from 11.8 fF to 12.8 fF, with 1.6 fF to the sink's middle node beside it. Both channels keep a track for each side.
 
 Height of the core
-   The core is 56.2 um wide and 37.3 um high. The discriminator and the trim DAC stand in one column, 18.5 um and 18.3 um high, while the amplifier and the injector need 30.6 um, and the 15 um half-tail diodes set the amplifier's height. The shorter tail units therefore did not lower the core. A core near 30 um high would need the trim units beside their switches, which would widen that column to about 35 um by the row widths.
+   The core is 55.6 um wide and 36.5 um high. The discriminator and the trim DAC stand in one column that is 36.5 um high even with their shared channel, while the amplifier and the injector need 30.6 um, and the 15 um half-tail diodes set the amplifier's height. The shorter tail units therefore did not lower the core. A core near 30 um high would need the trim units beside their switches, which would widen that column to about 35 um by the row widths.
 
 Pixel logic and d_cosim
 -----------------------
