@@ -5,6 +5,7 @@ import sys
 import klayout.db as db
 
 PITCH = 0.42
+SHARED = ["TRIMB", "VDD", "TRIMA"]
 GAP = 0.7
 TAP_MARGIN = 1.3
 
@@ -95,7 +96,7 @@ class Block:
         self.cell.shapes(layer(metal, 2)).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
 
     # devices
-    def mos(self, kind, size, x, y, drain, gate, source, flip=False):
+    def mos(self, kind, size, x, y, drain, gate, source, flip=False, gate_finger=None):
         """Transistor with its Activ from (x, y); source and drain strips open upward and the gate
         downward, or the other way round when flipped."""
         width, length, fingers = size
@@ -121,7 +122,9 @@ class Block:
         # gate bar and contact on the other side of the Activ
         first = x + 0.34
         last = x + 0.34 + (fingers - 1) * pitch + length
-        gx = x + 0.34 + length / 2 + max(fingers // 2 - 1, 0) * pitch
+        if gate_finger is None:
+            gate_finger = max(fingers // 2 - 1, 0)
+        gx = x + 0.34 + length / 2 + gate_finger * pitch
         for finger in range(fingers):
             fx = x + 0.34 + finger * pitch
             span("GatPoly", fx, -0.2, fx + length, 0)
@@ -189,7 +192,11 @@ class Block:
     # wiring
     def drop(self, pin, y):
         self.via("Metal1", "Metal2", pin.x, pin.y, pin.net)
-        self.box("Metal2", pin.x - 0.1, pin.y, pin.x + 0.1, y, pin.net)
+        # carry a short drop back past its pin, because a stub alone is under the 0.144 um2 Metal2 area
+        start = pin.y
+        if abs(y - pin.y) < 0.3:
+            start = y - 0.75 if y > pin.y else y + 0.75
+        self.box("Metal2", pin.x - 0.1, start, pin.x + 0.1, y, pin.net)
         self.via("Metal2", "Metal3", pin.x, y, pin.net)
 
     def track(self, net, y, pins):
@@ -203,10 +210,13 @@ class Block:
         return y
 
     def channel(self, y, groups):
-        """Tracks from y upward, one for each (net, pins) group; returns the track heights by net."""
+        """Tracks from y upward, one for each (net, pins) group, a net of None leaving its slot empty;
+        returns the track heights by net."""
         heights = {}
         for index, (net, pins) in enumerate(groups):
             ty = y + index * PITCH
+            if net is None:
+                continue
             seen, unique = set(), []
             for pin in pins:
                 if pin.net == net and (pin.x, pin.y) not in seen:
@@ -267,9 +277,9 @@ def channel_height(count):
 
 def disc():
     tail_size = (4, 1, 1)
-    pair_size = (5, 0.2, 4)
+    pair_size = (4, 0.8, 2)
     dummy_size = (pair_size[0] / pair_size[2], pair_size[1], 1)
-    mirror_size = (2, 2, 1)
+    mirror_size = (2, 4, 1)
     gain_size = (1.5, 0.5, 1)
     load_size = (4, 1, 1)
     inverter_p = (1, 0.13, 1)
@@ -290,27 +300,31 @@ def disc():
     below = block.channel(down_channel(y, 3), [(net, row_pins(lower, "down")) for net in ["TRIMB", "TRIMA", "stage"]])
 
     # input pair, ABBA over BAAB with a dummy at each end
-    up_nets = ["HIT", "stage", "VSS", "TRIMA", "TRIMB"]
-    gate_nets = ["INP", "tail", "INN"]
-    y = top_of(lower) + channel_height(len(up_nets) + len(gate_nets) + 2)
+    # The lower row is flipped so that both rows bring their gates into the middle channel, which leaves
+    # OUT and VTHR one short track each, and TRIMA and TRIMB meet the mirror in the first channel.
+    first_nets = ["HIT", "stage", "VSS", None, "TRIMA", None, "TRIMB", "VBD", "tail"]
+    gate_nets = ["INP", None, "tail", None, "INN"]
+    # the top three tracks are shared with the trim switches above, which draw theirs at the same heights
+    third_nets = ["HIT", "stage", "tail", None] + SHARED
+    y = top_of(lower) + channel_height(len(first_nets) + 1)
     halves = {"A": ("TRIMB", "INP"), "B": ("TRIMA", "INN")}
     rows = []
-    for order in ["ABBA", "BAAB"]:
+    for order, flip in [("ABBA", True), ("BAAB", False)]:
         x = 0.0
-        row = [block.mos("pmos", dummy_size, x, y, "tail", "tail", "tail")]
+        row = [block.mos("pmos", dummy_size, x, y, "tail", "tail", "tail", flip)]
         x = row[-1].right - 0.3
         for half in order:
             drain, gate = halves[half]
-            row.append(block.mos("pmos", pair_size, x, y, drain, gate, "tail"))
+            row.append(block.mos("pmos", pair_size, x, y, drain, gate, "tail", flip, 0 if flip else 1))
             x = row[-1].right - 0.3
-        row.append(block.mos("pmos", dummy_size, x, y, "tail", "tail", "tail"))
+        row.append(block.mos("pmos", dummy_size, x, y, "tail", "tail", "tail", flip))
         rows.append(row)
         if len(rows) == 1:
-            y = top_of(row) + channel_height(6)
-    tail_taps = [block.tap("ntap1", rows[0][-1].right + 0.9, rows[0][0].y, "tail")]
+            y = top_of(row) + channel_height(len(gate_nets) + 1)
+    tail_taps = [block.tap("ntap1", rows[0][-1].right + 0.9, rows[0][0].y, "tail", "down")]
     if rows[0][-1].right - rows[0][0].x > 18:
         # a second tap keeps the far end of a long pair within the latch-up reach of 20 um
-        tail_taps.append(block.tap("ntap1", rows[0][0].x - 1.9, rows[0][0].y, "tail"))
+        tail_taps.append(block.tap("ntap1", rows[0][0].x - 1.9, rows[0][0].y, "tail", "down"))
     well = block.well(rows[0] + rows[1], tail_taps)
 
     # tail source, second-stage load and output pull-up, in their own well beside the pair
@@ -324,29 +338,34 @@ def disc():
     upper.append(block.tap("ntap1", x + 0.3, y, "VDD"))
     block.well(upper[:-1], upper[-1:])
 
-    first = block.channel(top_of(lower) + 0.35, [(net, row_pins(lower, "up")) for net in up_nets] +
-                          [(net, row_pins(rows[0], "down")) for net in gate_nets] +
-                          [(net, row_pins(upper, "down")) for net in ["VBD", "stage"]])
-    middle = block.channel(top_of(rows[0]) + 0.35,
-                           [(net, row_pins(rows[0] + tail_taps, "up")) for net in ["tail", "TRIMA", "TRIMB"]] +
-                           [(net, row_pins(rows[1], "down")) for net in gate_nets])
-    third = block.channel(top_of(rows[1]) + 0.35,
-                          [(net, row_pins(rows[1] + upper, "up")) for net in ["tail", "TRIMA", "TRIMB", "VDD", "stage", "HIT"]])
+    # channels below, between and above the pair rows
+    facing = row_pins(lower, "up") + row_pins(rows[0] + tail_taps + upper, "down")
+    first = block.channel(top_of(lower) + 0.35, [(net, facing) for net in first_nets])
+    middle = block.channel(top_of(rows[0]) + 0.35, [(net, row_pins(rows[0], "up") + row_pins(rows[1], "down"))
+                                                    for net in gate_nets])
+    third = block.channel(top_of(rows[1]) + 0.35, [(net, row_pins(rows[1] + upper, "up")) for net in third_nets])
 
-    # risers between channels
+    # risers next to their own pins, TRIMA and TRIMB apart
     channels = [below, first, middle, third]
-    x = 0.5
-    for net in ["INP", "INN", "tail", "TRIMA", "TRIMB", "stage", "HIT"]:
-        heights = [h for c in channels for h in c.get(net, [])]
-        block.riser(net, x, heights)
-        x += 0.55
+    centre = (rows[0][2].right + rows[0][3].x) / 2
+    places = {"TRIMA": centre, "TRIMB": rows[0][1].x + 0.6, "tail": rows[0][-1].right - 0.4,
+              "stage": upper[1].x + 0.6, "HIT": upper[2].x + 0.4}
+    for net, x in places.items():
+        block.riser(net, x, [h for c in channels[1:] for h in c.get(net, [])])
+    block.places = places
+
+    # mirror and gain gates joined on short risers beside their own devices
+    for net, device in [("TRIMB", lower[1]), ("TRIMA", lower[3])]:
+        gate = [p for p in device.pins if p.net == net and p.direction == "down"][0]
+        block.riser(net, gate.x, below[net] + first[net])
+    block.riser("stage", places["stage"], below["stage"] + first["stage"])
     block.ports = {net: [h for c in channels for h in c.get(net, [])]
                    for net in ["INP", "INN", "TRIMA", "TRIMB", "HIT", "VBD", "VDD", "VSS", "tail"]}
     return block
 
 
 def trimdac():
-    unit_size = (1.25, 4)
+    unit_size = (1, 4)
     switch_size = (0.5, 0.3, 1)
     inverter_p = (0.3, 0.13, 1)
     inverter_n = (0.3, 0.13, 1)
@@ -354,18 +373,18 @@ def trimdac():
     unit_order = [("u2a", "d2", "VSS"), ("ph1", "dp", "half"), ("p1", "dp", "VSS"), ("u1a", "d1", "VSS"),
                   ("u2b", "d2", "VSS"), ("u0", "d0", "VSS"), ("p3", "dp", "VSS"), ("u2c", "d2", "VSS"),
                   ("u1b", "d1", "VSS"), ("p2", "dp", "VSS"), ("ph2", "half", "VSS"), ("u2d", "d2", "VSS")]
-    switches = [("TRIMA", "T0", "d0"), ("VDD", "T0B", "d0"), ("TRIMA", "T1", "d1"), ("VDD", "T1B", "d1"),
-                ("TRIMA", "T2", "d2"), ("VDD", "T2B", "d2"), ("TRIMB", "VDD", "dp")]
+    switches = [("TRIMB", "VDD", "dp"), ("TRIMA", "T0", "d0"), ("VDD", "T0B", "d0"), ("TRIMA", "T1", "d1"),
+                ("VDD", "T1B", "d1"), ("TRIMA", "T2", "d2"), ("VDD", "T2B", "d2")]
 
     block = Block("trimdac")
 
-    # switches next to the spine, then the control inverters
+    # switches above the discriminator, flipped so that TRIMA and TRIMB face it, then the control inverters
     y = 0.0
     x = 0.0
     lower = [block.tap("ptap1", x, y, "VSS")]
     x = lower[-1].right + GAP
     for drain, gate, source in switches:
-        lower.append(block.mos("nmos", switch_size, x, y, drain, gate, source))
+        lower.append(block.mos("nmos", switch_size, x, y, drain, gate, source, flip=True))
         x = lower[-1].right + GAP
     for bit in range(3):
         lower.append(block.mos("nmos", inverter_n, x, y, "T%dB" % bit, "T%d" % bit, "VSS"))
@@ -378,11 +397,11 @@ def trimdac():
     inverters.append(block.tap("ntap1", x + 0.2, y, "VDD"))
     block.well(inverters[:-1], inverters[-1:])
     lower += inverters
-    gate_nets = ["T0", "T1", "T2", "T0B", "T1B", "T2B", "VDD"]
-    below = block.channel(down_channel(y, len(gate_nets)), [(net, row_pins(lower, "down")) for net in gate_nets])
+    down_nets = SHARED + [None, "dp", "d0", "d1", "d2", "T0", "T1", "T2"]
+    below = block.channel(down_channel(y, len(down_nets)), [(net, row_pins(lower, "down")) for net in down_nets])
 
     # unit row
-    up_nets = ["VDD", "VSS", "T0B", "T1B", "T2B", "TRIMA", "TRIMB", "d0", "d1", "d2", "dp"]
+    up_nets = ["VDD", "VSS", "T0B", "T1B", "T2B", "T0", "T1", "T2"]
     unit_down = ["VSS", "half"]
     y = top_of(lower) + channel_height(len(up_nets) + len(unit_down) + 1)
     left_tap = block.tap("ptap1", 0.0, y, "VSS")
@@ -402,10 +421,10 @@ def trimdac():
                            [(net, row_pins(units, "down")) for net in unit_down + ["VBDS"]])
     above = block.channel(top_of(units) + 0.35, [(net, row_pins(units, "up")) for net in ["d0", "d1", "d2", "dp", "half", "VSS"]])
 
-    # risers between channels
+    # risers between channels, clear of the switches where TRIMA and TRIMB come up from the discriminator
     channels = [below, middle, above]
-    x = 0.5
-    for net in ["VDD", "VSS", "T0B", "T1B", "T2B", "d0", "d1", "d2", "dp", "half"]:
+    x = lower[len(switches) + 1].x + 0.3
+    for net in ["VDD", "VSS", "T0", "T1", "T2", "T0B", "T1B", "T2B", "d0", "d1", "d2", "dp", "half"]:
         heights = [h for c in channels for h in c.get(net, [])]
         if len(heights) > 1:
             block.riser(net, x, heights)
@@ -422,47 +441,53 @@ def csa():
     sink_top = (1, 1, 1)
     sink_bottom = (1, 4, 1)
     feedback = 2.07
-    tail_unit = (0.5, 20)
+    tail_unit = (0.3, 10)
     pair_out = (4, 1.5, 1)
-    pair_ref = (2, 1.5, 1)
-    half_diode = (0.5, 10)
+    pair_ref = (1.4, 2, 1)
+    half_diode = (0.3, 15)
     half_cap = 9.9
 
     block = Block("csa")
 
-    # discharge tail units and half-tail sources, upright and sharing one gate
+    # half-tail diode and sink on IN, upright and sharing one gate
     y = 0.0
-    vdd_tap = block.tap("ntap1", 0.0, y, "VDD", "down")
-    x = vdd_tap.right + 0.9
-    sources = []
-    for drain in ["tail", "tail", "tail", "halfdiode", "halfdiode"]:
-        sources.append(block.long_mos("pmos", tail_unit, x, y, drain, "VDD"))
-        x = sources[-1].right + 0.36
-    sources[-1].pins.append(block.gate_sheet(sources, tail_unit[1], "VBFB", "right"))
-    vdd_tap_top = block.tap("ntap1", 0.0, top_of(sources) - 1.0, "VDD")
-    source_well = block.well(sources, [vdd_tap, vdd_tap_top])
-
-    # half-tail diode and sink on IN
-    x = source_well.right + 1.0
+    x = 0.0
     sinks = []
-    for drain in ["halfdiode", "halfdiode", "IN"]:
+    for drain in ["halfdiode", "halfdiode", "halfdiode", "IN"]:
         sinks.append(block.long_mos("nmos", half_diode, x, y, drain, "VSS"))
         x = sinks[-1].right + 0.36
     sinks[0].pins.append(block.gate_sheet(sinks, half_diode[1], "halfdiode", "left"))
     sinks.append(block.tap("ptap1", x + 0.4, y, "VSS", "down"))
 
+    # half-tail sources and discharge tail units, the tail units last and turned so that the tail
+    # node sits at the bottom beside the pair
+    vdd_tap = block.tap("ntap1", sinks[-1].right + 1.8, y, "VDD", "down")
+    x = vdd_tap.right + 0.9
+    sources = []
+    for drain in ["halfdiode", "halfdiode"]:
+        sources.append(block.long_mos("pmos", tail_unit, x, y, drain, "VDD"))
+        x = sources[-1].right + 0.36
+    for unit in range(3):
+        sources.append(block.long_mos("pmos", tail_unit, x, y, "VDD", "tail"))
+        x = sources[-1].right + 0.36
+    sources[-1].pins.append(block.gate_sheet(sources, tail_unit[1], "VBFB", "right"))
+    vdd_tap_top = block.tap("ntap1", vdd_tap.x, top_of(sources) - 1.0, "VDD")
+    source_well = block.well(sources, [vdd_tap, vdd_tap_top])
+
     # discharge pair, input source and cascode
-    x = sinks[-1].right + 1.2
+    x = source_well.right + 1.2
     pmos_row = []
-    for drain, gate, source, size in [("VSS", "OUT", "tail", pair_out), ("IN", "VREF", "tail", pair_ref),
-                                      ("fold", "VBIN", "VDD", source_size), ("OUT", "VBCP", "fold", cascode_size)]:
-        pmos_row.append(block.mos("pmos", size, x, y, drain, gate, source))
+    # the OUT device is flipped, so its gate joins OUT above and its source the tail units below
+    for drain, gate, source, size, flip in [("IN", "VREF", "tail", pair_ref, False), ("VSS", "OUT", "tail", pair_out, True),
+                                            ("OUT", "VBCP", "fold", cascode_size, False),
+                                            ("fold", "VBIN", "VDD", source_size, False)]:
+        pmos_row.append(block.mos("pmos", size, x, y, drain, gate, source, flip))
         x = pmos_row[-1].right + GAP
     pmos_row.append(block.tap("ntap1", x + 0.2, y, "VDD"))
     well = block.well(pmos_row[:-1], pmos_row[-1:])
 
     # input device and output sink, flipped so their drains face the pmos row
-    pmos_nets = ["OUT", "VSS", "fold", "tail", "VDD", "IN"]
+    pmos_nets = ["OUT", None, "fold", "tail", "VDD", "IN"]
     nmos_nets = ["sinkmid", "fold", "VSS", "OUT"]
     base = max(top_of(pmos_row[:-1]), well.top - 0.31) + 0.35
     y = base + (len(pmos_nets) + len(nmos_nets) - 1) * PITCH + 0.35
@@ -476,11 +501,11 @@ def csa():
 
     # channels below, between and above the rows
     lower = [vdd_tap] + sources + sinks + pmos_row
-    bottom_nets = ["VDD", "VSS", "VBFB", "halfdiode", "OUT", "VREF", "VBIN", "VBCP"]
+    bottom_nets = ["VDD", "VSS", "halfdiode", "VREF", "VBIN", "VBCP", "VBFB", "tail"]
     below = block.channel(down_channel(0.0, len(bottom_nets)), [(net, row_pins(lower, "down")) for net in bottom_nets])
     middle = block.channel(base, [(net, row_pins(pmos_row, "up")) for net in pmos_nets] +
                            [(net, row_pins(nmos_row, "down")) for net in nmos_nets])
-    top_nets = ["IN", "VDD", "tail", "halfdiode", "VBCN"]
+    top_nets = ["IN", "VDD", "halfdiode", "VBCN"]
     above = block.channel(max(top_of(sources), top_of(nmos_row) + 0.45) + 0.35,
                           [(net, row_pins(nmos_row + sources + sinks + [vdd_tap_top], "up")) for net in top_nets])
 
@@ -490,22 +515,23 @@ def csa():
     for net in ["VDD", "VSS"]:
         block.riser(net, x, [h for c in channels for h in c.get(net, [])])
         x += 0.55
-    block.riser("halfdiode", sources[0].x + half_cap / 2, below["halfdiode"] + above["halfdiode"])
-    block.riser("tail", sources[2].x + tail_unit[0] / 2, middle["tail"] + above["tail"])
+    half_x = sinks[1].x + sinks[1].width / 2
+    block.riser("halfdiode", half_x, below["halfdiode"] + above["halfdiode"])
+    block.riser("tail", pmos_row[0].x + 0.15, below["tail"] + middle["tail"])
     block.riser("fold", [p.x for p in nmos_row[0].pins if p.net == "fold"][0], middle["fold"])
     # OUT rises in the gap beside the pair, under the feedback capacitor's own drop
     # the feedback capacitor's plate keeps clear of the filter capacitor's plate
-    feedback_x = max(nmos_row[1].x, sources[0].x + half_cap + 2.0)
+    feedback_x = max(nmos_row[1].x, sinks[0].x + half_cap + 2.0)
     out_x = feedback_x + 0.5
-    block.riser("OUT", out_x, below["OUT"] + middle["OUT"])
+    block.riser("OUT", out_x, middle["OUT"])
 
     # IN stays on the side away from the discriminator and the trim lines
     block.riser("IN", pmos_row[0].x - 0.6, middle["IN"] + above["IN"])
 
     # capacitors over the devices
-    cap = block.cmim(half_cap, sources[0].x, 4.0)
+    cap = block.cmim(half_cap, sinks[0].x, 4.0)
     block.bottom_plate("VSS", cap.right - 1.0, cap.bottom - 0.3, below["VSS"][0])
-    block.top_plate("halfdiode", cap, cap.center().x, cap.bottom - 1.6, below["halfdiode"][0])
+    block.top_plate("halfdiode", cap, half_x, cap.bottom - 1.6, below["halfdiode"][0])
     cap = block.cmim(feedback, feedback_x, y + 1.0)
     block.bottom_plate("OUT", out_x, cap.bottom - 0.3, middle["OUT"][-1])
     block.top_plate("IN", cap, cap.center().x, cap.top + 1.6, above["IN"][0])
@@ -548,7 +574,8 @@ def injector():
     devices.append(block.tap("ptap1", x, y, "VSS"))
 
     up_nets = ["VDD", "VSS", "VTPH", "VTPL", "TPN", "fire", "fire_n", "nandmid"]
-    down_nets = ["TP", "TEN", "fire", "fire_n"]
+    # TP runs farthest from the amplifier's IN and half-tail tracks below, because its edge must not reach IN
+    down_nets = ["TEN", "fire", "fire_n", "TP"]
     below = block.channel(down_channel(y, len(down_nets)), [(net, row_pins(devices, "down")) for net in down_nets])
     above = block.channel(max(top_of(devices[1:]), well.top - 0.31) + 0.35,
                           [(net, row_pins(devices, "up")) for net in up_nets])
@@ -573,16 +600,24 @@ def pixel():
     top = Block("pixel")
     shift = {}
 
-    # amplifier and injector on the left, trim DAC and discriminator on the right
+    # amplifier and injector on the left, discriminator beside the amplifier and the trim DAC above it
     box = {name: b.cell.dbbox() for name, b in blocks.items()}
     shift["csa"] = db.DVector(-box["csa"].left, -box["csa"].bottom)
     shift["injector"] = db.DVector(shift["csa"].x, box["csa"].top + shift["csa"].y + 0.6 - box["injector"].bottom)
     left = max(box[n].right + shift[n].x for n in ["csa", "injector"])
-    spine_nets = ["VSS", "VDD", "OUT", "TRIMA", "TRIMB"]
+    spine_nets = ["VSS", "VDD"]
     spine = {net: left + 0.6 + i * 0.55 for i, net in enumerate(spine_nets)}
     right = left + 0.6 + (len(spine_nets) - 1) * 0.55 + 0.6
-    shift["trimdac"] = db.DVector(right - box["trimdac"].left, -box["trimdac"].bottom)
-    shift["disc"] = db.DVector(right - box["disc"].left, box["trimdac"].top + shift["trimdac"].y + 0.6 - box["disc"].bottom)
+    # the discriminator drops until INP lines up with the amplifier's OUT track nearest the spine, which
+    # costs no height while its column stays the taller one
+    out_tracks = blocks["csa"].ports["OUT"]
+    out_y = max(out_tracks, key=lambda h: max(w.right for w in blocks["csa"].wires["Metal3"]["OUT"]
+                                              if abs(w.center().y - h) < 0.01))
+    shift["disc"] = db.DVector(right - box["disc"].left, out_y + shift["csa"].y - blocks["disc"].ports["INP"][0])
+    # the trim DAC sits low enough that its switch channel and the discriminator's top channel are one
+    lowest = SHARED[0]
+    shift["trimdac"] = db.DVector(right - box["trimdac"].left,
+                                  blocks["disc"].ports[lowest][-1] + shift["disc"].y - blocks["trimdac"].ports[lowest][0])
     for name, block in blocks.items():
         top.cell.insert(db.DCellInstArray(block.cell.cell_index(), db.DTrans(shift[name])))
 
@@ -591,14 +626,26 @@ def pixel():
         boxes = [b for b in blocks[name].wires["Metal3"][net] if abs(b.center().y - y) < 0.01]
         return min(b.left for b in boxes) + shift[name].x, max(b.right for b in boxes) + shift[name].x, y + shift[name].y
 
+    def levels(name, local):
+        return [h + shift[name].y for h in blocks[name].ports[local]]
+
+    # OUT runs straight across from the amplifier's track to INP on the same height
+    y = out_y + shift["csa"].y
+    out_start = track_end("csa", "OUT", out_y)[1] - 0.2
+    out_end = track_end("disc", "INP", y - shift["disc"].y)[0] + 0.2
+    top.box("Metal3", out_start, y - 0.1, out_end, y + 0.1, "OUT")
+
+    # supplies join the spine on tracks at least 0.6 um apart, so no two Via3 cuts touch
     joints = {net: [] for net in spine_nets}
-    for name, net, local in [("csa", "VSS", "VSS"), ("csa", "VDD", "VDD"), ("csa", "OUT", "OUT"),
-                             ("injector", "VSS", "VSS"), ("injector", "VDD", "VDD"),
-                             ("trimdac", "VSS", "VSS"), ("trimdac", "VDD", "VDD"), ("trimdac", "TRIMA", "TRIMA"),
-                             ("trimdac", "TRIMB", "TRIMB"), ("disc", "VSS", "VSS"), ("disc", "VDD", "VDD"),
-                             ("disc", "OUT", "INP"), ("disc", "TRIMA", "TRIMA"), ("disc", "TRIMB", "TRIMB")]:
-        heights = blocks[name].ports[local]
-        x0, x1, y = track_end(name, local, heights[-1] if name in ("csa", "trimdac") else heights[0])
+    for name, net in [("csa", "VSS"), ("csa", "VDD"), ("injector", "VSS"), ("injector", "VDD"), ("trimdac", "VSS"),
+                      ("trimdac", "VDD"), ("disc", "VSS"), ("disc", "VDD")]:
+        candidates = levels(name, net)
+        if name in ("csa", "trimdac"):
+            candidates.reverse()
+        y = [h for h in candidates if all(abs(h - other) >= 0.6 or abs(h - other) < 0.001 for other in joints[net])][0]
+        if y in joints[net]:
+            continue
+        x0, x1, _ = track_end(name, net, y - shift[name].y)
         x = spine[net]
         if name in ("csa", "injector"):
             top.box("Metal3", x1 - 0.2, y - 0.1, x + 0.145, y + 0.1, net)
@@ -608,6 +655,12 @@ def pixel():
         joints[net].append(y)
     for net, heights in joints.items():
         top.box("Metal4", spine[net] - 0.1, min(heights), spine[net] + 0.1, max(heights), net)
+
+    # TRIMA and TRIMB tracks of both blocks joined into one each on the shared channel
+    for net in ["TRIMA", "TRIMB"]:
+        y = max(levels("disc", net))
+        ends = track_end("disc", net, y - shift["disc"].y)[:2] + track_end("trimdac", net, y - shift["trimdac"].y)[:2]
+        top.box("Metal3", min(ends), y - 0.1, max(ends), y + 0.1, net)
 
     # test capacitor beside the feedback capacitor, their top plates joined on TopMetal1 as IN
     feedback = feedback.moved(shift["csa"])
@@ -638,7 +691,7 @@ def pixel():
         top.label(net, "Metal3", x0 + 0.2, y)
     for net in ["VDD", "VSS"]:
         top.label(net, "Metal4", spine[net], min(joints[net]))
-    top.text("OUT", "Metal4", spine["OUT"], min(joints["OUT"]))
+    top.text("OUT", "Metal3", (out_start + out_end) / 2, out_y + shift["csa"].y)
     x0, x1, y = track_end("disc", "tail", blocks["disc"].ports["tail"][0])
     top.box("Metal3", x0, y - 0.1, x0 + 0.4, y + 0.1, "disc.tail")
     top.text("tail", "Metal3", x0 + 0.2, y)
