@@ -60,6 +60,15 @@ A faster discriminator that was not taken
 Trim span against the untrimmed spread
    With the baseline spread cut, the untrimmed sigma is 230 to 255 e at every corner, above the 190 e budget, and units equal to the 50 nA VBDS reference spanned only 4.1 to 5.8 sigma at ss_cold and typical. The units are now 1.25 times the reference. That meets six sigma at typical and ff_hot, and leaves ss_cold near 5.6 sigma. A larger unit would lift the trimmed dispersion at ff_hot, where the LSB is largest because gm falls as temperature rises, towards the 100 e limit.
 
+Trim LSB that followed absolute temperature
+   A constant unit current over the weak-inversion gm of a pair on a constant 1 uA tail gave an LSB of 227 to 257 e at ss_cold and 277 to 305 e at ff_hot (uniformity), so the span was smallest at -20 C and the residual largest at 85 C. The tail now comes from a Widlar mirror in the bias cell, and VBDS and VBCN from a constant pMOS reference of their own. The trim DAC bench reads an LSB of 3.45 to 3.64 mV at the three corners.
+
+Trim units longer than their reference
+   Units of 2/8 um against the 1/4 um VBDS diodes carried 1.6 to 2 times the intended current, because these long devices follow both their length and their drain voltage strongly. The LSB then ran from 4.3 mV at ff_hot to about 8 mV at ss_cold, and the steps of the top codes grew to 30 mV as the trim current took a large share of the tail. The units keep the 4 um length of the reference.
+
+Delay of the larger pair
+   A pair of 8/0.4 um devices with a 2/4 um mirror load halved the discriminator's offset sigma but took 86 ns at 10 mV overdrive at ss_cold (disc), against 56 ns for the first circuit. A 1/6 um load took 84 ns and a 2/8 um load 108 ns, because TRIMA slews from ground on only gm times the overdrive and the mirror settles through its own gate capacitance. The pair is now 4/0.8 um in 2 um fingers, whose drains load TRIMA less. The delay is 59 ns at typical, 70 ns at ss_cold and 49 ns at ff_hot, still above the 50 ns budget at the first two.
+
 Unconverged DC points in the array
    At ss_cold a few DC points of the array sweeps came back with some comparators high between two points where they were low, after ngspice's gmin stepping failed. The edge finder refused them as a rising HIT and the sample gave no figure. Such a point also stands off the smooth VTHR sweep by about 5 uV, because the unconverged solution drives current through the 10 kOhm source resistance, while a converged point draws only gate leakage. A point that stands off the mean of its neighbours by more than 1% of the step is now left out and reported.
 
