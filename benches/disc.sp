@@ -123,7 +123,13 @@ let lsb_from_gm_mv = unit_na/gm_us
 print gm_us unit_na lsb_from_gm_mv
 print v(trima) v(trimb)
 
-* measure the input capacitance at the code 3 trip point
+* measure the input capacitance at rest, 50 mV below the code 3 trip point
+* At the trip point the second stage and the inverter are at their own trip,
+* and their swing fed back through the load's gate overlap onto VBD swamps
+* the input current.
+let rest = $trip3 - 0.05
+alter vinp dc = $&rest
+op
 ac lin 1 1meg 1meg
 let cin_ff = imag(-i(vinp))/(2*pi*1e6)*1e15 - 5
 print cin_ff

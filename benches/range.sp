@@ -15,7 +15,7 @@ xpix in vref vthr vtph vtpl tp ten t0 t1 t2 hit vbin vbcn vbcp vbfb vbd vbds vdd
 * copy of the discriminator tail device (xtail in the disc cell)
 * The drawn pixel's devices are renumbered after extraction, so the saturation
 * voltage is read from this copy on VBD with its drain at the measured tail.
-xtailcopy copy_drain vbd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xtailcopy copy_drain vbd vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 vcopy copy_drain 0 0.7
 
 .control

@@ -40,7 +40,7 @@ xwidlar6 VBD widlardiode widlarsource VSS sg13_lv_nmos w=2u l=1u ng=1
 xwidlar7 VBD widlardiode widlarsource VSS sg13_lv_nmos w=2u l=1u ng=1
 xwidlar8 VBD widlardiode widlarsource VSS sg13_lv_nmos w=2u l=1u ng=1
 xwidlarres widlarsource VSS VSS rppd w=0.5u l=135u
-xvbdref VBD VBD VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+xvbdref VBD VBD VDD VDD sg13_lv_pmos w=16u l=1u ng=2
 
 * VBCP, 1 uA cascode replica
 * The long top device stands in for the input-branch source, so the pixel

@@ -2,7 +2,7 @@
 .subckt disc INP INN TRIMA TRIMB HIT VBD VDD VSS
 
 * tail, 0.9 to 1.6 uA from the Widlar reference
-xtail tail VBD VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+xtail tail VBD VDD VDD sg13_lv_pmos w=16u l=1u ng=2
 
 * input pair in ABBA halves, well tied to the tail node
 * 13 um2 a side sets the offset. The channel is long rather than wide, because
@@ -25,7 +25,7 @@ xla TRIMA TRIMB VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 * gain stage, the tail current
 * small gate, because TRIMA slews at only gm times the overdrive
 xgain stage TRIMA VSS VSS sg13_lv_nmos w=1.5u l=0.5u ng=1
-xload stage VBD VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+xload stage VBD VDD VDD sg13_lv_pmos w=16u l=1u ng=2
 
 * output inverter
 xhp HIT stage VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1

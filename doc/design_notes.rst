@@ -87,6 +87,12 @@ Delay of the larger pair
 Unconverged DC points in the array
    At ss_cold a few DC points of the array sweeps came back with some comparators high between two points where they were low, after ngspice's gmin stepping failed. The edge finder refused them as a rising HIT and the sample gave no figure. Such a point also stands off the smooth VTHR sweep by about 5 uV, because the unconverged solution drives current through the 10 kOhm source resistance, while a converged point draws only gate leakage. A point that stands off the mean of its neighbours by more than 1% of the step is now left out and reported.
 
+Tail headroom at the slow and cold crossing
+   The crossing run at ss, 1.08 V, -20 C with bcs passives, where the gain and so the top of the threshold window are highest, left the 4/1 um tail only 91 mV from saturation with VTHR at the 8,800 e boundary (range bench), against 100 mV in the plan. The tail, the VBD diode and the second-stage load are now 16/1 um in two fingers, which gives 106 mV there and 143 mV at ss_cold on the extracted pixel. The drawn core grew from 55.6 to 58.4 um in width.
+
+Input capacitance read at the trip point
+   With the wider second-stage load, the disc bench read a negative input capacitance, because it took the 1 MHz input current with the discriminator at its trip point. There the second stage and the inverter have a large gain, and their swing couples back through the load's gate overlap onto the bench's single VBD line. The bench now reads the capacitance 50 mV below the trip point, 21 fF at typical.
+
 pMOS steering switches in the trim DAC
    pMOS switches were tried to keep the unit sinks out of triode, but a switch into a 0.27 V node gets no Vsg from a grounded gate and never conducted. The DAC uses nMOS switches.
 

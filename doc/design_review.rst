@@ -226,5 +226,5 @@ One reviewer had only the specification and the changed plan of these blocks. Th
    * - W4
      - At ss, 1.08 V, -20 C with VTHR at 0.517 V the 4/1 um tail has 0.18 V of Vsd and its current falls to 90% at 0.09 V, so the margin to that point is 0.03 to 0.09 V against the 0.1 V of the plan.
      - Minor
-     - See the design notes for the change taken, if any, and the tail headroom that the range bench prints at ss_cold.
-     - ``range_high`` at ss_cold and the ss_cold crossing with bcs passives, with the printed ``tail_headroom_mv``.
+     - The tail, the VBD diode and the second-stage load are 16/1 um (two 8 um fingers), which lowers the tail's saturation voltage at the same current. The crossing at ss, 1.08 V, -20 C with bcs passives had shown 91 mV of headroom with the 4/1 um tail, and shows 106 mV with the wider one.
+     - ``range_high`` at ss_cold, the printed ``tail_headroom_mv``, and the ss_cold crossing with bcs passives in ``doc/crossings.rst``.

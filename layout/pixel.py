@@ -276,12 +276,12 @@ def channel_height(count):
 
 
 def disc():
-    tail_size = (4, 1, 1)
+    tail_size = (16, 1, 2)
     pair_size = (4, 0.8, 2)
     dummy_size = (pair_size[0] / pair_size[2], pair_size[1], 1)
     mirror_size = (2, 4, 1)
     gain_size = (1.5, 0.5, 1)
-    load_size = (4, 1, 1)
+    load_size = (16, 1, 2)
     inverter_p = (1, 0.13, 1)
     inverter_n = (0.5, 0.13, 1)
 
