@@ -110,8 +110,9 @@ def mismatch(folder, corners=()):
         if corner not in {run[0] for run in runs}:
             table.append([corner, "", *["" for _ in MISMATCH_FIGURES], "no sample ran"])
     for corner, sample, run in sorted(runs, key=lambda item: (item[0], item[1])):
-        log = run / "run.log"
-        text = log.read_text(errors="replace") if log.is_file() else ""
+        # a command bench's output is command.log, a deck's run.log
+        logs = [run / name for name in ("command.log", "run.log") if (run / name).is_file()]
+        text = logs[0].read_text(errors="replace") if logs else ""
         figures = printed_figures(text)
         if "trimmed_rms_e" not in figures:
             table.append([corner, str(sample), *["" for _ in MISMATCH_FIGURES], f"run failed: {last_line(text)}"])
