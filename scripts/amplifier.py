@@ -80,12 +80,41 @@ def contributors(vectors):
     return total, [(device, math.sqrt(value)) for device, value in ranked]
 
 
+def transistors(netlist, subcircuit="pixel"):
+    """Model, size and nets of each transistor of one subcircuit, by lower-case instance name."""
+    found = {}
+    inside = False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == subcircuit
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x") and len(words) >= 6:
+            sizes = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+            found[keyword] = f"{words[5]} {sizes.get('w', '?')}/{sizes.get('l', '?')}, drain {words[1]}, gate {words[2]}"
+    return found
+
+
+def describe(device, devices, instance="xpix"):
+    """What a device of the extracted pixel is, since extraction renumbers the instances."""
+    parts = device.lower().split(".")
+    if len(parts) == 2 and parts[0] == instance and parts[1] in devices:
+        return f" ({devices[parts[1]]})"
+    return ""
+
+
 def noise_post(folder, count=5):
     total, ranked = contributors(read_ascii_raw(Path(folder) / "noise_summary.raw"))
+    netlist = Path(folder) / "cells.spice"
+    devices = transistors(netlist.read_text(errors="replace")) if netlist.is_file() else {}
     print(f"largest noise contributors at OUT, of {total * 1e6:.1f} uV rms in all")
     for rank, (device, noise) in enumerate(ranked[:count], start=1):
         share = 100 * (noise / total) ** 2
-        print(f"contributor {rank}: {device} {share:.1f} % of the output noise power ({noise * 1e6:.1f} uV rms)")
+        print(f"contributor {rank}: {device}{describe(device, devices)} {share:.1f} % of the output noise power ({noise * 1e6:.1f} uV rms)")
     for device, noise in ranked[:count]:
         print(f"share_pct_{device.replace('.', '_')} = {100 * (noise / total) ** 2:.2f}")
 

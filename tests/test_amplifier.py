@@ -9,7 +9,8 @@ import pytest
 
 SCRIPTS = Path(__file__).resolve().parent.parent / "scripts"
 sys.path.insert(0, str(SCRIPTS))
-from amplifier import MeasureError, contributors, device_name, discharge, read_ascii_raw, read_waveform  # noqa: E402
+from amplifier import (MeasureError, contributors, describe, device_name, discharge, read_ascii_raw,  # noqa: E402
+                       read_waveform, transistors)
 
 GAIN = 20e-6
 MEDIUM_AT = 200e-9
@@ -182,3 +183,30 @@ def test_noise_post_prints_shares(tmp_path):
     assert result.returncode == 0
     assert "share_pct_xpix_xcsa_xinput = 64.29" in result.stdout
     assert "share_pct_rshot = 7.14" in result.stdout
+
+
+EXTRACTED = """* pixel, extracted by Magic
+.subckt pixel IN VREF VDD VSS
+X3 xcsa_fold IN VSS VSS sg13_lv_nmos ad=2.72p pd=16.68u as=2.72p ps=16.68u w=8u l=0.5u pre_layout=0
+X8 IN xcsa_halfdiode VSS VSS sg13_lv_nmos w=0.3u l=15u
+C0 IN VSS 1f
+.ends
+.subckt bias IREF VDD VSS
+X3 iref iref VSS VSS sg13_lv_nmos w=0.5u l=8u
+.ends
+"""
+
+
+def test_extracted_devices_are_described():
+    print("checking the description of renumbered devices")
+    devices = transistors(EXTRACTED)
+    assert describe("xpix.x3", devices) == " (sg13_lv_nmos 8u/0.5u, drain xcsa_fold, gate IN)"
+    assert describe("xpix.x8", devices) == " (sg13_lv_nmos 0.3u/15u, drain IN, gate xcsa_halfdiode)"
+
+
+def test_devices_of_other_cells_and_schematic_paths_are_not_described():
+    devices = transistors(EXTRACTED)
+    assert describe("xbias.x3", devices) == ""
+    assert describe("xpix.xcsa.xinput", devices) == ""
+    assert describe("rshot", devices) == ""
+    assert transistors("garbled text without a subcircuit") == {}
