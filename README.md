@@ -24,43 +24,53 @@ VREF (the amplifier baseline, 0.30 V) and VTHR (the threshold) are global voltag
 
 ## Results
 
-Every figure below comes from `signoff run signoff/raitune.toml` on this revision (the run that `make test` makes), on the schematic with estimated wire loads at the three corners: tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). No figure comes from an extracted layout or from the model, because neither exists yet. Uniformity uses two fixed-seed mismatch samples of 32 pixels at each corner. Dispersion before trim is printed beside the result after trim.
+Every figure below comes from `signoff run` on both configurations in `signoff/`, as `make test` runs it, on commit 312247c (the CI run of this revision on a clean clone). The pixel core (csa, injector, disc and trimdac) is simulated as the netlist extracted from its drawn layout, with wiring capacitance, and the bias cell, which is shared by the matrix and not drawn, as its schematic. signoff labels these runs "on the schematic", because the bias cell is one. No figure comes from a model, because none exists yet. The corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Uniformity uses two fixed-seed mismatch samples of 32 pixels at each corner, and the figures give the two samples.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Counting: 6,100 e at 2 MHz, counts lost or added (two frames, 16 and 4 photons) | 0 | 0 | 0 | 0 | met |
-| Counting at typical alone | 0 | 0 | | | met |
-| Threshold dispersion after trim (e rms) | 100 | 69 to 77 | 60 to 66 | 78 to 79 | met |
-| Dispersion before trim, code 3 (e rms) | printed | 235 to 238 | 247 to 250 | 228 to 232 | |
-| Trim span over untrimmed sigma | 6 | 6.5 to 7.4 | 5.6 to 6.5 | 7.6 to 8.6 | missed at ss_cold |
-| Trim DNL (LSB), nominal devices | 0.49 | under 0.05 at every corner | | | met |
-| Trim monotonic | 1 | 1 | 1 | 1 | met |
-| ENC, .noise estimate (e rms) | 150 | 122 | 115 | 137 | met on the schematic |
-| Range, 1,400 e threshold: wrong decisions | 0 | 0 | 0 | 0 | met |
-| Range, 8,000 e threshold: wrong decisions | 0 | 0 | 0 | 0 | met |
-| Power while counting (uW) | 20 | 10.2 | | | met |
-| Amplifier loop phase margin (deg) | 60 | 85.6 | 85.7 | 86.2 | met |
-| Test charge against the sensor's charge (%), project row | 15 | 0.1 | 9.6 | 9.5 | met |
-| Response with TEN low (e), project row | 50 | 0.2 | 0.3 | 0.1 | met |
-| Counting with 0.2 fF from HIT to IN, project row | 0 | 0 | 0 | 0 | met |
-| Stretch: dispersion after trim (e rms) | 60 | 69 to 77 | 60 to 66 | 78 to 79 | missed |
-| Stretch: ENC (e rms) | 100 | 122 | 115 | 137 | missed |
-| Model agreement, logic bench, reset test, flow | | | | | not built |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Counting: 6,100 e at 2 MHz, counts lost or added (two frames, 16 and 4 photons) | 0 | 0 | 0 | 0 | extracted pixel | met |
+| Counting at typical alone | 0 | 0 | | | extracted pixel | met |
+| Threshold dispersion after trim (e rms), final sweep at the picked codes | 100 | 46.6, 50.3 | 51.8, 52.5 | 42.6, 49.0 | extracted pixel | met |
+| Dispersion before trim, code 3 (e rms) | printed | 159.0, 153.6 | 176.1, 168.5 | 149.3, 144.2 | extracted pixel | |
+| Trim LSB (e) | printed | 165, 180 | 181, 200 | 154, 165 | extracted pixel | |
+| Trim span over untrimmed sigma | 6 | 6.98, 7.44 | 6.84, 7.36 | 6.97, 7.42 | extracted pixel | met |
+| Trim DNL (LSB), nominal devices | 0.49 | 0.010 | 0.018 | 0.007 | extracted pixel | met |
+| Trim monotonic | 1 | 1 | 1 | 1 | extracted pixel | met |
+| ENC, .noise estimate (e rms) | 150 | 96.3 | 92.2 | 106.7 | extracted pixel | met |
+| Range, 1,400 e threshold: wrong decisions | 0 | 0 | 0 | 0 | extracted pixel | met |
+| Range, 8,000 e threshold: wrong decisions | 0 | 0 | 0 | 0 | extracted pixel | met |
+| Power while counting (uW), pixel supply alone | 20 | 10.45 | | | extracted pixel | met |
+| Amplifier loop phase margin (deg) | 60 | 77.3 | 77.5 | 78.2 | extracted pixel | met |
+| Test charge against the sensor's charge (%), project row | 15 | 2.8 | 12.9 | 7.1 | extracted pixel | met |
+| Response with TEN low (e), project row | 50 | 23.3 | 20.8 | 25.8 | extracted pixel | met |
+| Counting with 0.2 fF more from HIT to IN, project row | 0 | 0 | 0 | 0 | extracted pixel | met |
+| Undershoot after 8,800 e (e), project row | 100 | 9.9 | 11.3 | 8.9 | extracted pixel | met |
+| Residual 500 ns after 8,800 e (e), project row | 200 | 25.4 | 43.6 | 10.3 | extracted pixel | met |
+| Return of 6,100 e to half height (ns), project row | 200 | 99.9 | 106.0 | 98.2 | extracted pixel | met |
+| Extracted HIT-to-IN capacitance (fF), project row | 0.2 | 0 | | | layout | met |
+| DRC errors, LVS of the drawn pixel | 0, match | 0, match | | | layout | met |
+| Stretch: dispersion after trim (e rms) | 60 | 46.6, 50.3 | 51.8, 52.5 | 42.6, 49.0 | extracted pixel | met |
+| Stretch: ENC (e rms) | 100 | 96.3 | 92.2 | 106.7 | extracted pixel | missed at ff_hot |
+| Model agreement, logic bench, reset test, flow | | | | | | not built |
 
-The noise row of the specification applies to the extracted layout. On the schematic ENC is 115 to 137 e, so the drawn pixel has 13 e of room at ff_hot. The range bench puts the 1,400 e threshold 6.8 to 7.1 noise sigma above the noise edge and prints 122 mV of tail headroom for the discriminator pair at ss_cold with VTHR at the 8,800 e boundary and code 0, the code that puts VTHR highest. On 8 cores `.ci/run` took 628 s and 821 s in two runs of this revision, most of it the sign-off run, and it prints its own wall time at the end.
+The power row measures the analog pixel's own supply while it counts. The bias cell has its own supply in the benches, because one bias cell serves the whole matrix, and the counter's power will come from its flow. The noise row of the drawn pixel's own configuration (`signoff/raitune_pixel.toml`) stands open with a reason that starts with 'tool:', because signoff fails it while the bias cell has no layout. The same bench on the same extracted pixel is held to 150 e in `signoff/raitune.toml`, which gives the figures above. The five largest noise contributors are the input device (26 to 28% of the output noise power), the VREF-side discharge device, the half-tail sink and the fold source (11.9 to 15.3% each), and the OUT-side discharge device or, at ss_cold, the injector's hold switch (5.2 to 6.5%).
+
+The drawn core is 58.4 um by 36.5 um (2,133 um2, `pixel.area_um2`) against an aim of 55 um by 30 um, with 212 fF of wiring capacitance. Its layout is in `doc/pixel_layout.png`. The range bench puts the 1,400 e threshold 5.6 to 8.0 noise sigma above the noise edge, and prints 143 mV of tail headroom for the discriminator pair at ss_cold with VTHR at the 8,800 e boundary. The discriminator takes 50 to 71 ns at 10 mV of overdrive (disc bench, schematic), against a plan budget of 50 ns. The crossing runs (`doc/crossings.rst`) met every row at the five crossings on the schematic, and the 8-sample mismatch record is in `doc/mismatch.rst`. On 8 cores `.ci/run` took 477 s, while two crossing runs shared the machine, and it prints its own wall time at the end.
 
 ## Getting started
 
-The project needs these tools on the PATH: `signoff` (the project's sign-off command), ngspice 45 with its d_cosim and Icarus support, Icarus Verilog 13, Python 3 with `venv`, and GNU make. The IHP SG13G2 kit must be installed under `$PDK_ROOT`.
+The project needs these tools on the PATH: `signoff` (the project's sign-off command), ngspice 45 with its d_cosim and Icarus support, Icarus Verilog 13, KLayout 0.30 (it draws the layout and runs DRC), Magic and netgen (extraction and LVS), Python 3 with `venv`, and GNU make. The IHP SG13G2 kit must be installed under `$PDK_ROOT`, and `make picture` needs `$PYTHON_EXE`, a Python with the klayout module.
 
 Two commands build and check everything:
 
 ```
-make        # compile the counter for d_cosim and run the counting bench at typical
+make        # compile the counter, draw the layout and run the counting bench at typical
 make test   # unit tests, the logic testbench, and signoff run on every configuration in signoff/
 ```
 
-`make test` runs `signoff run signoff/raitune.toml`, whose last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason, which is where the project is now. While you work on one block, run its bench at one corner, for example `signoff sim signoff/raitune.toml counting --corner tt`.
+`make test` runs `signoff run` on `signoff/raitune.toml` (every row, on the extracted pixel) and on `signoff/raitune_pixel.toml` (DRC, LVS and extraction of the drawn pixel, its noise row and the planted layout fault). The last line of each is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason, which is where the project is now. While you work on one block, run its bench at one corner, for example `signoff sim signoff/raitune.toml counting --corner tt`, and while you draw, `signoff extract signoff/raitune_pixel.toml pixel` checks LVS in seconds.
+
+Two longer records run outside CI: `make -j6 crossings` runs each block's shortest bench at five crossings of process, supply, temperature and passives, and `make mismatch` runs the array with 8 fixed-seed samples at each corner. Each writes its tables into `doc/`.
 
 ## Pixel logic
 
@@ -85,15 +95,27 @@ To write the configuration, shift the 15-bit word in with SHUTTER high (the last
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | One analog block a file: `csa`, `injector`, `disc`, `trimdac`, `bias`, and `pixel`, which assembles the first four with the estimated wire loads |
+| `circuits/` | One analog block a file: `csa`, `injector`, `disc`, `trimdac`, `bias`, and `pixel`, which assembles the first four |
+| `layout/` | `pixel.py`, the klayout.db script that draws the pixel core, and `picture.py`, which renders it |
 | `rtl/` | `pixel_logic.sv` |
 | `tb/` | Self-checking Icarus testbench of the pixel logic |
-| `benches/` | ngspice decks and command benches, and the counter's d_cosim hook |
-| `scripts/` | Measurement code: noise-edge finding, trim-code picking, linearity, LFSR decoding |
-| `tests/` | Tests of the measurement code |
-| `signoff/` | The configuration, the locked limits copy and the pending list |
-| `doc/` | Design review and design notes |
+| `benches/` | ngspice decks and command benches, their shared surroundings (`surroundings.inc`), and the counter's d_cosim hook |
+| `scripts/` | Measurement code: noise-edge finding, trim-code picking, linearity, LFSR decoding, noise contributors, discharge figures, extracted coupling, and the record tables |
+| `tests/` | Tests of the measurement code, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | The two configurations, the locked limits copies and the pending list |
+| `crossings/` | The configuration of the crossing runs |
+| `doc/` | Design review, design notes, crossing and mismatch records, and the layout picture |
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project. It must turn a passing item into a failing one.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| Hold and step switch controls of the injector swapped, in the schematic and the layout | `tests/faults/injector_swapped_controls.patch` | `injector_charge` |
+| One drain finger of the discriminator's input pair wired to the other side | `tests/faults/layout_pair_finger.patch` | LVS of the drawn pixel |
+| Counter feedback taken from bit 13 instead of bit 14 | `tests/faults/logic_feedback_bit.patch` | the logic testbench (`make logic-test`) |
 
 ## Open items
 
-Everything that is not met or not built yet stands in `signoff/pending`, which `.ci/run` prints. Not built yet are the drawn core (so the noise row runs on the schematic, not on the extracted layout), the real-number pixel model, the equalization mode of the pixel logic, the trim-search engine with its bench and flow, the planted faults, the crossing runs and the datasheet.
+Everything that is not met or not built yet stands in `signoff/pending`, which `.ci/run` prints. Not built yet are the real-number pixel model and the circuit fault that must move one of its figures, the equalization mode of the pixel logic, the trim-search engine with its bench, reset test and flow, the gate-level clock changeover sweep, and the datasheet. The noise stretch row is missed at ff_hot, and the drawn pixel's own noise row stands open with a 'tool:' reason.
