@@ -164,7 +164,7 @@ Shared tracks tried in the middle channels
    A single VSS track for both rows of the trim DAC and a single OUT track for both rows of the amplifier were tried to save height. In the trim DAC, drops of VSS from both rows met on the shared track and broke the Metal2 and Via2 spacing rules. In the amplifier, OUT rose from 11.8 fF to 12.8 fF, with 1.6 fF to the sink's middle node beside it. Both channels keep a track for each side.
 
 Height of the core
-   The core is 55.6 um wide and 36.5 um high. The discriminator and the trim DAC stand in one column that is 36.5 um high even with their shared channel, while the amplifier and the injector need 30.6 um, and the 15 um half-tail diodes set the amplifier's height. The shorter tail units therefore did not lower the core. A core near 30 um high would need the trim units beside their switches, which would widen that column to about 35 um by the row widths.
+   The core was 55.6 um wide and 36.5 um high before the discriminator tail was widened (58.4 um wide after it). The discriminator and the trim DAC stand in one column that is 36.5 um high even with their shared channel, while the amplifier and the injector need 30.6 um, and the 15 um half-tail diodes set the amplifier's height. The shorter tail units therefore did not lower the core. A core near 30 um high would need the trim units beside their switches, which would widen that column to about 35 um by the row widths.
 
 Pixel logic and d_cosim
 -----------------------
