@@ -52,6 +52,9 @@ def hit_vectors():
     return " ".join(f"v(hit{k})" for k in range(PIXELS))
 
 
+CONTROL_START = ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", ""]
+
+
 def deck(header, netlist, vdd):
     lines = array(header, netlist, vdd)
     hits = hit_vectors()
@@ -59,13 +62,7 @@ def deck(header, netlist, vdd):
     average = "(" + " + ".join(f"v(hit{k})" for k in range(PIXELS)) + f") / {PIXELS}"
     mean_out = "(" + " + ".join(f"v(xpix{k}.out)[0]" for k in GAIN_PIXELS) + f") / {len(GAIN_PIXELS)}"
     lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
-        "",
+        *CONTROL_START,
         "* loop state lives in the constant plot, so declare it before any analysis",
         "let baseline = 0",
         "let centre = 0",
@@ -128,13 +125,7 @@ def deck(header, netlist, vdd):
 def final_deck(header, netlist, vdd, codes, low, high):
     lines = array(header, netlist, vdd)
     lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
-        "",
+        *CONTROL_START,
         "* sweep once with every pixel at its own code",
     ]
     for k, code in enumerate(codes):
