@@ -365,7 +365,7 @@ def disc():
 
 
 def trimdac():
-    unit_size = (0.94, 4)
+    unit_size = (1, 4)
     switch_size = (0.5, 0.3, 1)
     inverter_p = (0.3, 0.13, 1)
     inverter_n = (0.3, 0.13, 1)
