@@ -88,7 +88,7 @@ Unconverged DC points in the array
    At ss_cold a few DC points of the array sweeps came back with some comparators high between two points where they were low, after ngspice's gmin stepping failed. The edge finder refused them as a rising HIT and the sample gave no figure. Such a point also stands off the smooth VTHR sweep by about 5 uV, because the unconverged solution drives current through the 10 kOhm source resistance, while a converged point draws only gate leakage. A point that stands off the mean of its neighbours by more than 1% of the step is now left out and reported.
 
 Trim span in the 8-sample record
-   With units of 0.94 times the VBDS reference, the 8-sample mismatch record on the extracted pixel gave a trimmed dispersion of 35.5 to 55.2 e, but sample 7 spanned only 6.14 to 6.18 untrimmed sigma at the three corners, under the 6.3 sigma aimed at, because its untrimmed spread was the largest (up to 188 e at ss_cold). The units are now copies of the reference (1/4 um), which raises the LSB by about 6% (3.42 to 3.58 mV, trimdac bench on the extracted pixel) and the span with it. The record in ``doc/mismatch.rst`` is the run after that change.
+   With units of 0.94 times the VBDS reference, the first 8-sample mismatch record on the extracted pixel gave a trimmed dispersion of 35.5 to 55.2 e, but sample 7 spanned only 6.14 to 6.18 untrimmed sigma at the three corners, under the 6.3 sigma aimed at, because its untrimmed spread was the largest (up to 188 e at ss_cold). The units were made copies of the reference (1/4 um), which raises the LSB by about 6% (3.42 to 3.58 mV, trimdac bench on the extracted pixel). The record after that change (``doc/mismatch.rst``) did not reach the aim either. The new unit width changed the drawn layout, and so the order of the extracted devices, which deals each seed's mismatch draws to other devices. Sample 3 of the new record has an untrimmed spread of 191 to 218 e and spans only 5.63 to 5.84 sigma, and the larger LSB (up to 215 e at ss_cold) lifts the trimmed dispersion of CI's second sample at ss_cold to 68.3 e, over the 60 e stretch. A 32-pixel sample reads its spread to about 12%, so a span of 6 sigma in every sample needs 7 LSB of about 7.5 times the true spread, and a residual under 60 e then needs an untrimmed spread near 150 e at ss_cold. The CSA baseline (about 2.6 mV sigma) is now the larger share of the spread, and cutting it is the next step.
 
 Tail headroom at the slow and cold crossing
    The crossing run at ss, 1.08 V, -20 C with bcs passives, where the gain and so the top of the threshold window are highest, left the 4/1 um tail only 91 mV from saturation with VTHR at the 8,800 e boundary (range bench), against 100 mV in the plan. The tail, the VBD diode and the second-stage load are now 16/1 um in two fingers, which gives 106 mV there and 143 mV at ss_cold on the extracted pixel. The drawn core grew from 55.6 to 58.4 um in width.
