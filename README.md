@@ -24,23 +24,23 @@ VREF (the amplifier baseline, 0.30 V) and VTHR (the threshold) are global voltag
 
 ## Results
 
-Every figure below comes from `signoff run` on both configurations in `signoff/`, as `make test` runs it, on commit 312247c (the CI run of this revision on a clean clone). The pixel core (csa, injector, disc and trimdac) is simulated as the netlist extracted from its drawn layout, with wiring capacitance, and the bias cell, which is shared by the matrix and not drawn, as its schematic. signoff labels these runs "on the schematic", because the bias cell is one. No figure comes from a model, because none exists yet. The corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Uniformity uses two fixed-seed mismatch samples of 32 pixels at each corner, and the figures give the two samples.
+Every figure below comes from `signoff run` on both configurations in `signoff/`, as `make test` runs it, on commit e219450 (the last CI run on a clean clone, with an empty HOME). The pixel core (csa, injector, disc and trimdac) is simulated as the netlist extracted from its drawn layout, with wiring capacitance, and the bias cell, which is shared by the matrix and not drawn, as its schematic. signoff labels these runs "on the schematic", because the bias cell is one. No figure comes from a model, because none exists yet. The corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Uniformity uses two fixed-seed mismatch samples of 32 pixels at each corner, and the figures give the two samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
 | Counting: 6,100 e at 2 MHz, counts lost or added (two frames, 16 and 4 photons) | 0 | 0 | 0 | 0 | extracted pixel | met |
 | Counting at typical alone | 0 | 0 | | | extracted pixel | met |
-| Threshold dispersion after trim (e rms), final sweep at the picked codes | 100 | 46.6, 50.3 | 51.8, 52.5 | 42.6, 49.0 | extracted pixel | met |
-| Dispersion before trim, code 3 (e rms) | printed | 159.0, 153.6 | 176.1, 168.5 | 149.3, 144.2 | extracted pixel | |
-| Trim LSB (e) | printed | 165, 180 | 181, 200 | 154, 165 | extracted pixel | |
-| Trim span over untrimmed sigma | 6 | 6.98, 7.44 | 6.84, 7.36 | 6.97, 7.42 | extracted pixel | met |
-| Trim DNL (LSB), nominal devices | 0.49 | 0.010 | 0.018 | 0.007 | extracted pixel | met |
+| Threshold dispersion after trim (e rms), final sweep at the picked codes | 100 | 52.0, 59.9 | 55.9, 68.3 | 48.3, 51.9 | extracted pixel | met |
+| Dispersion before trim, code 3 (e rms) | printed | 150.3, 165.2 | 161.6, 173.7 | 141.3, 155.7 | extracted pixel | |
+| Trim LSB (e) | printed | 176, 190 | 196, 215 | 162, 173 | extracted pixel | |
+| Trim span over untrimmed sigma | 6 | 7.83, 7.30 | 8.06, 7.77 | 7.74, 7.21 | extracted pixel | met |
+| Trim DNL (LSB), nominal devices | 0.49 | 0.012 | 0.022 | 0.007 | extracted pixel | met |
 | Trim monotonic | 1 | 1 | 1 | 1 | extracted pixel | met |
 | ENC, .noise estimate (e rms) | 150 | 96.3 | 92.2 | 106.7 | extracted pixel | met |
 | Range, 1,400 e threshold: wrong decisions | 0 | 0 | 0 | 0 | extracted pixel | met |
 | Range, 8,000 e threshold: wrong decisions | 0 | 0 | 0 | 0 | extracted pixel | met |
-| Power while counting (uW), pixel supply alone | 20 | 10.45 | | | extracted pixel | met |
-| Amplifier loop phase margin (deg) | 60 | 77.3 | 77.5 | 78.2 | extracted pixel | met |
+| Power while counting (uW), pixel supply alone | 20 | 10.47 | | | extracted pixel | met |
+| Amplifier loop phase margin (deg) | 60 | 77.4 | 77.5 | 78.2 | extracted pixel | met |
 | Test charge against the sensor's charge (%), project row | 15 | 2.8 | 12.9 | 7.1 | extracted pixel | met |
 | Response with TEN low (e), project row | 50 | 23.3 | 20.8 | 25.8 | extracted pixel | met |
 | Counting with 0.2 fF more from HIT to IN, project row | 0 | 0 | 0 | 0 | extracted pixel | met |
@@ -49,13 +49,13 @@ Every figure below comes from `signoff run` on both configurations in `signoff/`
 | Return of 6,100 e to half height (ns), project row | 200 | 99.9 | 106.0 | 98.2 | extracted pixel | met |
 | Extracted HIT-to-IN capacitance (fF), project row | 0.2 | 0 | | | layout | met |
 | DRC errors, LVS of the drawn pixel | 0, match | 0, match | | | layout | met |
-| Stretch: dispersion after trim (e rms) | 60 | 46.6, 50.3 | 51.8, 52.5 | 42.6, 49.0 | extracted pixel | met |
+| Stretch: dispersion after trim (e rms) | 60 | 52.0, 59.9 | 55.9, 68.3 | 48.3, 51.9 | extracted pixel | missed at ss_cold |
 | Stretch: ENC (e rms) | 100 | 96.3 | 92.2 | 106.7 | extracted pixel | missed at ff_hot |
 | Model agreement, logic bench, reset test, flow | | | | | | not built |
 
 The power row measures the analog pixel's own supply while it counts. The bias cell has its own supply in the benches, because one bias cell serves the whole matrix, and the counter's power will come from its flow. The noise row of the drawn pixel's own configuration (`signoff/raitune_pixel.toml`) stands open with a reason that starts with 'tool:', because signoff fails it while the bias cell has no layout. The same bench on the same extracted pixel is held to 150 e in `signoff/raitune.toml`, which gives the figures above. The five largest noise contributors are the input device (26 to 28% of the output noise power), the VREF-side discharge device, the half-tail sink and the fold source (11.9 to 15.3% each), and the OUT-side discharge device or, at ss_cold, the injector's hold switch (5.2 to 6.5%).
 
-The drawn core is 58.4 um by 36.5 um (2,133 um2, `pixel.area_um2`) against an aim of 55 um by 30 um, with 212 fF of wiring capacitance. Its layout is in `doc/pixel_layout.png`. The range bench puts the 1,400 e threshold 5.6 to 8.0 noise sigma above the noise edge, and prints 143 mV of tail headroom for the discriminator pair at ss_cold with VTHR at the 8,800 e boundary. The discriminator takes 50 to 71 ns at 10 mV of overdrive (disc bench, schematic), against a plan budget of 50 ns. The crossing runs (`doc/crossings.rst`) met every row at the five crossings on the schematic, and the 8-sample mismatch record is in `doc/mismatch.rst`. On 8 cores `.ci/run` took 477 s, while two crossing runs shared the machine, and it prints its own wall time at the end.
+The drawn core is 58.4 um by 36.5 um (2,133 um2, `pixel.area_um2`) against an aim of 55 um by 30 um, with 212 fF of wiring capacitance. Its layout is in `doc/pixel_layout.png`. The range bench puts the 1,400 e threshold 5.6 to 8.0 noise sigma above the noise edge, and prints 142 mV of tail headroom for the discriminator pair at ss_cold with VTHR at the 8,800 e boundary. The discriminator takes 50 to 71 ns at 10 mV of overdrive (disc bench, schematic), against a plan budget of 50 ns. The crossing runs (`doc/crossings.rst`) met every row at the five crossings on the schematic. The 8-sample mismatch record (`doc/mismatch.rst`, extracted pixel) met the 100 e limit in every sample, but its third sample spans only 5.6 to 5.8 untrimmed sigma, under the 6 sigma that CI holds on the first two samples, and that miss stands in `signoff/pending`. On 8 cores `.ci/run` took 393 s, and it prints its own wall time at the end.
 
 ## Getting started
 
@@ -118,4 +118,4 @@ Each fault is a patch that signoff applies to a copy of the project. It must tur
 
 ## Open items
 
-Everything that is not met or not built yet stands in `signoff/pending`, which `.ci/run` prints. Not built yet are the real-number pixel model and the circuit fault that must move one of its figures, the equalization mode of the pixel logic, the trim-search engine with its bench, reset test and flow, the gate-level clock changeover sweep, and the datasheet. The noise stretch row is missed at ff_hot, and the drawn pixel's own noise row stands open with a 'tool:' reason.
+Everything that is not met or not built yet stands in `signoff/pending`, which `.ci/run` prints. Not built yet are the real-number pixel model and the circuit fault that must move one of its figures, the equalization mode of the pixel logic, the trim-search engine with its bench, reset test and flow, the gate-level clock changeover sweep, and the datasheet. The stretch rows are missed at ff_hot (noise) and at ss_cold (dispersion), the span of one sample of the 8-sample record is under 6 sigma, and the drawn pixel's own noise row stands open with a 'tool:' reason.
