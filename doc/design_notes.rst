@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a failure met while the first cut was built, with its cause and the fix that is now in the design or its benches. The figures in these notes come from ``signoff sim`` runs of the bench named in the note (the noise, csa, disc, mismatch, range, trimdac and uniformity benches) on the schematic, at the corner given, while the block was being designed. The figures of the current design are those of the results table in the README.
+Each note records a failure met while the design was built, with its cause and the fix that is now in the design or its benches. The figures in these notes come from ``signoff sim`` runs of the bench named in the note at the corner given, while the block was being designed. They are on the schematic, except in the notes on the pixel layout and where a note says that the extracted pixel was simulated. The figures of the current design are those of the results table in the README.
 
 Charge-sensitive amplifier and bias
 -----------------------------------
