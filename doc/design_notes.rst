@@ -91,7 +91,7 @@ Trim span in the 8-sample record
    With units of 0.94 times the VBDS reference, the first 8-sample mismatch record on the extracted pixel gave a trimmed dispersion of 35.5 to 55.2 e, but sample 7 spanned only 6.14 to 6.18 untrimmed sigma at the three corners, under the 6.3 sigma aimed at, because its untrimmed spread was the largest (up to 188 e at ss_cold). The units were made copies of the reference (1/4 um), which raises the LSB by about 6% (3.42 to 3.58 mV, trimdac bench on the extracted pixel). The record after that change (``doc/mismatch.rst``) did not reach the aim either. The new unit width changed the drawn layout, and so the order of the extracted devices, which deals each seed's mismatch draws to other devices. Sample 3 of the new record has an untrimmed spread of 191 to 218 e and spans only 5.63 to 5.84 sigma, and the larger LSB (up to 215 e at ss_cold) lifts the trimmed dispersion of CI's second sample at ss_cold to 68.3 e, over the 60 e stretch. A 32-pixel sample reads its spread to about 12%, so a span of 6 sigma in every sample needs 7 LSB of about 7.5 times the true spread, and a residual under 60 e then needs an untrimmed spread near 150 e at ss_cold. The CSA baseline (about 2.6 mV sigma) is now the larger share of the spread, and cutting it is the next step.
 
 Tail headroom at the slow and cold crossing
-   The crossing run at ss, 1.08 V, -20 C with bcs passives, where the gain and so the top of the threshold window are highest, left the 4/1 um tail only 91 mV from saturation with VTHR at the 8,800 e boundary (range bench), against 100 mV in the plan. The tail, the VBD diode and the second-stage load are now 16/1 um in two fingers, which gives 106 mV there and 143 mV at ss_cold on the extracted pixel. The drawn core grew from 55.6 to 58.4 um in width.
+   The crossing run at ss, 1.08 V, -20 C with bcs passives, where the gain and so the top of the threshold window are highest, left the 4/1 um tail only 91 mV from saturation with VTHR at the 8,800 e boundary (range bench), against 100 mV in the plan. The tail, the VBD diode and the second-stage load are now 16/1 um in two fingers, which gives 105 mV there (crossing run, schematic) and 142 mV at ss_cold on the extracted pixel (range bench in CI). The drawn core grew from 55.6 to 58.4 um in width.
 
 Input capacitance read at the trip point
    With the wider second-stage load, the disc bench read a negative input capacitance, because it took the 1 MHz input current with the discriminator at its trip point. There the second stage and the inverter have a large gain, and their swing couples back through the load's gate overlap onto the bench's single VBD line. The bench now reads the capacitance 50 mV below the trip point, 21 fF at typical.
@@ -127,7 +127,7 @@ Sizes changed under the drawn core
    The amplifier's discharge tail and half-tail moved to 0.3 um wide units (three half-tail diodes of 0.3/15 um), the discriminator pair to eight 4/0.8 um devices of two fingers, and the mirror load and trim units to 4 um length. LVS then reported six devices of the wrong size. The size tables at the top of each drawing function were updated and a third diode was drawn, and LVS matched with DRC clean.
 
 Wiring on the signal nodes
-   With the new sizes in the old floorplan, the extraction gave 23.5 fF on OUT, 29.8 fF on TRIMA and 27.0 fF on TRIMB (11.7 fF between them), and 8.8 fF on the amplifier tail. The noise bench on the extracted pixel gave a rise of 16.4 ns at typical. OUT climbed a 13 um spine to the discriminator, TRIMA and TRIMB ran side by side in every channel and in the spine, and the tail units' drains sat at the top of 10 um devices, 12 um above the pair. The floorplan and channels were changed as follows.
+   With the new sizes in the old floorplan, the extraction gave 23.5 fF on OUT, 29.8 fF on TRIMA and 27.0 fF on TRIMB (11.7 fF between them), and 8.8 fF on the amplifier tail. The noise bench on the extracted pixel gave a rise of 16.4 ns at typical. On the first drawing, with 40 fF on TRIMA and TRIMB, the range bench at typical put the 1,400 e setting only 4.4 noise sigma above the noise edge (5 needed, so range_low failed), because the slower first stage lets a small pulse pass without tripping. OUT climbed a 13 um spine to the discriminator, TRIMA and TRIMB ran side by side in every channel and in the spine, and the tail units' drains sat at the top of 10 um devices, 12 um above the pair. The floorplan and channels were changed as follows.
 
    - The discriminator now sits beside the amplifier, lowered until INP lines up with the amplifier's OUT track, so OUT runs straight across on one Metal3 track. The trim DAC sits above the discriminator.
    - The lower pair row is flipped, so both rows bring their gates into one channel and INP and VTHR are one short track each.
@@ -195,6 +195,9 @@ Integrated noise
 
 Device probe on the extracted pixel
    The range bench read the tail device's saturation voltage through ``@n.xpix.xdisc.xtail.nsg13_lv_pmos[vdss]``. The extracted pixel renumbers its devices, so that probe gave 0 and voided the run. The bench now reads the saturation voltage from a copy of the tail device on VBD, with its drain held at the highest tail voltage found in the transient.
+
+Noise contributors of the extracted pixel
+   On the extracted pixel the noise bench named its contributors ``xpix.x3`` and the like, because the extraction renumbers the devices, so the record no longer showed where the noise is. The bench's post script now reads the run's netlist and gives each contributor's model, size, drain and gate (for example the 8/0.5 um input device, drain on the fold node and gate on IN).
 
 Tail headroom measure at ff_hot
    The range bench took the tail voltage when OUT crossed 2 mV below the 8,800 e boundary. At code 0 the effective threshold on OUT lies 3.5 LSB below VTHR, and at ff_hot the larger LSB kept OUT from ever reaching that level, so the measure failed and voided the run. The bench now takes the highest tail voltage during the pulse, because the common source follows the lower input and peaks with OUT.

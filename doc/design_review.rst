@@ -19,7 +19,7 @@ Findings of the first review
      - At ss, 1.08 V, -20 C with VREF at 0.40 V, the 8,000 e threshold lifts VTHR past the input range of a strong-inversion pMOS pair, the tail starves and HIT follows the trim code.
      - Serious
      - VREF is 0.30 V. The pair runs in weak inversion (W/L of 20 or more) in an n-well tied to its common source.
-     - ``range_high`` at ss_cold, with the tail headroom printed by the range bench at the 8,800 e crossing and the code that puts VTHR highest. The crossing run at ss_cold with bcs capacitors is to come.
+     - ``range_high`` at ss_cold, with the tail headroom printed by the range bench at the 8,800 e crossing and the code that puts VTHR highest. The ss_cold crossing with bcs passives (``doc/crossings.rst``, schematic) gives 105 mV of headroom and no wrong decision.
    * - R2
      - A count of HIT edges peaks around the baseline, so a noise edge taken at half the window lands 130 to 240 e away from the DC crossing and the model cannot agree with the transistors.
      - Serious
@@ -39,12 +39,12 @@ Findings of the first review
      - A 10 nA discharge tail gives a 108 ns return, so an 8,000 e pulse does not return within 500 ns.
      - Moderate
      - The tail is about 16 nA (about 70 ns).
-     - ``range_high`` at every corner, whose train puts each 7,200 e pulse 500 ns after an 8,800 e pulse. The hot crossing with wcs capacitors is to come.
+     - ``range_high`` at every corner, whose train puts each 7,200 e pulse 500 ns after an 8,800 e pulse. The ff_hot crossing with wcs passives (``doc/crossings.rst``, schematic) leaves 44 e of an 8,800 e pulse 500 ns later.
    * - R6
      - The crossing runs left the passives out.
      - Moderate
      - The crossing record includes ss cold with bcs capacitors and hot with wcs capacitors.
-     - To come: the crossing record.
+     - The crossing record, ``doc/crossings.rst`` (``make crossings``, schematic), with ss_cold_bcs and ff_hot_wcs among its five crossings.
    * - R7
      - A failing measure corrupts the range bisection, and a failed operating point passes unseen.
      - Moderate
@@ -59,12 +59,12 @@ Findings of the first review
      - A planted fault aimed at the uniformity bench adds about 18 minutes to CI.
      - Moderate
      - Circuit faults aim at the short rows, and the uniformity sweeps cover 30 mV either side of the expected edge.
-     - The CI wall time printed by ``.ci/run``. The planted faults are to come.
+     - The CI wall time printed by ``.ci/run`` (393 s with the three planted faults, each aimed at a short row or a test).
    * - R10
      - About 20 flip-flops do not fit a 55 um pitch below the analog core.
      - Moderate
      - The pitch follows from the drawn core and the routed logic, and the datasheet prints both areas.
-     - To come: the flow bench and the drawn core.
+     - The drawn core's area (``pixel.area_um2``, 2,133 um2). The flow bench, which gives the logic's area, is to come.
 
 The plan also stated that gm rises with temperature. In weak inversion it falls, so the trim LSB rises with temperature and the span is sized at -20 C.
 
@@ -84,7 +84,7 @@ Cases from the second reading
      - A HIT-to-IN coupling of 0.2 fF in the drawn pixel moves 1,500 e when HIT falls, which can lift OUT back over the threshold and count one photon twice. No bench counts on the extracted pixel.
      - Serious
      - The counting bench can add a coupling capacitance from HIT to IN, and a row of the project holds the count with 0.2 fF at every corner. Once the pixel is drawn, the counting and range benches run on the extracted netlist with its coupling kept.
-     - ``counting_hit_coupling`` at every corner on the schematic. The extracted runs are to come with the drawn core.
+     - ``counting_hit_coupling`` at every corner, and the counting and range rows, on the extracted pixel. The project row ``hit_in_coupling`` holds the extracted HIT-to-IN capacitance (0 fF) under 0.2 fF.
    * - S2
      - The pixel logic had no signal that turns shifted bits into configuration, and the trim engine's ports do not fit the pixel's serial interface.
      - Serious
@@ -226,5 +226,5 @@ One reviewer had only the specification and the changed plan of these blocks. Th
    * - W4
      - At ss, 1.08 V, -20 C with VTHR at 0.517 V the 4/1 um tail has 0.18 V of Vsd and its current falls to 90% at 0.09 V, so the margin to that point is 0.03 to 0.09 V against the 0.1 V of the plan.
      - Minor
-     - The tail, the VBD diode and the second-stage load are 16/1 um (two 8 um fingers), which lowers the tail's saturation voltage at the same current. The crossing at ss, 1.08 V, -20 C with bcs passives had shown 91 mV of headroom with the 4/1 um tail, and shows 106 mV with the wider one.
+     - The tail, the VBD diode and the second-stage load are 16/1 um (two 8 um fingers), which lowers the tail's saturation voltage at the same current. The crossing at ss, 1.08 V, -20 C with bcs passives had shown 91 mV of headroom with the 4/1 um tail, and shows 105 mV with the wider one (range bench, crossing run on the schematic).
      - ``range_high`` at ss_cold, the printed ``tail_headroom_mv``, and the ss_cold crossing with bcs passives in ``doc/crossings.rst``.
