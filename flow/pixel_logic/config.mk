@@ -1,0 +1,7 @@
+export DESIGN_NAME = pixel_logic
+include $(dir $(DESIGN_CONFIG))/../common.mk
+
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/pixel_logic.sv
+
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.6
