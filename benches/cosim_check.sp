@@ -6,7 +6,7 @@ Pixel logic cosimulation check
 vsupply vdd 0 {vdd}
 
 * Counter under test
-xlogic hit clk shutter load reset_n din dout t0 t1 t2 mask ten vdd 0 pixel_logic_cosim
+xlogic hit clk shutter equalize load reset_n din dout t0 t1 t2 mask ten vdd 0 pixel_logic_cosim
 
 * Hits, 16 pulses at 2 MHz
 vhit hit_source 0 pulse(0 {vdd} 200n 1n 1n 50n 500n 16)
@@ -28,9 +28,10 @@ rshutter shutter_source shutter 1k
 vreset reset_source 0 pwl(0 {vdd} 20n {vdd} 21n 0 60n 0 61n {vdd})
 rreset reset_source reset_n 1k
 
-* Ones on DIN refill the chain, LOAD idle
+* Ones on DIN refill the chain, LOAD and EQUALIZE idle
 rdin vdd din 1k
 rload load 0 1k
+requalize equalize 0 1k
 
 .tran 1n 9700n
 

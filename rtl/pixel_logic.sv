@@ -6,6 +6,7 @@ module pixel_logic (
     input  logic HIT,
     input  logic CLK,
     input  logic SHUTTER,
+    input  logic EQUALIZE,
     input  logic LOAD,
     input  logic RESET_N,
     input  logic DIN,
@@ -23,28 +24,45 @@ module pixel_logic (
     logic        shift_in;
     logic [4:0]  config_word;
 
+    logic [1:0] hit_sync;
+    logic       occupied;
+
     logic hit_enable;
     logic clk_enable;
     logic counter_clock;
 
+    // Occupancy sampling
+    // HIT is sampled on every rising CLK edge, so an equalization window of
+    // 1,024 cycles counts the samples taken two cycles earlier.
+    always_ff @(posedge CLK or negedge RESET_N) begin
+        if (!RESET_N)
+            hit_sync <= '0;
+        else
+            hit_sync <= {hit_sync[0], HIT};
+    end
+
+    assign occupied = EQUALIZE && !MASK && hit_sync[1];
+
     // Clock selection
     // Each enable latch is transparent while its own clock is low, so an enable
-    // changes only between pulses of that clock. Each enable is also held off
-    // by the other latch, which makes the changeover break-before-make. The HIT
-    // latch follows SHUTTER at once while HIT idles low, so the readout clock
-    // never waits for a hit.
+    // rises only between pulses of that clock, and each is held off by the
+    // other, which makes the changeover break-before-make. The HIT enable is
+    // cleared at once when the pixel leaves counting, because that only gives
+    // the counter clock a falling edge. A pixel whose HIT sticks high can then
+    // still be read out, masked and equalized. SHUTTER and EQUALIZE must change
+    // while CLK is low.
     always_latch begin
-        if (!RESET_N)
+        if (!RESET_N || SHUTTER || EQUALIZE || MASK)
             hit_enable <= 1'b0;
         else if (!HIT)
-            hit_enable <= !SHUTTER && !MASK && !clk_enable;
+            hit_enable <= !clk_enable;
     end
 
     always_latch begin
         if (!RESET_N)
             clk_enable <= 1'b0;
         else if (!CLK)
-            clk_enable <= SHUTTER && !hit_enable;
+            clk_enable <= (SHUTTER || occupied) && !hit_enable;
     end
 
     assign counter_clock = (HIT && hit_enable) || (CLK && clk_enable);

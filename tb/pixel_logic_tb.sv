@@ -10,6 +10,7 @@ module pixel_logic_tb;
     logic HIT = 1'b0;
     logic CLK = 1'b0;
     logic SHUTTER = 1'b0;
+    logic EQUALIZE = 1'b0;
     logic LOAD = 1'b0;
     logic RESET_N = 1'b1;
     logic DIN = 1'b1;
@@ -119,6 +120,38 @@ module pixel_logic_tb;
         close_frame();
     endtask
 
+    // Occupancy pattern, sample by sample
+    function automatic logic occupancy_level(int sample, int high_samples, bit alternate);
+        if (sample >= 1024)
+            return 1'b0;
+        if (alternate)
+            return sample % 2 == 0 && sample / 2 < high_samples;
+        return sample < high_samples;
+    endfunction
+
+    // Run one window from an open shutter with EQUALIZE high. The two rising
+    // edges ahead of the window take the first two samples, each window edge w
+    // counts sample w, and the window ends with the shutter opened for readout.
+    task automatic occupancy_window(string name, int high_samples, bit alternate = 0);
+        logic [15:1] word;
+        read_frame(word, '1);
+        for (int sample = 0; sample < 2; sample++) begin
+            HIT = occupancy_level(sample, high_samples, alternate);
+            @(posedge CLK);
+            @(negedge CLK);
+        end
+        #5 SHUTTER = 1'b0;
+        for (int window_edge = 0; window_edge < 1024; window_edge++) begin
+            HIT = occupancy_level(window_edge + 2, high_samples, alternate);
+            @(posedge CLK);
+            @(negedge CLK);
+        end
+        HIT = 1'b0;
+        read_frame(word, '1);
+        $display("read %b after %0d of 1024 samples high", word, high_samples);
+        check_int(name, lfsr_decode(word), high_samples);
+    endtask
+
     // Reduce with XOR instead of $isunknown, which reads a concatenation of
     // port nets as unknown in this Icarus release.
     function automatic bit outputs_known();
@@ -193,6 +226,94 @@ module pixel_logic_tb;
         count_frame("count of 20 hits while masked", 20, 0);
         write_config(5'b00000);
         count_frame("count of 20 hits after unmasking", 20, 20);
+
+        // Occupancy counts of known duty cycles
+        pulse_reset();
+        @(negedge CLK);
+        EQUALIZE = 1'b1;
+        occupancy_window("occupancy of 0 in 1024", 0);
+        occupancy_window("occupancy of 1 in 1024", 1);
+        occupancy_window("occupancy of 512 in 1024, first half", 512);
+        occupancy_window("occupancy of 512 in 1024, every other cycle", 512, 1);
+        occupancy_window("occupancy of 1023 in 1024", 1023);
+        occupancy_window("occupancy of 1024 in 1024", 1024);
+        close_frame();
+        check("chain all ones between windows", dut.state == 15'h7fff);
+
+        // Counting to equalization, with HIT high at the change
+        @(negedge CLK);
+        EQUALIZE = 1'b0;
+        send_hits(7);
+        repeat (3) @(negedge CLK);
+        HIT = 1'b1;
+        #5 EQUALIZE = 1'b1;
+        #20 HIT = 1'b0;
+        for (int window_edge = 0; window_edge < 1024; window_edge++) begin
+            HIT = window_edge >= 2 && window_edge < 302;
+            @(posedge CLK);
+            @(negedge CLK);
+        end
+        HIT = 1'b0;
+        read_frame(word, '1);
+        check_int("8 hits, the last at the change, then occupancy of 300", lfsr_decode(word), 308);
+
+        // Equalization to counting, with HIT high at the change
+        for (int window_edge = 0; window_edge < 1024; window_edge++) begin
+            if (window_edge == 0)
+                #5 SHUTTER = 1'b0;
+            HIT = window_edge >= 2 && window_edge < 42;
+            @(posedge CLK);
+            @(negedge CLK);
+        end
+        HIT = 1'b1;
+        #5 EQUALIZE = 1'b0;
+        #30 HIT = 1'b0;
+        send_hits(9);
+        read_frame(word, '1);
+        close_frame();
+        check_int("occupancy of 40, then 9 hits after EQUALIZE fell", lfsr_decode(word), 49);
+
+        // Readout of a pixel whose HIT sticks high
+        send_hits(4);
+        #10 HIT = 1'b1;
+        #300;
+        read_frame(word, '1);
+        check_int("count of 5 hits, readout with HIT stuck high", lfsr_decode(word), 5);
+        close_frame();
+        HIT = 1'b0;
+        #20;
+
+        // Noisy pixel equalized with HIT stuck high
+        @(negedge CLK);
+        EQUALIZE = 1'b1;
+        HIT = 1'b1;
+        occupancy_window("occupancy of 1024 with HIT stuck high", 1024);
+        close_frame();
+        @(negedge CLK);
+        EQUALIZE = 1'b0;
+        HIT = 1'b0;
+        read_frame(word, '1);
+        close_frame();
+
+        // Masked pixel does not count occupancy
+        write_config(5'b01000);
+        @(negedge CLK);
+        EQUALIZE = 1'b1;
+        occupancy_window("occupancy of a masked pixel", 0);
+        HIT = 1'b1;
+        for (int window_edge = 0; window_edge < 1024; window_edge++) begin
+            if (window_edge == 0)
+                #5 SHUTTER = 1'b0;
+            @(posedge CLK);
+            @(negedge CLK);
+        end
+        HIT = 1'b0;
+        read_frame(word, '1);
+        close_frame();
+        check_int("masked pixel with HIT high through a window", lfsr_decode(word), 0);
+        @(negedge CLK);
+        EQUALIZE = 1'b0;
+        write_config(5'b00000);
 
         // Reset clears the configuration
         write_config(5'b11111);
