@@ -59,6 +59,10 @@ signoff: rtl gds
 	  signoff run $$config || exit 1; \
 	done
 
+# Stock OpenROAD flow of the logic, with results under build/flow
+flow:
+	$(PYTHON) flow/flow.py
+
 # Crossing runs, outside CI (make -j6 crossings): each run has its own folder
 CROSSING_CORNERS := ss_hot_low ff_hot_low ff_cold ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := csa disc injector trimdac noise stability range discharge

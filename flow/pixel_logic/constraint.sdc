@@ -12,14 +12,14 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # Periphery inputs and outputs
-# SHUTTER, LOAD and RESET_N change only while CLK is low, so they are launched
-# on its falling edge. DIN follows the chain on the rising edge.
-set controls [get_ports {SHUTTER LOAD RESET_N}]
+# SHUTTER, EQUALIZE, LOAD and RESET_N change only while CLK is low, so they
+# are launched on its falling edge. DIN follows the chain on the rising edge.
+set controls [get_ports {SHUTTER EQUALIZE LOAD RESET_N}]
 set_input_delay -max 10 -clock CLK -clock_fall $controls
 set_input_delay -min 1 -clock CLK -clock_fall $controls
 set_input_delay -max 10 -clock CLK [get_ports DIN]
 set_input_delay -min 1 -clock CLK [get_ports DIN]
-set inputs [get_ports {SHUTTER LOAD RESET_N DIN}]
+set inputs [get_ports {SHUTTER EQUALIZE LOAD RESET_N DIN}]
 set_output_delay -max 20 -clock CLK [all_outputs]
 set_output_delay -min 0 -clock CLK [all_outputs]
 
