@@ -63,6 +63,34 @@ signoff: rtl gds
 flow:
 	$(PYTHON) flow/flow.py
 
+# Clock changeover sweep on the routed pixel logic, outside CI
+PIXEL_RESULTS := build/flow/pixel_logic/results/ihp-sg13g2/pixel_logic/base
+PLATFORM_DIR := $(FLOW_HOME)/platforms/ihp-sg13g2
+CHANGEOVER := build/changeover
+CHANGEOVER_CORNERS := slow fast
+LIBERTY_slow := $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+LIBERTY_fast := $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+
+clock-changeover: $(foreach corner,$(CHANGEOVER_CORNERS),$(CHANGEOVER)/$(corner).log)
+	$(PYTHON) scripts/changeover.py doc/clock_changeover.rst $(foreach corner,$(CHANGEOVER_CORNERS),$(corner) $(CHANGEOVER)/$(corner).log)
+
+$(PIXEL_RESULTS)/6_final.v: rtl/pixel_logic.sv $(wildcard flow/*.mk flow/*.tcl flow/pixel_logic/*)
+	$(PYTHON) flow/flow.py pixel_logic
+
+$(CHANGEOVER)/%.sdf: $(PIXEL_RESULTS)/6_final.v flow/sdf.tcl
+	mkdir -p $(CHANGEOVER)
+	SDF_LIBERTY=$(LIBERTY_$*) SDF_ODB=$(PIXEL_RESULTS)/6_final.odb SDF_SDC=$(PIXEL_RESULTS)/6_final.sdc \
+	  SDF_SPEF=$(PIXEL_RESULTS)/6_final.spef SDF_OUT=$@ openroad -no_init -exit flow/sdf.tcl > $(CHANGEOVER)/$*_sdf.log 2>&1
+
+$(CHANGEOVER)/changeover.vvp: tb/clock_changeover_tb.sv $(PIXEL_RESULTS)/6_final.v
+	mkdir -p $(CHANGEOVER)
+	$(IVERILOG) -g2012 -gspecify -ginterconnect -s clock_changeover_tb -o $@ $^ $(PLATFORM_DIR)/verilog/sg13g2_stdcell.v 2> $(CHANGEOVER)/compile.log
+
+.PRECIOUS: $(CHANGEOVER)/%.sdf
+
+$(CHANGEOVER)/%.log: $(CHANGEOVER)/changeover.vvp $(CHANGEOVER)/%.sdf
+	$(VVP) -n $< +sdf=$(CHANGEOVER)/$*.sdf > $@
+
 # Crossing runs, outside CI (make -j6 crossings): each run has its own folder
 CROSSING_CORNERS := ss_hot_low ff_hot_low ff_cold ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := csa disc injector trimdac noise stability range discharge
