@@ -1,7 +1,7 @@
 Clock changeover sweep
 ======================
 
-The sweep checks the changeover of pixel_logic from counting to readout on its routed gate-level netlist. The netlist is the final Verilog of the stock OpenROAD flow (``make flow``), simulated in Icarus Verilog with the standard-cell models of the ihp-sg13g2 platform. Cell and wire delays are annotated from SDF that OpenSTA writes from the routed design and its extracted parasitics, once with the slow and once with the fast Liberty corner.
+The sweep checks the changeover of pixel_logic from counting to readout on its routed gate-level netlist. The netlist is the final Verilog of the stock OpenROAD flow (``make flow``), simulated in Icarus Verilog with the standard-cell models of the ihp-sg13g2 platform. Cell and wire delays are annotated from SDF that OpenSTA writes from the routed design and its extracted parasitics, once with the slow and once with the fast Liberty corner. Icarus does not run the models' timing checks, so a setup or hold violation shows only through the value that a flip-flop or latch takes.
 
 You run it with ``make clock-changeover``, which rebuilds the flow's netlist when the RTL or the flow configuration has changed and rewrites this document. The testbench is ``tb/clock_changeover_tb.sv``.
 
@@ -28,14 +28,14 @@ Configuration after loading zeros 00000             pass
 ======== ============= ====== ========= ========== ======
 HIT edge Offset (ps)   Trials Hits sent Count read Result
 ======== ============= ====== ========= ========== ======
-rise     -1500 to -380 57     5         5          pass
-rise     -360 to 0     19     5         10455      miss
+rise     -1500 to -340 59     5         5          pass
+rise     -320 to 0     17     5         10455      miss
 rise     20 to 260     13     6         10455      miss
 rise     280 to 1500   62     6         6          pass
 fall     -1500 to 1500 151    6         6          pass
 ======== ============= ====== ========= ========== ======
 
-302 trials at the slow corner, 32 missed.
+302 trials at the slow corner, 30 missed.
 
 Fast corner
 ~~~~~~~~~~~
@@ -52,9 +52,9 @@ HIT edge Offset (ps)   Trials Hits sent Count read Result
 ======== ============= ====== ========= ========== ======
 rise     -1500 to -160 68     5         5          pass
 rise     -140 to 0     8      5         10455      miss
-rise     20 to 120     6      6         10455      miss
-rise     140 to 1500   69     6         6          pass
+rise     20 to 80      4      6         10455      miss
+rise     100 to 1500   71     6         6          pass
 fall     -1500 to 1500 151    6         6          pass
 ======== ============= ====== ========= ========== ======
 
-302 trials at the fast corner, 14 missed.
+302 trials at the fast corner, 12 missed.

@@ -12,7 +12,6 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
-export SETUP_SLACK_MARGIN = 0.1
 
 # Clock tree
 # Liberty's fanout limit of 8 applies to the tree's buffers too.
@@ -35,3 +34,7 @@ export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Power grid and margins of a small macro
+export PDN_TCL = $(FLOW_DIR)/pdn.tcl
+export CORE_MARGIN = 2

@@ -86,7 +86,8 @@ def record(logs):
         "(``make flow``), simulated in Icarus Verilog with the standard-cell models of the "
         "ihp-sg13g2 platform. Cell and wire delays are annotated from SDF that OpenSTA writes from "
         "the routed design and its extracted parasitics, once with the slow and once with the fast "
-        "Liberty corner.",
+        "Liberty corner. Icarus does not run the models' timing checks, so a setup or hold "
+        "violation shows only through the value that a flip-flop or latch takes.",
         "",
         "You run it with ``make clock-changeover``, which rebuilds the flow's netlist when the RTL or "
         "the flow configuration has changed and rewrites this document. The testbench is "

@@ -1,0 +1,15 @@
+# Power grid of a logic macro
+
+add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
+add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+global_connect
+
+set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
+
+# Rails and straps
+# The stock grid rings the core on the top metals, which would take more area
+# than a small macro's cells. TopMetal1 straps carry the supply pins instead.
+define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1}
+add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.44} -followpins
+add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.2} -pitch {20.0} -offset {4.0}
+add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}
