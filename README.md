@@ -103,6 +103,7 @@ To write the configuration, shift the 15-bit word in with SHUTTER high (the last
 | `scripts/` | Measurement code: noise-edge finding, trim-code picking, linearity, LFSR decoding, noise contributors, discharge figures, extracted coupling, and the record tables |
 | `tests/` | Tests of the measurement code, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | The two configurations, the locked limits copies and the pending list |
+| `flow/` | Stock OpenROAD flow of the logic macros (`make flow`): one configuration and SDC for each design, the shared settings, and the script that runs both and judges the routed designs at the slow and fast corners |
 | `crossings/` | The configuration of the crossing runs |
 | `doc/` | Design review, design notes, crossing and mismatch records, and the layout picture |
 
