@@ -33,6 +33,7 @@ export SKIP_REPORT_METRICS = 1
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
+# Fill with filler cells only, no decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # Power grid and margins of a small macro

@@ -38,7 +38,7 @@ def run(command, log_path, env=None):
     if result.returncode != 0:
         with open(log_path) as log:
             tail = log.readlines()[-15:]
-        sys.stdout.write("".join(tail))
+        sys.stderr.write("".join(tail))
         raise FlowError(f"{' '.join(command[:2])} failed, see {os.path.relpath(log_path, ROOT)}")
 
 

@@ -14,6 +14,9 @@ set_timing_derate -late 1.05
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -fields {slew cap}
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -fields {slew cap}
 report_check_types -max_slew -max_capacitance -max_fanout -violators
+
+# A latch that borrows time has a setup slack of exactly 0, and the path that
+# continues from it carries the margin.
 puts "setup_slack_ns = [format %.4f [sta::worst_slack -max]]"
 puts "hold_slack_ns = [format %.4f [sta::worst_slack -min]]"
 
