@@ -26,7 +26,9 @@ module trim_engine_tb;
     real tolerance_v;
 
     logic CLK = 1'b0;
-    logic RESET_N = 1'b0;
+    // RESET_N starts unknown and falls at 1 ns, as at power-up, because an
+    // asynchronous reset acts on its falling edge and the pixel counters see no clock.
+    logic RESET_N;
     logic START = 1'b0;
 
     int failures = 0;
@@ -473,6 +475,7 @@ module trim_engine_tb;
         real    seconds;
 
         $display("trim_engine testbench");
+        #1 RESET_N = 1'b0;
         #1;
         tolerance_v = 2.0 * THRESHOLD_STEP_UV * 1e-6;
 
