@@ -11,7 +11,7 @@ RTL_BUILD := build/rtl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 comma := ,
 
-.PHONY: all setup rtl gds picture counting test pytest logic-test signoff crossings mismatch clean
+.PHONY: all setup rtl gds picture counting test pytest logic-test engine-test reset-test logic signoff crossings mismatch clean
 
 all: rtl gds counting
 
@@ -33,6 +33,14 @@ $(RTL_BUILD)/pixel_logic_tb.vvp: rtl/pixel_logic.sv tb/pixel_logic_tb.sv
 	mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -s pixel_logic_tb -o $@ $^
 
+$(RTL_BUILD)/trim_engine_tb.vvp: rtl/trim_engine.sv rtl/pixel_logic.sv rtl/pixel_model.sv tb/trim_engine_tb.sv
+	mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -s trim_engine_tb -o $@ $^
+
+$(RTL_BUILD)/reset_tb.vvp: rtl/trim_engine.sv rtl/pixel_logic.sv tb/reset_tb.sv
+	mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -s reset_tb -o $@ $^
+
 gds: build/gds/pixel.gds
 
 build/gds/pixel.gds: layout/pixel.py
@@ -45,13 +53,25 @@ picture: build/gds/pixel.gds
 counting: rtl
 	signoff sim signoff/raitune.toml counting --corner tt
 
-test: pytest logic-test signoff
+test: pytest logic-test engine-test reset-test signoff
 
 pytest: setup
 	$(VENV)/bin/python -m pytest -q tests
 
 logic-test: $(RTL_BUILD)/pixel_logic_tb.vvp
 	$(VVP) -n $<
+
+# The testbenches print their figure, so each target passes only on a printed zero
+engine-test: $(RTL_BUILD)/trim_engine_tb.vvp
+	$(VVP) -n $< +params=model/typical.params | tee $(RTL_BUILD)/trim_engine_tb.log
+	grep -qx 'bench_failures = 0' $(RTL_BUILD)/trim_engine_tb.log
+
+reset-test: $(RTL_BUILD)/reset_tb.vvp
+	$(VVP) -n $< | tee $(RTL_BUILD)/reset_tb.log
+	grep -qx 'reset_unknown_outputs = 0' $(RTL_BUILD)/reset_tb.log
+
+logic:
+	signoff sim signoff/raitune.toml logic --corner tt
 
 signoff: rtl gds
 	@for config in $(CONFIGS); do \
