@@ -186,13 +186,13 @@ Reading of the revised plan
    * - V5
      - The trim engine cannot keep the codes in the pixels' latches alone, because LOAD writes all five bits and they cannot be read back.
      - Serious
-     - The engine keeps 4 bits a pixel.
-     - To come with the trim engine and its bench (``logic_bench``).
+     - The engine keeps 4 bits a pixel (code and mask) and rewrites every pixel at each step of the search.
+     - ``logic_bench``, which compares the codes in the pixels' latches with the engine's and prints the state and run time for 64 x 64.
    * - V6
      - Three bits have no middle code, so the engine's search must name its code and direction.
      - Moderate
-     - The engine and the datasheet name the code and the direction.
-     - To come with the trim engine and its bench (``logic_bench``).
+     - The engine and the datasheet name the code and the direction. The target is the mean edge at code 4, and each pixel keeps the highest code whose edge is at or above it, because the edges fall as the code rises.
+     - ``logic_bench``, which compares every pick with the nearest-code choice from the model's known edges. The datasheet is to come.
 
 Review of the revised discriminator, trim DAC and bias cell
 -----------------------------------------------------------
@@ -217,7 +217,7 @@ One reviewer had only the specification and the changed plan of these blocks. Th
      - In a 64 x 64 matrix, VBDS carries about 0.74 nF of unit gates and settles with a time constant of about 26 us, so a code load that swings every unit drain dips VBDS by about 17 mV for about 100 us. VTHR through 10 kOhm into about 0.25 nF needs about 10 us a step. The 32-pixel benches cannot show this.
      - Moderate
      - The trim procedure waits at least 150 us after each code load and 10 us after each VTHR step before it counts, and the datasheet gives both waits.
-     - To come with the trim engine, its bench (``logic_bench``) and the datasheet.
+     - ``logic_bench``, which measures the shortest wait before every counting window. The datasheet is to come.
    * - W3
      - Over the crossings the LSB moves by about 32% (2.99 mV at ff_cold with bcs passives to 3.96 mV at ss, 1.08 V, 85 C), because the unit current moves 54 to 61 nA with the drain voltage and the IREF source resistance, and ln(N I1/I2) falls with temperature. At ss_hot the residual LSB/sqrt(12) is 54 to 63 e.
      - Minor
