@@ -100,13 +100,23 @@ module trim_decoder #(
 endmodule
 
 
+// Target and decision
+// The trim DAC adds to the trip point, so a pixel's edge falls as its code
+// rises. The target is therefore the mean edge at code 4, and each pixel keeps
+// the highest code whose edge is still at or above it, which is the code
+// nearest the mean edge at mid scale (3.5). The mean edge at code 3 is the
+// upper reach, and a pixel that ends outside the two is masked.
+//
+// The threshold code drives a DAC outside the engine, VTHR = code x
+// THRESHOLD_STEP_UV. The defaults sweep 297 to 327 mV in 1 mV steps, which
+// covers the typical model's edges at codes 3 and 4 with 3 mV of offset sigma.
 module trim_engine #(
     parameter int N = 64,
-    parameter int THRESHOLD_BITS = 10,
-    parameter int THRESHOLD_STEP_UV = 250,
-    parameter int SWEEP_BOTTOM = 0,
-    parameter int SWEEP_STEPS = 256,
-    parameter int SWEEP_STRIDE = 1,
+    parameter int THRESHOLD_BITS = 12,
+    parameter int THRESHOLD_STEP_UV = 125,
+    parameter int SWEEP_BOTTOM = 2376,
+    parameter int SWEEP_STEPS = 31,
+    parameter int SWEEP_STRIDE = 8,
     parameter int TARGET_CODE = 4,
     parameter int BOUND_CODE = 3,
     parameter bit EDGES_FALL = 1'b1,

@@ -130,13 +130,16 @@ module trim_engine_tb;
     end
 
     // Chain faults at the engine's DOUT
-    typedef enum int {SOUND, EXTRA_PIXEL, MISSING_PIXEL, STUCK_LOW, STUCK_HIGH} chain_fault_t;
+    typedef enum int {SOUND, EXTRA_PIXEL, MISSING_PIXEL, STUCK_LOW, STUCK_HIGH, TOGGLING} chain_fault_t;
     chain_fault_t chain_fault = SOUND;
     logic [15:1] extra_stage = '1;
+    logic        toggle = 1'b0;
 
-    always_ff @(posedge PIXEL_CLK)
+    always_ff @(posedge PIXEL_CLK) begin
         if (SHUTTER)
             extra_stage <= {extra_stage[14:1], chain[N]};
+        toggle <= !toggle;
+    end
 
     always @* begin
         case (chain_fault)
@@ -144,6 +147,7 @@ module trim_engine_tb;
             MISSING_PIXEL: DOUT = chain[N - 1];
             STUCK_LOW:     DOUT = 1'b0;
             STUCK_HIGH:    DOUT = 1'b1;
+            TOGGLING:      DOUT = toggle;
             default:       DOUT = chain[N];
         endcase
     end
@@ -272,6 +276,9 @@ module trim_engine_tb;
         wait (DONE);
         @(negedge CLK);
         cycles = cycle - started;
+
+        // Pixel-side outputs follow on the falling edge after DONE
+        @(negedge CLK);
     endtask
 
     // Decoder alone, over every count a window can give
@@ -548,13 +555,27 @@ module trim_engine_tb;
         refused_run("DOUT stuck high", STUCK_HIGH, 0, 1);
         check("start during the run cleared by the next start", !START_IGNORED);
 
+        // Words that no window can give, once the chain check has passed
+        $display("starting a run whose DOUT toggles from the first window on");
+        fork
+            run_engine(cycles);
+            begin
+                wait (engine.stage == engine.SWEEP_TARGET && engine.phase == engine.COUNT);
+                chain_fault = TOGGLING;
+            end
+        join
+        chain_fault = SOUND;
+        $display("toggling DOUT: word error %0d after %0d cycles", WORD_ERROR, cycles);
+        check("toggling DOUT reported as unreadable words", WORD_ERROR && DONE && !BUSY);
+        check("no LOAD after the unreadable words", !LOAD && !EQUALIZE);
+
         // Figures of a 64 x 64 matrix
         state_bits = big_engine.STATE_BITS;
         cycles = procedure_cycles(BIG_N);
         $display("64 x 64 matrix: %0d bits of state (%0d of them codes and masks), %0d CLK cycles, %.3f s at 10 MHz",
                  state_bits, 4 * BIG_N, cycles, cycles * 100e-9);
-        $display("target code %0d, decision: keep the highest code whose edge is at or above the target",
-                 engine.TARGET_CODE);
+        $display("target: mean edge at code %0d; decision: keep the highest code whose edge is %s the target; reach bound: mean edge at code %0d",
+                 engine.TARGET_CODE, engine.EDGES_FALL ? "at or above" : "below", engine.BOUND_CODE);
 
         $display("bench_failures = %0d", failures);
         $finish;
