@@ -51,7 +51,8 @@ Every figure below comes from `signoff run` on both configurations in `signoff/`
 | DRC errors, LVS of the drawn pixel | 0, match | 0, match | | | layout | met |
 | Stretch: dispersion after trim (e rms) | 60 | 52.0, 59.9 | 55.9, 68.3 | 48.3, 51.9 | extracted pixel | missed at ss_cold |
 | Stretch: ENC (e rms) | 100 | 96.3 | 92.2 | 106.7 | extracted pixel | missed at ff_hot |
-| Model agreement, logic bench, reset test, flow | | | | | | not built |
+| Trim engine testbench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | RTL with the model | met |
+| Model agreement, flow | | | | | | not built |
 
 The power row measures the analog pixel's own supply while it counts. The bias cell has its own supply in the benches, because one bias cell serves the whole matrix, and the counter's power will come from its flow. The noise row of the drawn pixel's own configuration (`signoff/raitune_pixel.toml`) stands open with a reason that starts with 'tool:', because signoff fails it while the bias cell has no layout. The same bench on the same extracted pixel is held to 150 e in `signoff/raitune.toml`, which gives the figures above. The five largest noise contributors are the input device (26 to 28% of the output noise power), the VREF-side discharge device, the half-tail sink and the fold source (11.9 to 15.3% each), and the OUT-side discharge device or, at ss_cold, the injector's hold switch (5.2 to 6.5%).
 
@@ -65,7 +66,7 @@ Two commands build and check everything:
 
 ```
 make        # compile the counter, draw the layout and run the counting bench at typical
-make test   # unit tests, the logic testbench, and signoff run on every configuration in signoff/
+make test   # unit tests, the logic testbenches, and signoff run on every configuration in signoff/
 ```
 
 `make test` runs `signoff run` on `signoff/raitune.toml` (every row, on the extracted pixel) and on `signoff/raitune_pixel.toml` (DRC, LVS and extraction of the drawn pixel, its noise row and the planted layout fault). The last line of each is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason, which is where the project is now. While you work on one block, run its bench at one corner, for example `signoff sim signoff/raitune.toml counting --corner tt`, and while you draw, `signoff extract signoff/raitune_pixel.toml pixel` checks LVS in seconds.
@@ -91,14 +92,49 @@ The counter is a 15-bit linear feedback shift register with feedback from bits 1
 
 To write the configuration, shift the 15-bit word in with SHUTTER high (the last five bits sent are TEN, MASK, T2, T1, T0), pulse LOAD with CLK low, and then shift 15 ones in before you lower SHUTTER. HIT and CLK clock the same flip-flops through a break-before-make selector of two latch-based clock gates, each of which changes only while its own clock is low.
 
+## Trim engine
+
+The trim engine sits in the chip periphery and sets every pixel's trim code by noise-floor equalization through the pixels' own chain. It drives SHUTTER, EQUALIZE, LOAD, DIN and a gated copy of its clock to the chain, reads DOUT of the chain's last pixel, and sets VTHR through a threshold code for a DAC outside it. Pixel 0 is the one whose DIN the engine drives, so the first word read and the first word written both belong to pixel N - 1.
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK, RESET_N | in | 10 MHz clock, asynchronous reset |
+| START | in | A rising edge starts a run; one during a run is ignored and sets START_IGNORED |
+| BUSY, DONE | out | Run in progress, run ended (held until the next start) |
+| CHAIN_LENGTH_ERROR, DOUT_STUCK_ERROR | out | The chain check failed, and nothing was written |
+| START_IGNORED | out | A start came during the run |
+| WORD_ERROR | out | A word read from the chain is no count of a window, and the run stopped |
+| NO_PIXEL_ERROR | out | Every pixel was dead or noisy |
+| MASKED_COUNT | out | Pixels masked by the run |
+| TARGET, BOUND | out | Threshold codes of the mean edges at codes 4 and 3 |
+| READ_INDEX, READ_VALID, READ_CODE, READ_MASK | in, out | Read port of the code and mask of one pixel; an index of N or more reads as not valid |
+| THRESHOLD | out | Threshold code, VTHR = code x THRESHOLD_STEP_UV |
+| PIXEL_CLK, SHUTTER, EQUALIZE, LOAD, DIN | out | To the chain; all of them change while CLK is low |
+| DOUT | in | From the chain's last pixel |
+
+A run goes through these steps:
+
+1. The chain is filled with 30N ones, and one zero is timed to DOUT. A zero that arrives after other than 15N cycles sets CHAIN_LENGTH_ERROR, and a DOUT that stays low after the ones or never falls sets DOUT_STUCK_ERROR. The run then ends, and the codes held from the last run are kept.
+2. Every pixel is loaded with code 4, and VTHR is swept down from the top of its window. At each step every pixel counts its occupancy over 1,024 cycles, and the engine adds up the pixels whose count is 512 or more. A pixel at or above 512 at the top of the sweep (noisy) or below it at the bottom (dead) is masked. The sum gives the mean edge at code 4, which is the target.
+3. The same sweep at code 3 gives the mean edge there, which bounds the reach from above.
+4. Each of the three code bits is decided for all pixels at once, from bit 2 down. Every pixel is loaded with its decided bits and the trial bit, and one window is counted at the target. A pixel keeps the trial bit when its count is 512 or more, that is when its edge is still at or above the target.
+5. One window at the target and one at the bound mask any pixel at code 0 whose edge is still below the target and any pixel at code 7 whose edge is still above the bound.
+6. The codes and masks are loaded, and the chain is refilled with ones.
+
+Because a pixel's edge falls as its code rises, keeping the highest code whose edge is at or above the mean edge at code 4 picks the code nearest the mean edge at mid scale (3.5), which is the choice that `scripts/trim.py` makes from measured edges. The engine keeps 4 bits a pixel, because LOAD writes all five configuration bits of every pixel at once and they cannot be read back. It waits 1,500 CLK (150 us) after each load and 100 CLK (10 us) after each threshold step before the first counted sample (LOAD_WAIT and STEP_WAIT). A step with a load costs 30N + 1,046 CLK cycles plus the larger of 15N + 1 and 1,500 (45N + 1,047 in a large matrix), and a threshold step costs 15N + 1,144.
+
+For a 64 x 64 matrix with the default sweep (297 to 327 mV in 1 mV steps), the engine holds 16,753 bits of state, 16,384 of them codes and masks, and a run takes 5,237,082 CLK cycles (0.52 s at 10 MHz), mostly in the 62 sweep steps. Yosys gives 533 flip-flops for N = 64.
+
+The engine testbench (`make engine-test`) runs 16 model pixels, each behind its own pixel logic, with offsets of 3 mV sigma drawn from a fixed seed, one dead pixel and one noisy pixel. It checks every code against the nearest-code choice from the model's known edges (a pixel within two threshold steps plus a tenth of the noise sigma of a code midpoint may take either code), the masks, the codes in the pixels' latches, the trimmed dispersion against LSB/sqrt(12) plus that margin, the waits, and the chain faults. The reset test (`make reset-test`) counts the outputs of the engine and of four pixels that are unknown after reset. Both run in the command bench `logic`, which prints `bench_failures` and `reset_unknown_outputs`.
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | One analog block a file: `csa`, `injector`, `disc`, `trimdac`, `bias`, and `pixel`, which assembles the first four |
 | `layout/` | `pixel.py`, the klayout.db script that draws the pixel core, and `picture.py`, which renders it |
-| `rtl/` | `pixel_logic.sv` |
-| `tb/` | Self-checking Icarus testbench of the pixel logic |
+| `rtl/` | `pixel_logic.sv` and `trim_engine.sv` |
+| `tb/` | Self-checking Icarus testbenches of the pixel logic and the trim engine, and the reset test |
 | `benches/` | ngspice decks and command benches, their shared surroundings (`surroundings.inc`), and the counter's d_cosim hook |
 | `scripts/` | Measurement code: noise-edge finding, trim-code picking, linearity, LFSR decoding, noise contributors, discharge figures, extracted coupling, and the record tables |
 | `tests/` | Tests of the measurement code, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
@@ -118,4 +154,4 @@ Each fault is a patch that signoff applies to a copy of the project. It must tur
 
 ## Open items
 
-Everything that is not met or not built yet stands in `signoff/pending`, which `.ci/run` prints. Not built yet are the real-number pixel model and the circuit fault that must move one of its figures, the equalization mode of the pixel logic, the trim-search engine with its bench, reset test and flow, the gate-level clock changeover sweep, and the datasheet. The stretch rows are missed at ff_hot (noise) and at ss_cold (dispersion), the span of one sample of the 8-sample record is under 6 sigma, and the drawn pixel's own noise row stands open with a 'tool:' reason.
+Everything that is not met or not built yet stands in `signoff/pending`, which `.ci/run` prints. Not built yet are the real-number pixel model and the circuit fault that must move one of its figures, the flow of the logic, the gate-level clock changeover sweep, and the datasheet. The stretch rows are missed at ff_hot (noise) and at ss_cold (dispersion), the span of one sample of the 8-sample record is under 6 sigma, and the drawn pixel's own noise row stands open with a 'tool:' reason.
