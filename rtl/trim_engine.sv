@@ -164,7 +164,8 @@ module trim_engine #(
     localparam int WAIT_BITS = $clog2((LOAD_WAIT > STEP_WAIT ? LOAD_WAIT : STEP_WAIT) + 1) + 1;
     localparam int SHIFT_BITS = $clog2(FILL + 2) + 1;
 
-    // Flip-flops and latches of the engine, for its size at a given N
+    // Flip-flops of the engine as written, for its size at a given N (synthesis
+    // drops a few that stay constant)
     localparam int STATE_BITS = 4 * N + 4 + 4 + 10 + SHIFT_BITS + 4 + 5 * INDEX_BITS + WAIT_BITS + 11 + 3
         + $clog2(SWEEP_STEPS + 1) + 1 + 15 + 4 + 1 + SUM_BITS + INDEX_BITS + 2 * (SUM_BITS + 1)
         + 2 * (INDEX_BITS + 2) + $clog2(SUM_BITS + 2) + 1 + 7 + INDEX_BITS + 3 * CODE_BITS + 33;

@@ -265,6 +265,11 @@ module trim_engine_tb;
         end
     end
 
+    int runs = 0;
+
+    always @(posedge BUSY)
+        runs++;
+
     // Stimulus
     task automatic run_engine(output longint cycles);
         longint started;
@@ -568,6 +573,19 @@ module trim_engine_tb;
         $display("toggling DOUT: word error %0d after %0d cycles", WORD_ERROR, cycles);
         check("toggling DOUT reported as unreadable words", WORD_ERROR && DONE && !BUSY);
         check("no LOAD after the unreadable words", !LOAD && !EQUALIZE);
+
+        // A start held high starts one run
+        begin
+            int runs_before;
+            runs_before = runs;
+            chain_fault = STUCK_LOW;
+            @(negedge CLK);
+            START = 1'b1;
+            repeat (2000) @(negedge CLK);
+            START = 1'b0;
+            chain_fault = SOUND;
+            check_int("runs started by a start held for 2,000 cycles", runs - runs_before, 1);
+        end
 
         // Figures of a 64 x 64 matrix
         state_bits = big_engine.STATE_BITS;
