@@ -108,14 +108,15 @@ endmodule
 // upper reach, and a pixel that ends outside the two is masked.
 //
 // The threshold code drives a DAC outside the engine, VTHR = code x
-// THRESHOLD_STEP_UV. The defaults sweep 297 to 327 mV in 1 mV steps, which
-// covers the typical model's edges at codes 3 and 4 with 3 mV of offset sigma.
+// THRESHOLD_STEP_UV. The defaults sweep 290 to 336 mV in 1 mV steps, which
+// holds the typical model's edges at codes 3 and 4 over the whole reach of
+// the trim, so that only pixels beyond it are taken for dead or noisy.
 module trim_engine #(
     parameter int N = 64,
     parameter int THRESHOLD_BITS = 12,
     parameter int THRESHOLD_STEP_UV = 125,
-    parameter int SWEEP_BOTTOM = 2376,
-    parameter int SWEEP_STEPS = 31,
+    parameter int SWEEP_BOTTOM = 2320,
+    parameter int SWEEP_STEPS = 47,
     parameter int SWEEP_STRIDE = 8,
     parameter int TARGET_CODE = 4,
     parameter int BOUND_CODE = 3,

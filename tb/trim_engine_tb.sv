@@ -9,8 +9,8 @@ module trim_engine_tb;
     localparam real   CLK_HALF = 50.0;
     localparam int    THRESHOLD_BITS = 12;
     localparam int    THRESHOLD_STEP_UV = 125;
-    localparam int    SWEEP_BOTTOM = 2376;
-    localparam int    SWEEP_STEPS = 31;
+    localparam int    SWEEP_BOTTOM = 2320;
+    localparam int    SWEEP_STEPS = 47;
     localparam int    SWEEP_STRIDE = 8;
     localparam int    LOAD_WAIT = 1500;
     localparam int    STEP_WAIT = 100;
@@ -18,6 +18,10 @@ module trim_engine_tb;
     localparam real   OFFSET_SIGMA_V = 3.0e-3;
     localparam int    DEAD = 5;
     localparam int    NOISY = 11;
+    localparam int    SHORT = 2;
+    localparam int    LONG = 9;
+    localparam real   SHORT_OFFSET_V = 16.0e-3;
+    localparam real   LONG_OFFSET_V = -17.0e-3;
     localparam real   FAR_V = 0.5;
 
     // Decisions closer than this to a code midpoint or to the reach limit may go either way:
@@ -265,6 +269,23 @@ module trim_engine_tb;
         end
     end
 
+    // Stage in which each pixel was masked
+    int   masked_in [N];
+    logic previous_mask [N];
+
+    initial
+        for (int pixel = 0; pixel < N; pixel++) begin
+            masked_in[pixel] = -1;
+            previous_mask[pixel] = 1'b0;
+        end
+
+    always @(negedge CLK)
+        for (int pixel = 0; pixel < N; pixel++) begin
+            if (engine.mask_of[pixel] === 1'b1 && previous_mask[pixel] !== 1'b1)
+                masked_in[pixel] = engine.stage;
+            previous_mask[pixel] = engine.mask_of[pixel];
+        end
+
     int runs = 0;
 
     always @(posedge BUSY)
@@ -491,7 +512,7 @@ module trim_engine_tb;
         #1;
         tolerance_v = 2.0 * THRESHOLD_STEP_UV * 1e-6;
 
-        // Offsets of about the untrimmed spread, one dead pixel and one noisy pixel
+        // Offsets of about the untrimmed spread, one dead pixel, one noisy pixel and two out of reach
         begin
             int seed;
             seed = OFFSET_SEED;
@@ -499,6 +520,10 @@ module trim_engine_tb;
                 offset_v[pixel] = OFFSET_SIGMA_V * $dist_normal(seed, 0, 1_000_000) / 1.0e6;
             offset_v[DEAD] = FAR_V;
             offset_v[NOISY] = -FAR_V;
+
+            // Edges inside the sweep but out of the trim's reach, below and above the target
+            offset_v[SHORT] = SHORT_OFFSET_V;
+            offset_v[LONG] = LONG_OFFSET_V;
         end
         tolerance_v += 0.1 * model_noise_v();
         $display("model: LSB %.3f mV, noise %.3f mV, offset sigma %.1f mV, seed %0d",
@@ -539,6 +564,10 @@ module trim_engine_tb;
               && !WORD_ERROR && !NO_PIXEL_ERROR);
         check("start during the run reported", START_IGNORED);
         check_result();
+        check_int("stage that masked the dead pixel", masked_in[DEAD], engine.SWEEP_TARGET);
+        check_int("stage that masked the noisy pixel", masked_in[NOISY], engine.SWEEP_TARGET);
+        check_int("stage that masked the pixel short of the target", masked_in[SHORT], engine.REACH_LOW);
+        check_int("stage that masked the pixel beyond the bound", masked_in[LONG], engine.REACH_HIGH);
         check_int("noisy pixel reads of other than 1,024", noisy_wrong, 0);
         check("noisy pixel was read", noisy_reads > 0);
         check_int("dead pixel reads of other than 0", dead_wrong, 0);
