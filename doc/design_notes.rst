@@ -181,6 +181,9 @@ One transient for the counter
 Configuration word left in the chain
    After a configuration write the shift register still held the word, and the next frame counted from it. The write sequence ends with 15 ones shifted in, which restores the all-ones start.
 
+Readout of a pixel whose HIT sticks high
+   The HIT enable latch was transparent only while HIT was low, so it could leave counting mode only when HIT fell. A pixel whose discriminator stays high (a noisy pixel below its threshold) could then never be read out, masked or equalized, because the CLK enable waits for the HIT enable to clear. The HIT enable is now cleared at once by SHUTTER, EQUALIZE, MASK or reset. Clearing it while HIT is high gives the counter clock only a falling edge, so no count is added, and it still rises only while HIT is low. The pixel logic testbench reads out a pixel with HIT held high and equalizes one with HIT stuck high (1,024 of 1,024).
+
 Icarus 13
    ``$isunknown`` on a concatenation returned 1 with every bit known, and a task input with a default value arrived as 0. The testbench compares an XOR reduction with ``1'bx`` and passes every task input explicitly.
 

@@ -132,7 +132,7 @@ module pixel_logic_tb;
     // Run one window from an open shutter with EQUALIZE high. The two rising
     // edges ahead of the window take the first two samples, each window edge w
     // counts sample w, and the window ends with the shutter opened for readout.
-    task automatic occupancy_window(string name, int high_samples, bit alternate = 0);
+    task automatic occupancy_window(string name, int high_samples, bit alternate);
         logic [15:1] word;
         read_frame(word, '1);
         for (int sample = 0; sample < 2; sample++) begin
@@ -231,12 +231,12 @@ module pixel_logic_tb;
         pulse_reset();
         @(negedge CLK);
         EQUALIZE = 1'b1;
-        occupancy_window("occupancy of 0 in 1024", 0);
-        occupancy_window("occupancy of 1 in 1024", 1);
-        occupancy_window("occupancy of 512 in 1024, first half", 512);
+        occupancy_window("occupancy of 0 in 1024", 0, 0);
+        occupancy_window("occupancy of 1 in 1024", 1, 0);
+        occupancy_window("occupancy of 512 in 1024, first half", 512, 0);
         occupancy_window("occupancy of 512 in 1024, every other cycle", 512, 1);
-        occupancy_window("occupancy of 1023 in 1024", 1023);
-        occupancy_window("occupancy of 1024 in 1024", 1024);
+        occupancy_window("occupancy of 1023 in 1024", 1023, 0);
+        occupancy_window("occupancy of 1024 in 1024", 1024, 0);
         close_frame();
         check("chain all ones between windows", dut.state == 15'h7fff);
 
@@ -287,7 +287,7 @@ module pixel_logic_tb;
         @(negedge CLK);
         EQUALIZE = 1'b1;
         HIT = 1'b1;
-        occupancy_window("occupancy of 1024 with HIT stuck high", 1024);
+        occupancy_window("occupancy of 1024 with HIT stuck high", 1024, 0);
         close_frame();
         @(negedge CLK);
         EQUALIZE = 1'b0;
@@ -299,7 +299,7 @@ module pixel_logic_tb;
         write_config(5'b01000);
         @(negedge CLK);
         EQUALIZE = 1'b1;
-        occupancy_window("occupancy of a masked pixel", 0);
+        occupancy_window("occupancy of a masked pixel", 0, 0);
         HIT = 1'b1;
         for (int window_edge = 0; window_edge < 1024; window_edge++) begin
             if (window_edge == 0)
