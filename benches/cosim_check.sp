@@ -17,8 +17,8 @@ chit hit 0 30f
 vclk clk_source 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 rclk clk_source clk 1k
 
-* Shutter opens with CLK low and closes after 15 rising edges
-vshutter shutter_source 0 pwl(0 0 8060n 0 8061n {vdd} 9560n {vdd} 9561n 0)
+* Shutter opens with CLK high and closes after 15 rising edges
+vshutter shutter_source 0 pwl(0 0 8010n 0 8011n {vdd} 9510n {vdd} 9511n 0)
 rshutter shutter_source shutter 1k
 
 * Reset pulse

@@ -15,9 +15,9 @@ CHARGE_E = 6100
 CODE = 3
 PERIOD_NS = 500
 FRAMES = [
-    # first pulse, pulses, shutter rise; CLK is low from 51 to 100 ns of every 100 ns
-    (200, 16, 8060),
-    (9700, 4, 11660),
+    # first pulse, pulses, shutter rise; CLK is high from 1 to 50 ns of every 100 ns
+    (200, 16, 8010),
+    (9700, 4, 11610),
 ]
 READ_CLOCKS = 15
 
@@ -69,7 +69,7 @@ def counting_deck(header, netlist, vdd, vthr, logic, coupling):
     shutter = ["0 0"]
     for frame, (first, count, rise) in enumerate(FRAMES):
         sources.append(f"ipulse{frame} in 0 pulse(0 {amps:.6e} {first}n 0.1n 0.1n 1.9n {PERIOD_NS}n {count})")
-        fall = rise + (READ_CLOCKS + 0.5) * 100
+        fall = rise + READ_CLOCKS * 100
         shutter += [f"{rise}n 0", f"{rise + 1}n {vdd}", f"{fall}n {vdd}", f"{fall + 1}n 0"]
     stop = FRAMES[-1][2] + (READ_CLOCKS + 1) * 100
     samples = []
@@ -78,14 +78,14 @@ def counting_deck(header, netlist, vdd, vthr, logic, coupling):
             f"echo \"* DOUT ahead of each rising CLK edge, frame {frame + 1}\" > frame{frame + 1}.txt",
             "let index = 0",
             f"while index < {READ_CLOCKS}",
-            f"  let sample_time = {rise + 30}e-9 + index * 100e-9",
+            f"  let sample_time = {rise + 80}e-9 + index * 100e-9",
             "  let level = -1",
             "  meas tran level find v(dout) at = sample_time",
             f"  echo \"$&level\" >> frame{frame + 1}.txt",
             "  let index = index + 1",
             "end",
         ]
-    counting_end = FRAMES[0][2] - 60
+    counting_end = FRAMES[0][2] - 10
     return "\n".join([
         "raitune photon counting",
         f".include {header}",

@@ -26,6 +26,8 @@ module pixel_logic (
 
     logic [1:0] hit_sync;
     logic       occupied;
+    logic       shutter_held;
+    logic       equalize_held;
 
     logic hit_enable;
     logic clk_enable;
@@ -41,28 +43,36 @@ module pixel_logic (
             hit_sync <= {hit_sync[0], HIT};
     end
 
-    assign occupied = EQUALIZE && !MASK && hit_sync[1];
+    // Mode held from the falling CLK edge
+    always_ff @(negedge CLK or negedge RESET_N) begin
+        if (!RESET_N)
+            {shutter_held, equalize_held} <= '0;
+        else
+            {shutter_held, equalize_held} <= {SHUTTER, EQUALIZE};
+    end
+
+    assign occupied = EQUALIZE && equalize_held && !SHUTTER && !MASK && hit_sync[1];
 
     // Clock selection
     // Each enable latch is transparent while its own clock is low, so an enable
-    // rises only between pulses of that clock, and each is held off by the
-    // other, which makes the changeover break-before-make. The HIT enable is
-    // cleared at once when the pixel leaves counting, because that only gives
-    // the counter clock a falling edge. A pixel whose HIT sticks high can then
-    // still be read out, masked and equalized. SHUTTER and EQUALIZE must change
-    // while CLK is low.
+    // changes only between pulses of that clock, and each is held off by the
+    // other, which makes the changeover break-before-make. SHUTTER and EQUALIZE
+    // must change while CLK is high. A HIT that is still high at the next
+    // falling CLK edge has its enable cleared there, which only ends its pulse,
+    // so a pixel whose HIT sticks high still shifts on the first rising edge
+    // with the others.
     always_latch begin
-        if (!RESET_N || SHUTTER || EQUALIZE || MASK)
+        if (!RESET_N || shutter_held || equalize_held)
             hit_enable <= 1'b0;
         else if (!HIT)
-            hit_enable <= !clk_enable;
+            hit_enable <= !SHUTTER && !EQUALIZE && !MASK && !clk_enable;
     end
 
     always_latch begin
         if (!RESET_N)
             clk_enable <= 1'b0;
         else if (!CLK)
-            clk_enable <= (SHUTTER || occupied) && !hit_enable;
+            clk_enable <= ((SHUTTER && shutter_held) || occupied) && !hit_enable;
     end
 
     assign counter_clock = (HIT && hit_enable) || (CLK && clk_enable);

@@ -76,24 +76,29 @@ module pixel_logic_tb;
         #20;
     endtask
 
-    // Open SHUTTER with CLK low, sample DOUT ahead of every rising edge, and
-    // leave the chain refilled from DIN after exactly 15 rising edges.
+    // Open SHUTTER with CLK high, sample DOUT ahead of every rising edge, and
+    // leave the chain refilled from DIN after exactly 15 rising edges, 5 ns
+    // after the last one.
     task automatic read_frame(output logic [15:1] word, input logic [15:1] din_word);
-        @(negedge CLK);
+        @(posedge CLK);
         #5 SHUTTER = 1'b1;
         for (int i = 0; i < BITS; i++) begin
+            @(negedge CLK);
             DIN = din_word[BITS - i];
             #10 word[BITS - i] = DOUT;
             @(posedge CLK);
-            #5;
         end
-        DIN = 1'b1;
-        @(negedge CLK);
+        #5 DIN = 1'b1;
     endtask
 
+    // Close SHUTTER early in a high phase of CLK; counting resumes at the
+    // falling edge that follows
     task automatic close_frame();
+        if (!CLK)
+            @(posedge CLK);
         #5 SHUTTER = 1'b0;
-        #20;
+        @(negedge CLK);
+        #5;
     endtask
 
     task automatic count_frame(string name, int hits, int want);
@@ -110,46 +115,54 @@ module pixel_logic_tb;
         logic [15:1] unused;
         word = {10'b1010011010, config_bits};
         read_frame(unused, word);
+        @(negedge CLK);
         #5 LOAD = 1'b1;
         #10 LOAD = 1'b0;
 
         // Flush the word with ones so that the next frame counts from all ones
         for (int i = 0; i < BITS; i++)
             @(posedge CLK);
-        @(negedge CLK);
         close_frame();
     endtask
 
     // Occupancy pattern, sample by sample
     function automatic logic occupancy_level(int sample, int high_samples, bit alternate);
-        if (sample >= 1024)
+        if (sample < 0 || sample >= 1024)
             return 1'b0;
         if (alternate)
             return sample % 2 == 0 && sample / 2 < high_samples;
         return sample < high_samples;
     endfunction
 
-    // Run one window from an open shutter with EQUALIZE high. The two rising
-    // edges ahead of the window take the first two samples, each window edge w
-    // counts sample w, and the window ends with the shutter opened for readout.
+    // Run one window with EQUALIZE high. The two rising edges after the
+    // readout take the first two samples, SHUTTER then falls, each window edge
+    // w counts sample w, and the window ends with the shutter opened for the
+    // next readout.
     task automatic occupancy_window(string name, int high_samples, bit alternate);
         logic [15:1] word;
         read_frame(word, '1);
         for (int sample = 0; sample < 2; sample++) begin
+            @(negedge CLK);
             HIT = occupancy_level(sample, high_samples, alternate);
             @(posedge CLK);
-            @(negedge CLK);
         end
         #5 SHUTTER = 1'b0;
-        for (int window_edge = 0; window_edge < 1024; window_edge++) begin
-            HIT = occupancy_level(window_edge + 2, high_samples, alternate);
-            @(posedge CLK);
-            @(negedge CLK);
-        end
-        HIT = 1'b0;
+        run_window(high_samples, alternate, 2);
         read_frame(word, '1);
         $display("read %b after %0d of 1024 samples high", word, high_samples);
         check_int(name, lfsr_decode(word), high_samples);
+    endtask
+
+    // Give the 1,024 rising edges of a window from CLK high, HIT set ahead of
+    // each edge as the pattern's sample at that edge plus the offset
+    task automatic run_window(int high_samples, bit alternate, int offset);
+        for (int window_edge = 0; window_edge < 1024; window_edge++) begin
+            @(negedge CLK);
+            HIT = occupancy_level(window_edge + offset, high_samples, alternate);
+            @(posedge CLK);
+        end
+        @(negedge CLK);
+        HIT = 1'b0;
     endtask
 
     // Reduce with XOR instead of $isunknown, which reads a concatenation of
@@ -185,19 +198,14 @@ module pixel_logic_tb;
         count_frame("second frame of 16 hits", 16, 16);
         check("chain refilled with ones after readout", dut.state == 15'h7fff);
 
-        // Shutter opened while CLK is high
+        // Shutter opened while a hit is in progress
         send_hits(5);
         @(posedge CLK);
-        #10 SHUTTER = 1'b1;
-        @(negedge CLK);
-        for (int i = 0; i < BITS; i++) begin
-            #10 word[BITS - i] = DOUT;
-            @(posedge CLK);
-            #5;
-        end
-        @(negedge CLK);
+        #2 HIT = 1'b1;
+        read_frame(word, '1);
+        HIT = 1'b0;
         close_frame();
-        check_int("count of 5 hits, shutter opened with CLK high", lfsr_decode(word), 5);
+        check_int("count of 6 hits, shutter opened during the sixth", lfsr_decode(word), 6);
 
         // Configuration load
         write_config(5'b01010);
@@ -229,8 +237,8 @@ module pixel_logic_tb;
 
         // Occupancy counts of known duty cycles
         pulse_reset();
-        @(negedge CLK);
-        EQUALIZE = 1'b1;
+        @(posedge CLK);
+        #5 EQUALIZE = 1'b1;
         occupancy_window("occupancy of 0 in 1024", 0, 0);
         occupancy_window("occupancy of 1 in 1024", 1, 0);
         occupancy_window("occupancy of 512 in 1024, first half", 512, 0);
@@ -241,31 +249,24 @@ module pixel_logic_tb;
         check("chain all ones between windows", dut.state == 15'h7fff);
 
         // Counting to equalization, with HIT high at the change
+        @(posedge CLK);
+        #5 EQUALIZE = 1'b0;
         @(negedge CLK);
-        EQUALIZE = 1'b0;
         send_hits(7);
         repeat (3) @(negedge CLK);
-        HIT = 1'b1;
+        @(posedge CLK);
+        #2 HIT = 1'b1;
         #5 EQUALIZE = 1'b1;
         #20 HIT = 1'b0;
-        for (int window_edge = 0; window_edge < 1024; window_edge++) begin
-            HIT = window_edge >= 2 && window_edge < 302;
-            @(posedge CLK);
-            @(negedge CLK);
-        end
-        HIT = 1'b0;
+        run_window(300, 0, -2);
         read_frame(word, '1);
         check_int("8 hits, the last at the change, then occupancy of 300", lfsr_decode(word), 308);
 
         // Equalization to counting, with HIT high at the change
-        for (int window_edge = 0; window_edge < 1024; window_edge++) begin
-            if (window_edge == 0)
-                #5 SHUTTER = 1'b0;
-            HIT = window_edge >= 2 && window_edge < 42;
-            @(posedge CLK);
-            @(negedge CLK);
-        end
-        HIT = 1'b1;
+        #5 SHUTTER = 1'b0;
+        run_window(40, 0, -2);
+        @(posedge CLK);
+        #2 HIT = 1'b1;
         #5 EQUALIZE = 1'b0;
         #30 HIT = 1'b0;
         send_hits(9);
@@ -284,35 +285,28 @@ module pixel_logic_tb;
         #20;
 
         // Noisy pixel equalized with HIT stuck high
-        @(negedge CLK);
-        EQUALIZE = 1'b1;
+        @(posedge CLK);
+        #5 EQUALIZE = 1'b1;
         HIT = 1'b1;
         occupancy_window("occupancy of 1024 with HIT stuck high", 1024, 0);
         close_frame();
-        @(negedge CLK);
-        EQUALIZE = 1'b0;
-        HIT = 1'b0;
+        @(posedge CLK);
+        #5 EQUALIZE = 1'b0;
         read_frame(word, '1);
         close_frame();
 
         // Masked pixel does not count occupancy
         write_config(5'b01000);
-        @(negedge CLK);
-        EQUALIZE = 1'b1;
-        occupancy_window("occupancy of a masked pixel", 0, 0);
-        HIT = 1'b1;
-        for (int window_edge = 0; window_edge < 1024; window_edge++) begin
-            if (window_edge == 0)
-                #5 SHUTTER = 1'b0;
-            @(posedge CLK);
-            @(negedge CLK);
-        end
-        HIT = 1'b0;
+        @(posedge CLK);
+        #5 EQUALIZE = 1'b1;
+        read_frame(word, '1);
+        #5 SHUTTER = 1'b0;
+        run_window(1024, 0, 0);
         read_frame(word, '1);
         close_frame();
         check_int("masked pixel with HIT high through a window", lfsr_decode(word), 0);
-        @(negedge CLK);
-        EQUALIZE = 1'b0;
+        @(posedge CLK);
+        #5 EQUALIZE = 1'b0;
         write_config(5'b00000);
 
         // Reset clears the configuration

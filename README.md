@@ -78,7 +78,8 @@ Two longer records run outside CI: `make -j6 crossings` runs each block's shorte
 |---|---|---|
 | HIT | in | Discriminator output, clocks the counter while SHUTTER is low and MASK is low |
 | CLK | in | Readout clock (10 MHz), shifts the chain while SHUTTER is high |
-| SHUTTER | in | Low to count, high to read out and configure; change it only while CLK is low |
+| SHUTTER | in | Low to count, high to read out and configure; change it only while CLK is high |
+| EQUALIZE | in | High with SHUTTER low counts the CLK cycles in which HIT is high (occupancy); change it only while CLK is high |
 | LOAD | in | High with SHUTTER high and CLK low copies chain bits 1 to 5 into the configuration |
 | RESET_N | in | Asynchronous, loads all ones into the counter and clears the configuration |
 | DIN | in | Serial input of the chain; hold it high during readout |
@@ -87,9 +88,11 @@ Two longer records run outside CI: `make -j6 crossings` runs each block's shorte
 | MASK | out | Masks the pixel (chain bit 4) |
 | TEN | out | Enables the test-charge injector (chain bit 5) |
 
-The counter is a 15-bit linear feedback shift register with feedback from bits 14 and 15 (x^15 + x^14 + 1). It starts from all ones, because all zeros locks the XOR feedback. You read a frame by raising SHUTTER with CLK low and giving 15 CLK cycles with DIN high. Bit 15 leaves DOUT first, and the count is the number of steps from all ones to the word read (`scripts/lfsr.py decode`). Because DIN is high during readout, the chain holds all ones again at the end, so the next frame counts from the right start without a reset.
+The counter is a 15-bit linear feedback shift register with feedback from bits 14 and 15 (x^15 + x^14 + 1). It starts from all ones, because all zeros locks the XOR feedback. You read a frame by raising SHUTTER while CLK is high and giving 15 rising CLK edges with DIN high. Bit 15 leaves DOUT first, and the count is the number of steps from all ones to the word read (`scripts/lfsr.py decode`). Because DIN is high during readout, the chain holds all ones again at the end, so the next frame counts from the right start without a reset.
 
-To write the configuration, shift the 15-bit word in with SHUTTER high (the last five bits sent are TEN, MASK, T2, T1, T0), pulse LOAD with CLK low, and then shift 15 ones in before you lower SHUTTER. HIT and CLK clock the same flip-flops through a break-before-make selector of two latch-based clock gates, each of which changes only while its own clock is low.
+To write the configuration, shift the 15-bit word in with SHUTTER high (the last five bits sent are TEN, MASK, T2, T1, T0), pulse LOAD with CLK low, and then shift 15 ones in before you lower SHUTTER. HIT and CLK clock the same flip-flops through a break-before-make selector of two latch-based clock gates, each of which changes only while its own clock is low. SHUTTER and EQUALIZE are also taken on the falling CLK edge, and that copy clears the HIT gate of a pixel whose HIT is still high, so such a pixel shifts on the first rising edge with the others. Counting resumes at the falling CLK edge after SHUTTER falls.
+
+With EQUALIZE high and SHUTTER low, HIT passes a two-flip-flop synchronizer on CLK, and the counter steps on every rising CLK edge whose sample, taken two edges earlier, was high. A window of 1,024 rising edges with SHUTTER low counts the occupancy, and the noise edge is where it crosses 512. Between windows you keep EQUALIZE high and read the counts with SHUTTER, so that no pixel returns to counting HIT edges.
 
 ## Repository
 
