@@ -182,7 +182,7 @@ Configuration word left in the chain
    After a configuration write the shift register still held the word, and the next frame counted from it. The write sequence ends with 15 ones shifted in, which restores the all-ones start.
 
 Readout of a pixel whose HIT sticks high
-   The HIT enable latch was transparent only while HIT was low, so it could leave counting mode only when HIT fell. A pixel whose discriminator stays high (a noisy pixel below its threshold) could then never be read out, masked or equalized, because the CLK enable waits for the HIT enable to clear. The HIT enable is now cleared at once by SHUTTER, EQUALIZE, MASK or reset. Clearing it while HIT is high gives the counter clock only a falling edge, so no count is added, and it still rises only while HIT is low. The pixel logic testbench reads out a pixel with HIT held high and equalizes one with HIT stuck high (1,024 of 1,024).
+   The HIT enable latch was transparent only while HIT was low, so it could leave counting mode only when HIT fell. A pixel whose discriminator stays high (a noisy pixel below its threshold) could then never be read out, masked or equalized, and it stopped the shift of every pixel behind it in the chain, because the CLK enable waits for the HIT enable to clear. The first repair cleared the HIT enable at once from SHUTTER, EQUALIZE and MASK. The gate-level sweep of SHUTTER edges across a HIT edge (``doc/clock_changeover.rst``) then left the counter at a word outside its sequence whenever SHUTTER rose within about 0.3 ns of a HIT rising edge, because the immediate clear cut the new HIT pulse to a runt that only some flip-flops took. SHUTTER and EQUALIZE are now taken on the falling CLK edge, that copy clears a HIT enable that is still high, and the rule for both inputs is that they change while CLK is high. By that falling edge the HIT pulse is at least as old as the SHUTTER edge plus the rest of the high phase, so the clear only ends it, and the remaining window is the latch's own. The pixel logic testbench reads out a pixel with HIT held high, opens the shutter during a hit, and equalizes a pixel with HIT stuck high (1,024 of 1,024).
 
 Icarus 13
    ``$isunknown`` on a concatenation returned 1 with every bit known, and a task input with a default value arrived as 0. The testbench compares an XOR reduction with ``1'bx`` and passes every task input explicitly.
