@@ -1,0 +1,120 @@
+// Occupancy walk of the pixel model
+
+`timescale 1ns / 1ps
+
+module model_walk_tb;
+
+    localparam real CLK_HALF = 50.0;
+    localparam int  BITS = 15;
+    localparam int  WINDOW = 1024;
+    localparam int  LEAD = 3;
+
+    logic CLK = 1'b0;
+    logic SHUTTER = 1'b0;
+    logic EQUALIZE = 1'b0;
+    logic LOAD = 1'b0;
+    logic RESET_N = 1'b1;
+    logic DIN = 1'b1;
+    logic HIT, DOUT, T0, T1, T2, MASK, TEN;
+
+    real vthr = 1.0;
+    real mismatch_v = 0.0;
+
+    pixel_model #(.SEED(1)) pixel (
+        .vthr(vthr), .t0(T0), .t1(T1), .t2(T2), .mismatch_v(mismatch_v), .hit(HIT)
+    );
+
+    pixel_logic counter (.*);
+
+    always #(CLK_HALF) CLK = !CLK;
+
+    task automatic pulse_reset();
+        @(negedge CLK);
+        RESET_N = 1'b0;
+        #37;
+        RESET_N = 1'b1;
+        #13;
+    endtask
+
+    // Shift a word through the chain from a negative CLK phase, bit 15 first
+    // out, and return with SHUTTER still high and CLK low.
+    task automatic shift_word(output logic [15:1] word, input logic [15:1] din_word);
+        #5 SHUTTER = 1'b1;
+        for (int i = 0; i < BITS; i++) begin
+            DIN = din_word[BITS - i];
+            #10 word[BITS - i] = DOUT;
+            @(posedge CLK);
+            @(negedge CLK);
+        end
+        DIN = 1'b1;
+    endtask
+
+    task automatic write_code(logic [2:0] code);
+        logic [15:1] unused;
+        @(negedge CLK);
+        shift_word(unused, {10'b0, 2'b00, code});
+        #5 LOAD = 1'b1;
+        #10 LOAD = 1'b0;
+        shift_word(unused, '1);
+        #5 SHUTTER = 1'b0;
+    endtask
+
+    // One occupancy window of exactly 1,024 rising CLK edges with SHUTTER low,
+    // entered and left with SHUTTER high. The threshold changes just before
+    // the lead edges, and three of them keep a sample taken within the
+    // discriminator's delay out of the count.
+    task automatic occupancy_window(output logic [15:1] word);
+        repeat (LEAD) begin
+            @(posedge CLK);
+            @(negedge CLK);
+        end
+        #5 SHUTTER = 1'b0;
+        repeat (WINDOW) @(posedge CLK);
+        @(negedge CLK);
+        shift_word(word, '1);
+    endtask
+
+    initial begin
+        string parameters;
+        string plan;
+        int    file;
+        int    code;
+        int    steps;
+        real   start;
+        real   step;
+        logic [15:1] word;
+        logic [15:1] unused;
+
+        if (!$value$plusargs("params=%s", parameters) || !$value$plusargs("plan=%s", plan))
+            $fatal(1, "model_walk_tb: give +params=FILE and +plan=FILE");
+        pixel.load(parameters);
+        file = $fopen(plan, "r");
+        if (file == 0)
+            $fatal(1, "model_walk_tb: cannot open walk plan %s", plan);
+
+        pulse_reset();
+
+        // Walk each planned code from its highest threshold down
+        while ($fscanf(file, "%d %f %f %d", code, start, step, steps) == 4) begin
+            $display("code %0d: walking from %.5f V in %0d steps of %.3f mV", code, start, steps, step * 1e3);
+            write_code(code[2:0]);
+            @(negedge CLK);
+            EQUALIZE = 1'b1;
+            vthr = start;
+            @(negedge CLK);
+            shift_word(unused, '1);
+            for (int k = 0; k < steps; k++) begin
+                vthr = start - k * step;
+                occupancy_window(word);
+                $display("walk code %0d vthr %.7f dout %b", code, vthr, word);
+            end
+            #5 SHUTTER = 1'b0;
+            @(negedge CLK);
+            EQUALIZE = 1'b0;
+        end
+        $fclose(file);
+        $display("all walks finished");
+        $finish;
+    end
+
+endmodule
