@@ -349,7 +349,7 @@ def main():
     for code in range(8):
         print(f"code {code}: model edge {model_edges[code] * 1e3:.3f} mV (model), "
               f"transistor edge {transistor_edges[code] * 1e3:.3f} mV (extracted pixel)")
-        print(f"error_e_c{code} = {errors[code] + 0.0:.1f}")
+        print(f"error_e_c{code} = {errors[code]:.1f}")
     print(f"threshold_error_e = {worst:.1f}")
     usage = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"CPU time of the bench: {usage:.0f} s")

@@ -87,6 +87,8 @@ module model_walk_tb;
 
         if (!$value$plusargs("params=%s", parameters) || !$value$plusargs("plan=%s", plan))
             $fatal(1, "model_walk_tb: give +params=FILE and +plan=FILE");
+        if ($value$plusargs("mismatch=%f", mismatch_v))
+            $display("pixel threshold offset %.4f V", mismatch_v);
         pixel.load(parameters);
         file = $fopen(plan, "r");
         if (file == 0)
