@@ -43,6 +43,7 @@ module pixel_model #(
     real ramp_v_per_ns [0:RAMPS-1];
     real ramp_start_ns [0:RAMPS-1];
     real ramp_end_ns [0:RAMPS-1];
+    real rise_end_ns = 0.0;
     int  next_ramp = 0;
     bit  pulse_running = 1'b0;
     logic firing = 1'b0;
@@ -115,15 +116,14 @@ module pixel_model #(
         ramp_start_ns[next_ramp] = $realtime;
         ramp_end_ns[next_ramp] = $realtime + ramp_ns;
         next_ramp = (next_ramp + 1) % RAMPS;
+        if ($realtime + ramp_ns > rise_end_ns)
+            rise_end_ns = $realtime + ramp_ns;
         if (!pulse_running)
             -> pulse_start;
     endtask
 
     function automatic bit rising(real now_ns);
-        for (int k = 0; k < RAMPS; k++)
-            if (ramp_end_ns[k] > now_ns)
-                return 1'b1;
-        return 1'b0;
+        return rise_end_ns > now_ns;
     endfunction
 
     // Charge of every ramp within one step
