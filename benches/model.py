@@ -26,7 +26,7 @@ COARSE_ABOVE_V = 0.08
 COARSE_STEP_V = 0.001
 FINE_HALF_V = 0.002
 FINE_STEP_V = 0.00002
-# The lowest threshold of the range rows, where a short pulse needs the most overdrive
+# Trip point of the pulse runs above the baseline, the lowest threshold of the range rows
 PULSE_TRIP_E = 1400
 OVERDRIVE_LOW_V = -0.005
 OVERDRIVE_HIGH_V = 0.06

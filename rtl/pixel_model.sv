@@ -29,7 +29,9 @@ module pixel_model #(
     // The output noise is band-limited by the discharge loop (about 70 ns, and
     // a pulse returns to half height in about 100 ns), so draws 100 ns apart
     // are close to independent, and a finer draw would only slow the array
-    // testbenches.
+    // testbenches. The noise is interpolated linearly between draws, because
+    // a step in the noise on the falling edge of a pulse would fire the
+    // discriminator a second time, which the band-limited noise does not do.
     localparam real NOISE_INTERVAL_NS = 100.0;
 
     // Amplifier step while a pulse is present
@@ -38,7 +40,9 @@ module pixel_model #(
     localparam int RAMPS = 16;
 
     integer seed = SEED;
-    real noise_v = 0.0;
+    real noise_now = 0.0;
+    real noise_next = 0.0;
+    real noise_drawn_ns = 0.0;
     real height_v = 0.0;
     real ramp_v_per_ns [0:RAMPS-1];
     real ramp_start_ns [0:RAMPS-1];
@@ -62,8 +66,14 @@ module pixel_model #(
     // A pulse reaches the discriminator less the overdrive that a short pulse
     // needs (pulse_offset_v), while DC and noise reach it in full, so the
     // model's pulse threshold sits above its noise edge as the transistors' does.
+    function automatic real noise_v();
+        real share;
+        share = ($realtime - noise_drawn_ns) / NOISE_INTERVAL_NS;
+        return enc_e * gain_v_per_e * (noise_now + share * (noise_next - noise_now));
+    endfunction
+
     function automatic real amplifier_v();
-        return baseline_v + noise_v + height_v;
+        return baseline_v + noise_v() + height_v;
     endfunction
 
     function automatic real trip_v();
@@ -92,12 +102,16 @@ module pixel_model #(
         return $dist_normal(seed, 0, 1000000) / 1.0e6;
     endfunction
 
+    // Draw the noise in units of its sigma, one interval ahead
     initial begin
-        noise_v = enc_e * gain_v_per_e * gaussian();
+        noise_now = gaussian();
+        noise_next = gaussian();
         decide();
         forever begin
             #(NOISE_INTERVAL_NS);
-            noise_v = enc_e * gain_v_per_e * gaussian();
+            noise_now = noise_next;
+            noise_next = gaussian();
+            noise_drawn_ns = $realtime;
             decide();
         end
     end

@@ -39,7 +39,7 @@ def commit():
 
 def simulate(top, testbench, folder, arguments):
     """Compile one model testbench with pixel_logic and run it; a failed run or a missing end line fails."""
-    design = folder / f"{top}.vvp"
+    design = (folder / f"{top}.vvp").resolve()
     sources = [*MODEL_SOURCES, ROOT / "tb" / testbench]
     compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(design), *map(str, sources)],
                               capture_output=True, text=True)
