@@ -17,6 +17,7 @@ from trim import dispersion, final_dispersion, mean, sigma  # noqa: E402
 
 MODEL_SOURCES = [ROOT / "rtl" / "pixel_model.sv", ROOT / "rtl" / "pixel_logic.sv"]
 CHARGE_E = 6100
+ELECTRON = 1.602176634e-19
 COUNT_CODE = 3
 RATES_HZ = [1e5, 2e5, 5e5, 1e6, 2e6, 3e6, 5e6, 7e6, 1e7]
 PHOTONS = 2000
@@ -112,6 +113,8 @@ def count_rate(parameters_path, folder, document):
     for row in rows:
         print(f"{row['true_mcps']:.3f} Mcps sent, {row['counted_mcps']:.3f} Mcps counted ({row['counted_pct']:.1f} %)")
 
+    discharge_na = parameters["discharge_v_per_s"] * ELECTRON / parameters["gain_v_per_e"] * 1e9
+    limit_mcps = discharge_na * 1e-9 / (CHARGE_E * ELECTRON) / 1e6
     table = "\n".join(
         f"   * - {row['true_mcps']:.3f}\n     - {row['counted_mcps']:.3f}\n     - {row['counted_pct']:.1f}" for row in rows)
     document.write_text(f"""\
@@ -120,7 +123,7 @@ def count_rate(parameters_path, folder, document):
 Count rate of the pixel model
 =============================
 
-These figures come from the pixel model, not from transistors. The model runs with the typical parameters in ``model/typical.params`` through the real ``pixel_logic`` in its counting mode (``tb/model_count_tb.sv``), on commit {commit()}. Photons of {CHARGE_E:,} e arrive at random with exponential gaps from seed {ARRIVAL_SEED}, {PHOTONS:,} photons for each set rate. The threshold is at half the pulse height ({height * 1e3:.1f} mV) above the model's noise edge at code {COUNT_CODE}, so VTHR is {vthr * 1e3:.2f} mV. The true rate is the number of photons over the time in which they arrived, and the counted rate is the decoded count over the same time. The counter is read through SHUTTER and DOUT after each frame.
+These figures come from the pixel model, not from transistors. The model runs with the typical parameters in ``model/typical.params`` through the real ``pixel_logic`` in its counting mode (``tb/model_count_tb.sv``), on commit {commit()}. Photons of {CHARGE_E:,} e arrive at random with exponential gaps from seed {ARRIVAL_SEED}, {PHOTONS:,} photons for each set rate. A pulse is {height * 1e3:.1f} mV high, and the threshold is at half that height above the model's noise edge at code {COUNT_CODE}, so VTHR is {vthr * 1e3:.2f} mV. The true rate is the number of photons over the time in which they arrived, and the counted rate is the decoded count over the same time. The counter is read through SHUTTER and DOUT after each frame.
 
 .. list-table::
    :header-rows: 1
@@ -130,7 +133,7 @@ These figures come from the pixel model, not from transistors. The model runs wi
      - Counted (%)
 {table}
 
-The amplifier returns at a constant discharge rate ({parameters['discharge_v_per_s'] * 1e-6:.3f} V/us), so a photon that arrives while the output is still above the threshold is lost, and a loss extends the time above the threshold. The counter is paralysable, and the dead time grows with rate because the output does not reach its baseline between photons. Once the charge of the photons exceeds what the discharge current removes, the output climbs and HIT stays high, so the counted rate falls towards zero. The model has no output swing limit, which matters only in that region.
+The amplifier returns at a constant discharge rate ({parameters['discharge_v_per_s'] * 1e-6:.3f} V/us), so a photon that arrives while the output is still above the threshold is lost, and a loss extends the time above the threshold. The pixel is paralysable, and its dead time grows with rate because the output does not reach its baseline between photons. That rate times the feedback capacitance (the electron charge over the gain) is a discharge current of {discharge_na:.2f} nA, which photons of {CHARGE_E:,} e reach at {limit_mcps:.1f} Mcps. Above it the output climbs, HIT stays high and the counted rate falls towards zero. The model has no output swing limit, which matters only in that region. The rate from the 80% to the 20% point of a {CHARGE_E:,} e pulse is taken as the model's only discharge rate, and the transistors may remove a pile-up faster.
 
 To repeat the run, type ``make count-rate``. It writes ``build/count_rate/count_rate.csv`` for plots.
 """)
@@ -169,8 +172,10 @@ def threshold_scan(parameters_path, folder, document):
     parameters = read_parameters(parameters_path)
     gain = parameters["gain_v_per_e"]
     sigma_v = parameters["enc_e"] * gain
+    # Scale the drawn offsets to exactly the untrimmed sigma, because 64 draws alone scatter it by about 9%
     draw = random.Random(OFFSET_SEED)
-    offsets = [draw.gauss(0.0, UNTRIMMED_SIGMA_E * gain) for _ in range(PIXELS)]
+    drawn = [draw.gauss(0.0, 1.0) for _ in range(PIXELS)]
+    offsets = [(value - mean(drawn)) / sigma(drawn) * UNTRIMMED_SIGMA_E * gain for value in drawn]
     (folder / "offsets.txt").write_text("".join(f"{offset:.7e}\n" for offset in offsets))
 
     def expected(code):
@@ -216,7 +221,7 @@ def threshold_scan(parameters_path, folder, document):
     lsb_e = mean([(row[0] - row[7]) / 7 for row in edges]) / gain
     histogram = [result["codes"].count(code) for code in range(8)]
     figures = [
-        ("Offsets drawn, sigma (e)", f"{drawn_e:.1f}"),
+        ("Offsets given to the pixels, sigma (e)", f"{drawn_e:.1f}"),
         ("Dispersion before trim, code 3 (e rms)", f"{result['untrimmed_rms_e']:.1f}"),
         ("Dispersion after trim, final walk (e rms)", f"{trimmed['trimmed_rms_e']:.1f}"),
         ("Dispersion after trim, predicted from the code walks (e rms)", f"{trimmed['predicted_rms_e']:.1f}"),
@@ -234,7 +239,7 @@ def threshold_scan(parameters_path, folder, document):
 Threshold scan of a model array
 ===============================
 
-These figures come from the pixel model, not from transistors. An array of {PIXELS} model pixels, each with its own ``pixel_logic``, shares VTHR, CLK, SHUTTER, EQUALIZE and LOAD (``tb/model_array_tb.sv``) and runs with the typical parameters in ``model/typical.params`` on commit {commit()}. Every pixel gets its own threshold offset, drawn from seed {OFFSET_SEED} with a sigma of {UNTRIMMED_SIGMA_E:.0f} e. That sigma is the mean of the dispersion before trim that the uniformity row reports at tt on the extracted pixel in CI's two samples (150.3 and 165.2 e). Each model pixel draws its own noise from its own seed.
+These figures come from the pixel model, not from transistors. An array of {PIXELS} model pixels, each with its own ``pixel_logic``, shares VTHR, CLK, SHUTTER, EQUALIZE and LOAD (``tb/model_array_tb.sv``) and runs with the typical parameters in ``model/typical.params`` on commit {commit()}. Every pixel gets its own threshold offset, drawn from a normal distribution with seed {OFFSET_SEED} and scaled so that the 64 offsets have a mean of zero and a sigma of exactly {UNTRIMMED_SIGMA_E:.0f} e. That sigma is the mean of the dispersion before trim that the uniformity row reports at tt on the extracted pixel in CI's two samples (150.3 and 165.2 e). Each model pixel draws its own noise from its own seed.
 
 The scan follows the noise-floor equalization. The array is loaded with one code at a time, and VTHR walks down in steps of one noise sigma ({sigma_v * 1e3:.2f} mV) from four sigma above the highest expected edge to four sigma below the lowest. At each step every pixel counts its occupancy over 1,024 CLK cycles in equalization mode, and is read through SHUTTER and DOUT. A pixel's edge is where its occupancy crosses 512, interpolated between steps. The target is the mean edge at mid scale (codes 3 and 4), and each pixel takes the code whose edge is nearest it. The array is then loaded with the picked codes and walked once more, and the dispersion after trim comes from that final walk.
 
