@@ -24,7 +24,7 @@ Findings of the first review
      - A count of HIT edges peaks around the baseline, so a noise edge taken at half the window lands 130 to 240 e away from the DC crossing and the model cannot agree with the transistors.
      - Serious
      - In equalization mode the logic counts the CLK cycles in which the synchronized HIT is high over 1,024 cycles. The edge is at 50% occupancy.
-     - To come with the equalization mode, the model bench (``model_agreement``) and the trim-engine bench.
+     - ``model_agreement`` at every corner, where the model walks its occupancy through ``pixel_logic`` in equalization mode and lands within 8 to 9 e of the extracted pixel's DC edges at all 8 codes (model bench, ``signoff sim``), and the model's walk tests, which find the edges of a model pixel with a known offset. The trim-engine bench is to come.
    * - R3
      - At a 5 ns rise time the series noise alone is about 131 e, and with the discharge transconductor and leakage shot noise ENC exceeds 150 e.
      - Serious
@@ -34,7 +34,7 @@ Findings of the first review
      - The 1 nA leakage unbalances the discharge pair by 12 to 17 mV, so the baseline is not VREF.
      - Moderate
      - The baseline is taken as VREF plus the leakage offset. Every bench carries the 1 nA source.
-     - ``vout_minus_vref`` printed by the noise and stability benches. ``model_agreement`` is to come.
+     - ``vout_minus_vref`` printed by the noise and stability benches, and ``model_agreement``, whose model takes the baseline from the extracted pixel with the 1 nA source at each corner.
    * - R5
      - A 10 nA discharge tail gives a 108 ns return, so an 8,000 e pulse does not return within 500 ns.
      - Moderate
@@ -212,7 +212,7 @@ One reviewer had only the specification and the changed plan of these blocks. Th
      - At ss_cold the first stage (gm about 16 uS) charges about 23 fF on TRIMA, and a real amplifier pulse stays above the trip point for only 15 to 25 ns, so a pulse must peak 15 to 20 mV (750 to 1,000 e) over the DC threshold to fire. The 50 ns delay goal holds only for a step at the input.
      - Moderate
      - The wiring on TRIMA and TRIMB of the drawn pixel is kept short. The range bench sets its thresholds from real pulses, so the offset between the DC noise edge and the pulse threshold is inside its rows, and the 1,400 e setting must stay 5 noise sigma above the noise edge. The pixel model must take that offset from a pulse run, not from the DC edge alone. A first stage at four times the current was not taken, because it costs about 4 uW and needs a unit current three times larger for the same LSB.
-     - ``range_low`` and ``range_high`` on the extracted pixel at every corner, and the printed ``low_margin_sigma``. The model's pulse offset is to come with ``model_agreement``.
+     - ``range_low`` and ``range_high`` on the extracted pixel at every corner, and the printed ``low_margin_sigma``. The model bench measures the pulse offset from amplifier-shaped pulses on the discriminator schematic against a trip point 1,400 e above the baseline (18 to 22 mV over the three corners) and the model adds it on pulses.
    * - W2
      - In a 64 x 64 matrix, VBDS carries about 0.74 nF of unit gates and settles with a time constant of about 26 us, so a code load that swings every unit drain dips VBDS by about 17 mV for about 100 us. VTHR through 10 kOhm into about 0.25 nF needs about 10 us a step. The 32-pixel benches cannot show this.
      - Moderate

@@ -24,7 +24,7 @@ VREF (the amplifier baseline, 0.30 V) and VTHR (the threshold) are global voltag
 
 ## Results
 
-Every figure below comes from `signoff run` on both configurations in `signoff/`, as `make test` runs it, on commit e219450 (the last CI run on a clean clone, with an empty HOME). The pixel core (csa, injector, disc and trimdac) is simulated as the netlist extracted from its drawn layout, with wiring capacitance, and the bias cell, which is shared by the matrix and not drawn, as its schematic. signoff labels these runs "on the schematic", because the bias cell is one. No figure comes from a model, because none exists yet. The corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Uniformity uses two fixed-seed mismatch samples of 32 pixels at each corner, and the figures give the two samples.
+Every figure below comes from `signoff run` on both configurations in `signoff/`, as `make test` runs it, on commit e219450 (the last CI run on a clean clone, with an empty HOME). The pixel core (csa, injector, disc and trimdac) is simulated as the netlist extracted from its drawn layout, with wiring capacitance, and the bias cell, which is shared by the matrix and not drawn, as its schematic. signoff labels these runs "on the schematic", because the bias cell is one. The model agreement row is the only one that involves the pixel model, and its figures come from `signoff sim` of the model bench at each corner, not yet from a whole CI run. The corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Uniformity uses two fixed-seed mismatch samples of 32 pixels at each corner, and the figures give the two samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -51,11 +51,14 @@ Every figure below comes from `signoff run` on both configurations in `signoff/`
 | DRC errors, LVS of the drawn pixel | 0, match | 0, match | | | layout | met |
 | Stretch: dispersion after trim (e rms) | 60 | 52.0, 59.9 | 55.9, 68.3 | 48.3, 51.9 | extracted pixel | missed at ss_cold |
 | Stretch: ENC (e rms) | 100 | 96.3 | 92.2 | 106.7 | extracted pixel | missed at ff_hot |
-| Model agreement, logic bench, reset test, flow | | | | | | not built |
+| Model agreement: largest gap between model and transistor noise edges over the 8 codes (e) | 40 | 8.1 | 7.8 | 9.0 | model against extracted pixel | met |
+| Logic bench, reset test, flow | | | | | | not built |
 
 The power row measures the analog pixel's own supply while it counts. The bias cell has its own supply in the benches, because one bias cell serves the whole matrix, and the counter's power will come from its flow. The noise row of the drawn pixel's own configuration (`signoff/raitune_pixel.toml`) stands open with a reason that starts with 'tool:', because signoff fails it while the bias cell has no layout. The same bench on the same extracted pixel is held to 150 e in `signoff/raitune.toml`, which gives the figures above. The five largest noise contributors are the input device (26 to 28% of the output noise power), the VREF-side discharge device, the half-tail sink and the fold source (11.9 to 15.3% each), and the OUT-side discharge device or, at ss_cold, the injector's hold switch (5.2 to 6.5%).
 
 The drawn core is 58.4 um by 36.5 um (2,133 um2, `pixel.area_um2`) against an aim of 55 um by 30 um, with 212 fF of wiring capacitance. Its layout is in `doc/pixel_layout.png`. The range bench puts the 1,400 e threshold 5.6 to 8.0 noise sigma above the noise edge, and prints 142 mV of tail headroom for the discriminator pair at ss_cold with VTHR at the 8,800 e boundary. The discriminator takes 50 to 71 ns at 10 mV of overdrive (disc bench, schematic), against a plan budget of 50 ns. The crossing runs (`doc/crossings.rst`) met every row at the five crossings on the schematic. The 8-sample mismatch record (`doc/mismatch.rst`, extracted pixel) met the 100 e limit in every sample, but its third sample spans only 5.6 to 5.8 untrimmed sigma, under the 6 sigma that CI holds on the first two samples, and that miss stands in `signoff/pending`. On 8 cores `.ci/run` took 393 s, and it prints its own wall time at the end.
+
+The pixel model (`rtl/pixel_model.sv`) is a timed real-number SystemVerilog pixel for the trim engine's bench and for records too long for transistors. The model bench takes its parameters at the corner being judged: gain, baseline, rise, discharge rate and ENC from the extracted pixel, and the discriminator offset, trim shifts, delay and pulse overdrive from the discriminator and trim DAC schematics with their input held at the measured baseline. The model then walks its occupancy through `pixel_logic` in equalization mode, and its noise edges at the 8 codes are compared with the extracted pixel's DC edges. The bench takes 76 to 84 s of CPU time a corner.
 
 ## Getting started
 
@@ -70,7 +73,7 @@ make test   # unit tests, the logic testbench, and signoff run on every configur
 
 `make test` runs `signoff run` on `signoff/raitune.toml` (every row, on the extracted pixel) and on `signoff/raitune_pixel.toml` (DRC, LVS and extraction of the drawn pixel, its noise row and the planted layout fault). The last line of each is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason, which is where the project is now. While you work on one block, run its bench at one corner, for example `signoff sim signoff/raitune.toml counting --corner tt`, and while you draw, `signoff extract signoff/raitune_pixel.toml pixel` checks LVS in seconds.
 
-Two longer records run outside CI: `make -j6 crossings` runs each block's shortest bench at five crossings of process, supply, temperature and passives, and `make mismatch` runs the array with 8 fixed-seed samples at each corner. Each writes its tables into `doc/`.
+Two longer records run outside CI: `make -j6 crossings` runs each block's shortest bench at five crossings of process, supply, temperature and passives, and `make mismatch` runs the array with 8 fixed-seed samples at each corner. Each writes its tables into `doc/`. Three more run the pixel model: `make model-parameters` writes `model/typical.params` from the model bench at tt, and `make count-rate` and `make threshold-scan` run the model with those parameters and write `doc/count_rate.rst` and `doc/threshold_scan.rst`.
 
 ## Pixel logic
 
@@ -97,10 +100,11 @@ To write the configuration, shift the 15-bit word in with SHUTTER high (the last
 |---|---|
 | `circuits/` | One analog block a file: `csa`, `injector`, `disc`, `trimdac`, `bias`, and `pixel`, which assembles the first four |
 | `layout/` | `pixel.py`, the klayout.db script that draws the pixel core, and `picture.py`, which renders it |
-| `rtl/` | `pixel_logic.sv` |
-| `tb/` | Self-checking Icarus testbench of the pixel logic |
+| `rtl/` | `pixel_logic.sv`, and `pixel_model.sv`, the real-number pixel model |
+| `tb/` | Self-checking Icarus testbench of the pixel logic, and the model's occupancy-walk, counting and array testbenches |
+| `model/` | Typical parameters of the pixel model, written by `make model-parameters` |
 | `benches/` | ngspice decks and command benches, their shared surroundings (`surroundings.inc`), and the counter's d_cosim hook |
-| `scripts/` | Measurement code: noise-edge finding, trim-code picking, linearity, LFSR decoding, noise contributors, discharge figures, extracted coupling, and the record tables |
+| `scripts/` | Measurement code: noise-edge finding, trim-code picking, linearity, LFSR decoding, noise contributors, discharge figures, extracted coupling, the pixel model's parameters and occupancy walks, and the record tables |
 | `tests/` | Tests of the measurement code, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | The two configurations, the locked limits copies and the pending list |
 | `crossings/` | The configuration of the crossing runs |
@@ -118,4 +122,4 @@ Each fault is a patch that signoff applies to a copy of the project. It must tur
 
 ## Open items
 
-Everything that is not met or not built yet stands in `signoff/pending`, which `.ci/run` prints. Not built yet are the real-number pixel model and the circuit fault that must move one of its figures, the equalization mode of the pixel logic, the trim-search engine with its bench, reset test and flow, the gate-level clock changeover sweep, and the datasheet. The stretch rows are missed at ff_hot (noise) and at ss_cold (dispersion), the span of one sample of the 8-sample record is under 6 sigma, and the drawn pixel's own noise row stands open with a 'tool:' reason.
+Everything that is not met or not built yet stands in `signoff/pending`, which `.ci/run` prints. Not built yet are the circuit fault that must move a figure of the pixel model, the equalization mode of the pixel logic, the trim-search engine with its bench, reset test and flow, the gate-level clock changeover sweep, and the datasheet. The stretch rows are missed at ff_hot (noise) and at ss_cold (dispersion), the span of one sample of the 8-sample record is under 6 sigma, and the drawn pixel's own noise row stands open with a 'tool:' reason.
