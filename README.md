@@ -108,7 +108,7 @@ To write the configuration, shift the 15-bit word in with SHUTTER high (the last
 | `tests/` | Tests of the measurement code, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | The two configurations, the locked limits copies and the pending list |
 | `crossings/` | The configuration of the crossing runs |
-| `doc/` | Design review, design notes, crossing and mismatch records, and the layout picture |
+| `doc/` | Design review, design notes, crossing and mismatch records, the model's count-rate and threshold-scan records, and the layout picture |
 
 ## Planted faults
 
