@@ -19,7 +19,7 @@ module pixel_model #(
     real baseline_v     = 0.315;
     real rise_s         = 13.5e-9;
     real discharge_v_per_s = 0.875e6;
-    real offset_v       = 0.0;
+    real offset_v       = -11.55e-3;
     real trim_shift_v [0:7] = '{0.0, 3.3e-3, 6.6e-3, 9.9e-3, 13.2e-3, 16.5e-3, 19.8e-3, 23.1e-3};
     real delay_s        = 50e-9;
     real pulse_offset_v = 17e-3;
@@ -66,12 +66,6 @@ module pixel_model #(
     // A pulse reaches the discriminator less the overdrive that a short pulse
     // needs (pulse_offset_v), while DC and noise reach it in full, so the
     // model's pulse threshold sits above its noise edge as the transistors' does.
-    function automatic real noise_v();
-        real share;
-        share = ($realtime - noise_drawn_ns) / NOISE_INTERVAL_NS;
-        return enc_e * gain_v_per_e * (noise_now + share * (noise_next - noise_now));
-    endfunction
-
     function automatic real amplifier_v();
         return baseline_v + noise_v() + height_v;
     endfunction
@@ -100,6 +94,12 @@ module pixel_model #(
     // Gaussian noise on the amplifier output
     function automatic real gaussian();
         return $dist_normal(seed, 0, 1000000) / 1.0e6;
+    endfunction
+
+    function automatic real noise_v();
+        real share;
+        share = ($realtime - noise_drawn_ns) / NOISE_INTERVAL_NS;
+        return enc_e * gain_v_per_e * (noise_now + share * (noise_next - noise_now));
     endfunction
 
     // Draw the noise in units of its sigma, one interval ahead

@@ -58,7 +58,7 @@ The power row measures the analog pixel's own supply while it counts. The bias c
 
 The drawn core is 58.4 um by 36.5 um (2,133 um2, `pixel.area_um2`) against an aim of 55 um by 30 um, with 212 fF of wiring capacitance. Its layout is in `doc/pixel_layout.png`. The range bench puts the 1,400 e threshold 5.6 to 8.0 noise sigma above the noise edge, and prints 142 mV of tail headroom for the discriminator pair at ss_cold with VTHR at the 8,800 e boundary. The discriminator takes 50 to 71 ns at 10 mV of overdrive (disc bench, schematic), against a plan budget of 50 ns. The crossing runs (`doc/crossings.rst`) met every row at the five crossings on the schematic. The 8-sample mismatch record (`doc/mismatch.rst`, extracted pixel) met the 100 e limit in every sample, but its third sample spans only 5.6 to 5.8 untrimmed sigma, under the 6 sigma that CI holds on the first two samples, and that miss stands in `signoff/pending`. On 8 cores `.ci/run` took 393 s, and it prints its own wall time at the end.
 
-The pixel model (`rtl/pixel_model.sv`) is a timed real-number SystemVerilog pixel for the trim engine's bench and for records too long for transistors. The model bench takes its parameters at the corner being judged: gain, baseline, rise, discharge rate and ENC from the extracted pixel, and the discriminator offset, trim shifts, delay and pulse overdrive from the discriminator and trim DAC schematics with their input held at the measured baseline. The model then walks its occupancy through `pixel_logic` in equalization mode, and its noise edges at the 8 codes are compared with the extracted pixel's DC edges. The bench takes 76 to 84 s of CPU time a corner.
+The pixel model (`rtl/pixel_model.sv`) is a timed real-number SystemVerilog pixel for the trim engine's bench and for records too long for transistors. The model bench takes its parameters at the corner being judged: gain, baseline, rise, discharge rate and ENC from the extracted pixel, and the discriminator offset, trim shifts, delay and pulse overdrive from the discriminator and trim DAC schematics with their input held at the measured baseline. The model then walks its occupancy through `pixel_logic` in equalization mode, and its noise edges at the 8 codes are compared with the extracted pixel's DC edges. The bench takes 76 to 108 s of CPU time a corner.
 
 ## Getting started
 
