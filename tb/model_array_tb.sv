@@ -53,6 +53,72 @@ module model_array_tb;
     logic [15:1] read_words [PIXELS];
     int          codes [PIXELS];
 
+    // Shift every pixel's chain from a high CLK phase, bit 15 first out, and
+    // return 5 ns after the 15th rising edge with SHUTTER still high.
+    task automatic shift_words();
+        #5 SHUTTER = 1'b1;
+        for (int i = 0; i < BITS; i++) begin
+            @(negedge CLK);
+            for (int k = 0; k < PIXELS; k++)
+                DIN[k] = din_words[k][BITS - i];
+            #10;
+            for (int k = 0; k < PIXELS; k++)
+                read_words[k][BITS - i] = DOUT[k];
+            @(posedge CLK);
+        end
+        #5 DIN = '1;
+    endtask
+
+    task automatic shift_ones();
+        for (int k = 0; k < PIXELS; k++)
+            din_words[k] = '1;
+        shift_words();
+    endtask
+
+    task automatic write_codes();
+        for (int k = 0; k < PIXELS; k++)
+            din_words[k] = {10'b0, 2'b00, codes[k][2:0]};
+        @(posedge CLK);
+        shift_words();
+        @(negedge CLK);
+        #5 LOAD = 1'b1;
+        #10 LOAD = 1'b0;
+        @(posedge CLK);
+        shift_ones();
+        #5 SHUTTER = 1'b0;
+    endtask
+
+    // One occupancy window of exactly 1,024 rising CLK edges with SHUTTER low,
+    // entered and left with SHUTTER high, as in the single-pixel walk.
+    task automatic occupancy_window();
+        repeat (LEAD) @(posedge CLK);
+        #5 SHUTTER = 1'b0;
+        repeat (WINDOW) @(posedge CLK);
+        shift_ones();
+    endtask
+
+    initial begin
+            string parameters;
+            if ($value$plusargs("params=%s", parameters))
+                pixel.load(parameters);
+        end
+    end
+
+    always #(CLK_HALF) CLK = !CLK;
+
+    task automatic pulse_reset();
+        @(negedge CLK);
+        RESET_N = 1'b0;
+        #37;
+        RESET_N = 1'b1;
+        #13;
+    endtask
+
+    // Chain words of every pixel, shifted in and read out together
+    logic [15:1] din_words [PIXELS];
+    logic [15:1] read_words [PIXELS];
+    int          codes [PIXELS];
+
     // Shift every pixel's chain from a negative CLK phase, bit 15 first out,
     // and return with SHUTTER still high and CLK low.
     task automatic shift_words();
@@ -135,10 +201,10 @@ module model_array_tb;
                     $fatal(1, "model_array_tb: walk %0d gives fewer than %0d codes", walk, PIXELS);
             $display("walk %0d: from %.5f V in %0d steps of %.3f mV", walk, start, steps, step * 1e3);
             write_codes();
-            @(negedge CLK);
-            EQUALIZE = 1'b1;
+            @(posedge CLK);
+            #5 EQUALIZE = 1'b1;
             vthr = start;
-            @(negedge CLK);
+            @(posedge CLK);
             shift_ones();
             for (int s = 0; s < steps; s++) begin
                 vthr = start - s * step;
@@ -147,8 +213,8 @@ module model_array_tb;
                     $display("scan %0d vthr %.7f pixel %0d dout %b", walk, vthr, k, read_words[k]);
             end
             #5 SHUTTER = 1'b0;
-            @(negedge CLK);
-            EQUALIZE = 1'b0;
+            @(posedge CLK);
+            #5 EQUALIZE = 1'b0;
             walk++;
         end
         $fclose(file);

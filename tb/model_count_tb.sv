@@ -36,25 +36,27 @@ module model_count_tb;
         #13;
     endtask
 
-    // Shift a word through the chain from a negative CLK phase, bit 15 first
-    // out, and return with SHUTTER still high and CLK low.
+    // Shift a word through the chain from a high CLK phase, bit 15 first out,
+    // and return 5 ns after the 15th rising edge with SHUTTER still high.
     task automatic shift_word(output logic [15:1] word, input logic [15:1] din_word);
         #5 SHUTTER = 1'b1;
         for (int i = 0; i < BITS; i++) begin
+            @(negedge CLK);
             DIN = din_word[BITS - i];
             #10 word[BITS - i] = DOUT;
             @(posedge CLK);
-            @(negedge CLK);
         end
-        DIN = 1'b1;
+        #5 DIN = 1'b1;
     endtask
 
     task automatic write_code(logic [2:0] code);
         logic [15:1] unused;
-        @(negedge CLK);
+        @(posedge CLK);
         shift_word(unused, {10'b0, 2'b00, code});
+        @(negedge CLK);
         #5 LOAD = 1'b1;
         #10 LOAD = 1'b0;
+        @(posedge CLK);
         shift_word(unused, '1);
         #5 SHUTTER = 1'b0;
     endtask
@@ -95,7 +97,7 @@ module model_count_tb;
             end
             elapsed_ns = $realtime - first_ns;
             #(SETTLE_NS);
-            @(negedge CLK);
+            @(posedge CLK);
             shift_word(word, '1);
             #5 SHUTTER = 1'b0;
             $display("frame rate %.6e photons %0d elapsed_ns %.3f dout %b", rate_hz, photons, elapsed_ns, word);

@@ -36,25 +36,27 @@ module model_walk_tb;
         #13;
     endtask
 
-    // Shift a word through the chain from a negative CLK phase, bit 15 first
-    // out, and return with SHUTTER still high and CLK low.
+    // Shift a word through the chain from a high CLK phase, bit 15 first out,
+    // and return 5 ns after the 15th rising edge with SHUTTER still high.
     task automatic shift_word(output logic [15:1] word, input logic [15:1] din_word);
         #5 SHUTTER = 1'b1;
         for (int i = 0; i < BITS; i++) begin
+            @(negedge CLK);
             DIN = din_word[BITS - i];
             #10 word[BITS - i] = DOUT;
             @(posedge CLK);
-            @(negedge CLK);
         end
-        DIN = 1'b1;
+        #5 DIN = 1'b1;
     endtask
 
     task automatic write_code(logic [2:0] code);
         logic [15:1] unused;
-        @(negedge CLK);
+        @(posedge CLK);
         shift_word(unused, {10'b0, 2'b00, code});
+        @(negedge CLK);
         #5 LOAD = 1'b1;
         #10 LOAD = 1'b0;
+        @(posedge CLK);
         shift_word(unused, '1);
         #5 SHUTTER = 1'b0;
     endtask
@@ -64,13 +66,9 @@ module model_walk_tb;
     // the lead edges, and three of them keep a sample taken within the
     // discriminator's delay out of the count.
     task automatic occupancy_window(output logic [15:1] word);
-        repeat (LEAD) begin
-            @(posedge CLK);
-            @(negedge CLK);
-        end
+        repeat (LEAD) @(posedge CLK);
         #5 SHUTTER = 1'b0;
         repeat (WINDOW) @(posedge CLK);
-        @(negedge CLK);
         shift_word(word, '1);
     endtask
 
@@ -100,10 +98,10 @@ module model_walk_tb;
         while ($fscanf(file, "%d %f %f %d", code, start, step, steps) == 4) begin
             $display("code %0d: walking from %.5f V in %0d steps of %.3f mV", code, start, steps, step * 1e3);
             write_code(code[2:0]);
-            @(negedge CLK);
-            EQUALIZE = 1'b1;
+            @(posedge CLK);
+            #5 EQUALIZE = 1'b1;
             vthr = start;
-            @(negedge CLK);
+            @(posedge CLK);
             shift_word(unused, '1);
             for (int k = 0; k < steps; k++) begin
                 vthr = start - k * step;
@@ -111,8 +109,8 @@ module model_walk_tb;
                 $display("walk code %0d vthr %.7f dout %b", code, vthr, word);
             end
             #5 SHUTTER = 1'b0;
-            @(negedge CLK);
-            EQUALIZE = 1'b0;
+            @(posedge CLK);
+            #5 EQUALIZE = 1'b0;
         end
         $fclose(file);
         $display("all walks finished");

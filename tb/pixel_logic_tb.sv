@@ -81,6 +81,11 @@ module pixel_logic_tb;
     // after the last one.
     task automatic read_frame(output logic [15:1] word, input logic [15:1] din_word);
         @(posedge CLK);
+        read_now(word, din_word);
+    endtask
+
+    // Open SHUTTER in the high phase that has just begun
+    task automatic read_now(output logic [15:1] word, input logic [15:1] din_word);
         #5 SHUTTER = 1'b1;
         for (int i = 0; i < BITS; i++) begin
             @(negedge CLK);
@@ -136,33 +141,36 @@ module pixel_logic_tb;
 
     // Run one window with EQUALIZE high. The two rising edges after the
     // readout take the first two samples, SHUTTER then falls, each window edge
-    // w counts sample w, and the window ends with the shutter opened for the
-    // next readout.
-    task automatic occupancy_window(string name, int high_samples, bit alternate);
+    // w counts sample w, and SHUTTER rises right after the 1,024th. With hold
+    // set, HIT is left as it is.
+    task automatic occupancy_window(string name, int high_samples, bit alternate, bit hold);
         logic [15:1] word;
         read_frame(word, '1);
         for (int sample = 0; sample < 2; sample++) begin
             @(negedge CLK);
-            HIT = occupancy_level(sample, high_samples, alternate);
+            if (!hold)
+                HIT = occupancy_level(sample, high_samples, alternate);
             @(posedge CLK);
         end
         #5 SHUTTER = 1'b0;
-        run_window(high_samples, alternate, 2);
-        read_frame(word, '1);
+        run_window(high_samples, alternate, 2, hold);
+        read_now(word, '1);
+        if (!hold)
+            HIT = 1'b0;
         $display("read %b after %0d of 1024 samples high", word, high_samples);
         check_int(name, lfsr_decode(word), high_samples);
     endtask
 
     // Give the 1,024 rising edges of a window from CLK high, HIT set ahead of
-    // each edge as the pattern's sample at that edge plus the offset
-    task automatic run_window(int high_samples, bit alternate, int offset);
+    // each edge as the pattern's sample at that edge plus the offset, and
+    // return at the last edge
+    task automatic run_window(int high_samples, bit alternate, int offset, bit hold);
         for (int window_edge = 0; window_edge < 1024; window_edge++) begin
             @(negedge CLK);
-            HIT = occupancy_level(window_edge + offset, high_samples, alternate);
+            if (!hold)
+                HIT = occupancy_level(window_edge + offset, high_samples, alternate);
             @(posedge CLK);
         end
-        @(negedge CLK);
-        HIT = 1'b0;
     endtask
 
     // Reduce with XOR instead of $isunknown, which reads a concatenation of
@@ -239,12 +247,12 @@ module pixel_logic_tb;
         pulse_reset();
         @(posedge CLK);
         #5 EQUALIZE = 1'b1;
-        occupancy_window("occupancy of 0 in 1024", 0, 0);
-        occupancy_window("occupancy of 1 in 1024", 1, 0);
-        occupancy_window("occupancy of 512 in 1024, first half", 512, 0);
-        occupancy_window("occupancy of 512 in 1024, every other cycle", 512, 1);
-        occupancy_window("occupancy of 1023 in 1024", 1023, 0);
-        occupancy_window("occupancy of 1024 in 1024", 1024, 0);
+        occupancy_window("occupancy of 0 in 1024", 0, 0, 0);
+        occupancy_window("occupancy of 1 in 1024", 1, 0, 0);
+        occupancy_window("occupancy of 512 in 1024, first half", 512, 0, 0);
+        occupancy_window("occupancy of 512 in 1024, every other cycle", 512, 1, 0);
+        occupancy_window("occupancy of 1023 in 1024", 1023, 0, 0);
+        occupancy_window("occupancy of 1024 in 1024", 1024, 0, 0);
         close_frame();
         check("chain all ones between windows", dut.state == 15'h7fff);
 
@@ -258,14 +266,14 @@ module pixel_logic_tb;
         #2 HIT = 1'b1;
         #5 EQUALIZE = 1'b1;
         #20 HIT = 1'b0;
-        run_window(300, 0, -2);
-        read_frame(word, '1);
+        run_window(300, 0, -2, 0);
+        read_now(word, '1);
+        HIT = 1'b0;
         check_int("8 hits, the last at the change, then occupancy of 300", lfsr_decode(word), 308);
 
         // Equalization to counting, with HIT high at the change
         #5 SHUTTER = 1'b0;
-        run_window(40, 0, -2);
-        @(posedge CLK);
+        run_window(40, 0, -2, 0);
         #2 HIT = 1'b1;
         #5 EQUALIZE = 1'b0;
         #30 HIT = 1'b0;
@@ -288,7 +296,8 @@ module pixel_logic_tb;
         @(posedge CLK);
         #5 EQUALIZE = 1'b1;
         HIT = 1'b1;
-        occupancy_window("occupancy of 1024 with HIT stuck high", 1024, 0);
+        occupancy_window("occupancy of 1024 with HIT stuck high", 1024, 0, 1);
+        HIT = 1'b0;
         close_frame();
         @(posedge CLK);
         #5 EQUALIZE = 1'b0;
@@ -301,8 +310,9 @@ module pixel_logic_tb;
         #5 EQUALIZE = 1'b1;
         read_frame(word, '1);
         #5 SHUTTER = 1'b0;
-        run_window(1024, 0, 0);
-        read_frame(word, '1);
+        run_window(1024, 0, 0, 0);
+        read_now(word, '1);
+        HIT = 1'b0;
         close_frame();
         check_int("masked pixel with HIT high through a window", lfsr_decode(word), 0);
         @(posedge CLK);
