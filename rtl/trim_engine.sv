@@ -207,8 +207,11 @@ module trim_engine #(
     logic [2:0] code_of [N];
     logic       mask_of [N];
 
-    // Pixel-side controls, decided on the rising edge and driven on the falling one
-    logic shutter_next, equalize_next, load_next, din_next, clock_next;
+    // Chain controls
+    // SHUTTER and EQUALIZE change just after the rising edge, while CLK is
+    // high, as the pixel logic needs. LOAD, DIN and the clock enable are
+    // decided on the rising edge and driven on the falling one.
+    logic load_next, din_next, clock_next;
     logic clock_on;
 
     logic [SHIFT_BITS-1:0]     shift_count;
@@ -284,17 +287,12 @@ module trim_engine #(
     assign READ_CODE = READ_VALID ? code_of[READ_INDEX] : 3'b000;
     assign READ_MASK = READ_VALID ? mask_of[READ_INDEX] : 1'b0;
 
-    // Pixel-side outputs change only while CLK is low
     always_ff @(negedge CLK or negedge RESET_N) begin
         if (!RESET_N) begin
-            SHUTTER <= 1'b1;
-            EQUALIZE <= 1'b0;
             LOAD <= 1'b0;
             DIN <= 1'b1;
             clock_on <= 1'b0;
         end else begin
-            SHUTTER <= shutter_next;
-            EQUALIZE <= equalize_next;
             LOAD <= load_next;
             DIN <= din_next;
             clock_on <= clock_next;
@@ -328,7 +326,7 @@ module trim_engine #(
         stage <= FINISHED;
         BUSY <= 1'b0;
         DONE <= 1'b1;
-        equalize_next <= 1'b0;
+        EQUALIZE <= 1'b0;
         clock_next <= 1'b0;
     endtask
 
@@ -345,8 +343,8 @@ module trim_engine #(
                 code_of[pixel] <= 3'b000;
                 mask_of[pixel] <= 1'b0;
             end
-            shutter_next <= 1'b1;
-            equalize_next <= 1'b0;
+            SHUTTER <= 1'b1;
+            EQUALIZE <= 1'b0;
             load_next <= 1'b0;
             din_next <= 1'b1;
             clock_next <= 1'b0;
@@ -402,8 +400,7 @@ module trim_engine #(
                     NO_PIXEL_ERROR <= 1'b0;
                     stage <= CHECK_FILL;
                     shift_count <= '0;
-                    shutter_next <= 1'b1;
-                    equalize_next <= 1'b1;
+                    SHUTTER <= 1'b1;
                     din_next <= 1'b1;
                     clock_next <= 1'b1;
                 end
@@ -459,6 +456,9 @@ module trim_engine #(
 
                 // Chain check: fill with ones, then time a single zero to DOUT
                 CHECK_FILL: begin
+                    // EQUALIZE rises with the first pixel clock pulse, while it is high
+                    if (shift_count == '0)
+                        EQUALIZE <= 1'b1;
                     shift_count <= shift_count + 1'b1;
                     if (shift_count == SHIFT_BITS'(FILL - 1)) begin
                         if (!DOUT) begin
@@ -552,7 +552,7 @@ module trim_engine #(
                         PRESAMPLE: begin
                             window_count <= window_count + 1'b1;
                             if (window_count == 11'd1) begin
-                                shutter_next <= 1'b0;
+                                SHUTTER <= 1'b0;
                                 window_count <= '0;
                                 phase <= COUNT;
                             end
@@ -561,7 +561,7 @@ module trim_engine #(
                         COUNT: begin
                             window_count <= window_count + 1'b1;
                             if (window_count == 11'(WINDOW - 1)) begin
-                                shutter_next <= 1'b1;
+                                SHUTTER <= 1'b1;
                                 phase <= READ;
                                 capture_bits <= '0;
                                 capture_pixel <= INDEX_BITS'(N - 1);

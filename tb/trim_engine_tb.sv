@@ -251,6 +251,24 @@ module trim_engine_tb;
         if (EQUALIZE && window_edges != 1024)
             short_windows++;
 
+    // Chain protocol of the pixel logic
+    // SHUTTER and EQUALIZE change while the pixel clock is high, and LOAD is
+    // high only while it is low.
+    int mode_changes_clock_low = 0;
+    int clock_edges_under_load = 0;
+
+    always @(SHUTTER or EQUALIZE)
+        if (RESET_N === 1'b1 && PIXEL_CLK !== 1'b1)
+            mode_changes_clock_low++;
+
+    always @(posedge PIXEL_CLK)
+        if (LOAD)
+            clock_edges_under_load++;
+
+    always @(posedge LOAD)
+        if (PIXEL_CLK)
+            clock_edges_under_load++;
+
     // Decoded counts of the pixels that must read exactly 0 and 1,024
     int noisy_reads = 0, noisy_wrong = 0, dead_reads = 0, dead_wrong = 0;
 
@@ -573,6 +591,8 @@ module trim_engine_tb;
         check_int("dead pixel reads of other than 0", dead_wrong, 0);
         check("dead pixel was read", dead_reads > 0);
         check_int("windows of other than 1,024 edges", short_windows, 0);
+        check_int("SHUTTER or EQUALIZE changes with the pixel clock low", mode_changes_clock_low, 0);
+        check_int("pixel clock high while LOAD is high", clock_edges_under_load, 0);
         $display("%0d windows, shortest wait %0d cycles after a code load, %0d after a threshold step",
                  windows, shortest_load_wait, shortest_step_wait);
         check("wait after a code load at least LOAD_WAIT", shortest_load_wait >= LOAD_WAIT);

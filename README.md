@@ -115,7 +115,9 @@ The trim engine sits in the chip periphery and sets every pixel's trim code by n
 | TARGET, BOUND | out | Threshold codes of the mean edges at codes 4 and 3 |
 | READ_INDEX, READ_VALID, READ_CODE, READ_MASK | in, out | Read port of the code and mask of one pixel; an index of N or more reads as not valid |
 | THRESHOLD | out | Threshold code, VTHR = code x THRESHOLD_STEP_UV |
-| PIXEL_CLK, SHUTTER, EQUALIZE, LOAD, DIN | out | To the chain; all of them change while CLK is low |
+| PIXEL_CLK | out | CLK gated by an enable that changes while CLK is low; stopped between runs and for one cycle at each LOAD |
+| SHUTTER, EQUALIZE | out | To the chain; they change just after a rising edge, while PIXEL_CLK is high |
+| LOAD, DIN | out | To the chain; they change on the falling edge, and LOAD is high for one whole cycle with PIXEL_CLK stopped |
 | DOUT | in | From the chain's last pixel |
 
 A run goes through these steps:
@@ -131,7 +133,7 @@ Because a pixel's edge falls as its code rises, keeping the highest code whose e
 
 For a 64 x 64 matrix with the default sweep (290 to 336 mV in 1 mV steps, which holds the typical edges at codes 3 and 4 over the whole reach of the trim), the engine holds 16,757 bits of state, 16,384 of them codes and masks, and a run takes 7,239,772 CLK cycles (0.72 s at 10 MHz), mostly in the 94 sweep steps. Yosys gives 536 flip-flops for N = 64.
 
-The engine testbench (`make engine-test`) runs 16 model pixels, each behind its own pixel logic, with offsets of 3 mV sigma drawn from a fixed seed, one dead pixel, one noisy pixel, and two pixels whose edges lie in the sweep but out of the trim's reach. It checks every code against the nearest-code choice from the model's known edges (a pixel within two threshold steps plus a tenth of the noise sigma of a code midpoint may take either code), the masks and the step that set each, the codes in the pixels' latches, the trimmed dispersion against LSB/sqrt(12) plus that margin, the waits, and the chain faults. The reset test (`make reset-test`) counts the outputs of the engine and of four pixels that are unknown after reset. Both run in the command bench `logic`, which prints `bench_failures` and `reset_unknown_outputs`.
+The engine testbench (`make engine-test`) runs 16 model pixels, each behind its own pixel logic, with offsets of 3 mV sigma drawn from a fixed seed, one dead pixel, one noisy pixel, and two pixels whose edges lie in the sweep but out of the trim's reach. It checks every code against the nearest-code choice from the model's known edges (a pixel within two threshold steps plus a tenth of the noise sigma of a code midpoint may take either code), the masks and the step that set each, the codes in the pixels' latches, the trimmed dispersion against LSB/sqrt(12) plus that margin, the waits, the timing of SHUTTER, EQUALIZE and LOAD against the pixel clock, and the chain faults. The reset test (`make reset-test`) counts the outputs of the engine and of four pixels that are unknown after reset. Both run in the command bench `logic`, which prints `bench_failures` and `reset_unknown_outputs`.
 
 ## Repository
 
