@@ -167,7 +167,7 @@ module trim_engine #(
 
     // Flip-flops of the engine as written, for its size at a given N (synthesis
     // drops a few that stay constant)
-    localparam int STATE_BITS = 4 * N + 4 + 4 + 10 + SHIFT_BITS + 4 + 5 * INDEX_BITS + WAIT_BITS + 11 + 3
+    localparam int STATE_BITS = 4 * N + 4 + 4 + 8 + SHIFT_BITS + 4 + 5 * INDEX_BITS + WAIT_BITS + 11 + 3
         + $clog2(SWEEP_STEPS + 1) + 1 + 15 + 4 + 1 + SUM_BITS + INDEX_BITS + 2 * (SUM_BITS + 1)
         + 2 * (INDEX_BITS + 2) + $clog2(SUM_BITS + 2) + 1 + 7 + INDEX_BITS + 3 * CODE_BITS + 33;
 

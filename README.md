@@ -131,7 +131,7 @@ A run goes through these steps:
 
 Because a pixel's edge falls as its code rises, keeping the highest code whose edge is at or above the mean edge at code 4 picks the code nearest the mean edge at mid scale (3.5), which is the choice that `scripts/trim.py` makes from measured edges. The engine keeps 4 bits a pixel, because LOAD writes all five configuration bits of every pixel at once and they cannot be read back. It waits 1,500 CLK (150 us) after each load and 100 CLK (10 us) after each threshold step before the first counted sample (LOAD_WAIT and STEP_WAIT). A step with a load costs 30N + 1,046 CLK cycles plus the larger of 15N + 1 and 1,500 (45N + 1,047 in a large matrix), and a threshold step costs 15N + 1,144.
 
-For a 64 x 64 matrix with the default sweep (290 to 336 mV in 1 mV steps, which holds the typical edges at codes 3 and 4 over the whole reach of the trim), the engine holds 16,757 bits of state, 16,384 of them codes and masks, and a run takes 7,239,772 CLK cycles (0.72 s at 10 MHz), mostly in the 94 sweep steps. Yosys gives 536 flip-flops for N = 64.
+For a 64 x 64 matrix with the default sweep (290 to 336 mV in 1 mV steps, which holds the typical edges at codes 3 and 4 over the whole reach of the trim), the engine holds 16,755 bits of state, 16,384 of them codes and masks, and a run takes 7,239,772 CLK cycles (0.72 s at 10 MHz), mostly in the 94 sweep steps. Yosys gives 534 flip-flops for N = 64.
 
 The engine testbench (`make engine-test`) runs 16 model pixels, each behind its own pixel logic, with offsets of 3 mV sigma drawn from a fixed seed, one dead pixel, one noisy pixel, and two pixels whose edges lie in the sweep but out of the trim's reach. It checks every code against the nearest-code choice from the model's known edges (a pixel within two threshold steps plus a tenth of the noise sigma of a code midpoint may take either code), the masks and the step that set each, the codes in the pixels' latches, the trimmed dispersion against LSB/sqrt(12) plus that margin, the waits, the timing of SHUTTER, EQUALIZE and LOAD against the pixel clock, and the chain faults. The reset test (`make reset-test`) counts the outputs of the engine and of four pixels that are unknown after reset. Both run in the command bench `logic`, which prints `bench_failures` and `reset_unknown_outputs`.
 
