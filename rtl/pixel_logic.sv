@@ -51,16 +51,19 @@ module pixel_logic (
             {shutter_held, equalize_held} <= {SHUTTER, EQUALIZE};
     end
 
-    assign occupied = EQUALIZE && equalize_held && !SHUTTER && !MASK && hit_sync[1];
+    assign occupied = equalize_held && !shutter_held && !MASK && hit_sync[1];
 
     // Clock selection
     // Each enable latch is transparent while its own clock is low, so an enable
     // changes only between pulses of that clock, and each is held off by the
     // other, which makes the changeover break-before-make. SHUTTER and EQUALIZE
-    // must change while CLK is high. A HIT that is still high at the next
-    // falling CLK edge has its enable cleared there, which only ends its pulse,
-    // so a pixel whose HIT sticks high still shifts on the first rising edge
-    // with the others.
+    // must change while CLK is high, and every clocked use takes their copies
+    // from the falling edge, which gives half a period of margin on both sides
+    // whatever the skew of CLK along the chain. The direct SHUTTER and EQUALIZE
+    // only close the HIT gate. A HIT that is still high at the falling edge has
+    // its enable cleared there, which only ends its pulse, so a pixel whose HIT
+    // sticks high still shifts on the first rising edge with the others. The
+    // HIT gate opens again only after the copies have returned to counting.
     always_latch begin
         if (!RESET_N || shutter_held || equalize_held)
             hit_enable <= 1'b0;
@@ -72,7 +75,7 @@ module pixel_logic (
         if (!RESET_N)
             clk_enable <= 1'b0;
         else if (!CLK)
-            clk_enable <= ((SHUTTER && shutter_held) || occupied) && !hit_enable;
+            clk_enable <= (shutter_held || occupied) && !hit_enable;
     end
 
     assign counter_clock = (HIT && hit_enable) || (CLK && clk_enable);
@@ -80,7 +83,7 @@ module pixel_logic (
     // Counter and readout chain
     // All ones is the reset state because all zeros locks the XOR feedback.
     assign feedback = state[15] ^ state[14];
-    assign shift_in = SHUTTER ? DIN : feedback;
+    assign shift_in = shutter_held ? DIN : feedback;
 
     always_ff @(posedge counter_clock or negedge RESET_N) begin
         if (!RESET_N)
@@ -99,7 +102,7 @@ module pixel_logic (
     always_latch begin
         if (!RESET_N)
             {TEN, MASK, T2, T1, T0} <= '0;
-        else if (LOAD && SHUTTER && !CLK)
+        else if (LOAD && shutter_held && !CLK)
             {TEN, MASK, T2, T1, T0} <= config_word;
     end
 

@@ -21,6 +21,16 @@ module pixel_logic_tb;
 
     pixel_logic dut (.*);
 
+    // Second pixel whose CLK arrives 8 ns late, as at the far end of a chain,
+    // so that SHUTTER changes just ahead of its rising edges
+    logic CLK_LATE;
+    logic DOUT_LATE;
+    logic [15:1] late_word;
+    assign #8 CLK_LATE = CLK;
+
+    pixel_logic late (.HIT(HIT), .CLK(CLK_LATE), .SHUTTER(SHUTTER), .EQUALIZE(EQUALIZE), .LOAD(LOAD),
+                      .RESET_N(RESET_N), .DIN(DIN), .DOUT(DOUT_LATE), .T0(), .T1(), .T2(), .MASK(), .TEN());
+
     always #(CLK_HALF) CLK = !CLK;
 
     // Reference model
@@ -91,6 +101,7 @@ module pixel_logic_tb;
             @(negedge CLK);
             DIN = din_word[BITS - i];
             #10 word[BITS - i] = DOUT;
+            late_word[BITS - i] = DOUT_LATE;
             @(posedge CLK);
         end
         #5 DIN = 1'b1;
@@ -113,6 +124,7 @@ module pixel_logic_tb;
         close_frame();
         $display("read %b after %0d hits", word, hits);
         check_int(name, lfsr_decode(word), want);
+        check_int({name, ", CLK 8 ns late"}, lfsr_decode(late_word), want);
     endtask
 
     task automatic write_config(logic [4:0] config_bits);
@@ -159,6 +171,7 @@ module pixel_logic_tb;
             HIT = 1'b0;
         $display("read %b after %0d of 1024 samples high", word, high_samples);
         check_int(name, lfsr_decode(word), high_samples);
+        check_int({name, ", CLK 8 ns late"}, lfsr_decode(late_word), high_samples);
     endtask
 
     // Give the 1,024 rising edges of a window from CLK high, HIT set ahead of
