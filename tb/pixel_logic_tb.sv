@@ -21,6 +21,16 @@ module pixel_logic_tb;
 
     pixel_logic dut (.*);
 
+    // Second pixel whose CLK arrives 8 ns late, as at the far end of a chain,
+    // so that SHUTTER changes just ahead of its rising edges
+    logic CLK_LATE;
+    logic DOUT_LATE;
+    logic [15:1] late_word;
+    assign #8 CLK_LATE = CLK;
+
+    pixel_logic late (.HIT(HIT), .CLK(CLK_LATE), .SHUTTER(SHUTTER), .EQUALIZE(EQUALIZE), .LOAD(LOAD),
+                      .RESET_N(RESET_N), .DIN(DIN), .DOUT(DOUT_LATE), .T0(), .T1(), .T2(), .MASK(), .TEN());
+
     always #(CLK_HALF) CLK = !CLK;
 
     // Reference model
@@ -76,24 +86,35 @@ module pixel_logic_tb;
         #20;
     endtask
 
-    // Open SHUTTER with CLK low, sample DOUT ahead of every rising edge, and
-    // leave the chain refilled from DIN after exactly 15 rising edges.
+    // Open SHUTTER with CLK high, sample DOUT ahead of every rising edge, and
+    // leave the chain refilled from DIN after exactly 15 rising edges, 5 ns
+    // after the last one.
     task automatic read_frame(output logic [15:1] word, input logic [15:1] din_word);
-        @(negedge CLK);
-        #5 SHUTTER = 1'b1;
-        for (int i = 0; i < BITS; i++) begin
-            DIN = din_word[BITS - i];
-            #10 word[BITS - i] = DOUT;
-            @(posedge CLK);
-            #5;
-        end
-        DIN = 1'b1;
-        @(negedge CLK);
+        @(posedge CLK);
+        read_now(word, din_word);
     endtask
 
+    // Open SHUTTER in the high phase that has just begun
+    task automatic read_now(output logic [15:1] word, input logic [15:1] din_word);
+        #5 SHUTTER = 1'b1;
+        for (int i = 0; i < BITS; i++) begin
+            @(negedge CLK);
+            DIN = din_word[BITS - i];
+            #10 word[BITS - i] = DOUT;
+            late_word[BITS - i] = DOUT_LATE;
+            @(posedge CLK);
+        end
+        #5 DIN = 1'b1;
+    endtask
+
+    // Close SHUTTER early in a high phase of CLK; counting resumes at the
+    // falling edge that follows
     task automatic close_frame();
+        if (!CLK)
+            @(posedge CLK);
         #5 SHUTTER = 1'b0;
-        #20;
+        @(negedge CLK);
+        #5;
     endtask
 
     task automatic count_frame(string name, int hits, int want);
@@ -103,6 +124,7 @@ module pixel_logic_tb;
         close_frame();
         $display("read %b after %0d hits", word, hits);
         check_int(name, lfsr_decode(word), want);
+        check_int({name, ", CLK 8 ns late"}, lfsr_decode(late_word), want);
     endtask
 
     task automatic write_config(logic [4:0] config_bits);
@@ -110,46 +132,58 @@ module pixel_logic_tb;
         logic [15:1] unused;
         word = {10'b1010011010, config_bits};
         read_frame(unused, word);
+        @(negedge CLK);
         #5 LOAD = 1'b1;
         #10 LOAD = 1'b0;
 
         // Flush the word with ones so that the next frame counts from all ones
         for (int i = 0; i < BITS; i++)
             @(posedge CLK);
-        @(negedge CLK);
         close_frame();
     endtask
 
     // Occupancy pattern, sample by sample
     function automatic logic occupancy_level(int sample, int high_samples, bit alternate);
-        if (sample >= 1024)
+        if (sample < 0 || sample >= 1024)
             return 1'b0;
         if (alternate)
             return sample % 2 == 0 && sample / 2 < high_samples;
         return sample < high_samples;
     endfunction
 
-    // Run one window from an open shutter with EQUALIZE high. The two rising
-    // edges ahead of the window take the first two samples, each window edge w
-    // counts sample w, and the window ends with the shutter opened for readout.
-    task automatic occupancy_window(string name, int high_samples, bit alternate = 0);
+    // Run one window with EQUALIZE high. The two rising edges after the
+    // readout take the first two samples, SHUTTER then falls, each window edge
+    // w counts sample w, and SHUTTER rises right after the 1,024th. With hold
+    // set, HIT is left as it is.
+    task automatic occupancy_window(string name, int high_samples, bit alternate, bit hold);
         logic [15:1] word;
         read_frame(word, '1);
         for (int sample = 0; sample < 2; sample++) begin
-            HIT = occupancy_level(sample, high_samples, alternate);
-            @(posedge CLK);
             @(negedge CLK);
+            if (!hold)
+                HIT = occupancy_level(sample, high_samples, alternate);
+            @(posedge CLK);
         end
         #5 SHUTTER = 1'b0;
-        for (int window_edge = 0; window_edge < 1024; window_edge++) begin
-            HIT = occupancy_level(window_edge + 2, high_samples, alternate);
-            @(posedge CLK);
-            @(negedge CLK);
-        end
-        HIT = 1'b0;
-        read_frame(word, '1);
+        run_window(high_samples, alternate, 2, hold);
+        read_now(word, '1);
+        if (!hold)
+            HIT = 1'b0;
         $display("read %b after %0d of 1024 samples high", word, high_samples);
         check_int(name, lfsr_decode(word), high_samples);
+        check_int({name, ", CLK 8 ns late"}, lfsr_decode(late_word), high_samples);
+    endtask
+
+    // Give the 1,024 rising edges of a window from CLK high, HIT set ahead of
+    // each edge as the pattern's sample at that edge plus the offset, and
+    // return at the last edge
+    task automatic run_window(int high_samples, bit alternate, int offset, bit hold);
+        for (int window_edge = 0; window_edge < 1024; window_edge++) begin
+            @(negedge CLK);
+            if (!hold)
+                HIT = occupancy_level(window_edge + offset, high_samples, alternate);
+            @(posedge CLK);
+        end
     endtask
 
     // Reduce with XOR instead of $isunknown, which reads a concatenation of
@@ -185,19 +219,14 @@ module pixel_logic_tb;
         count_frame("second frame of 16 hits", 16, 16);
         check("chain refilled with ones after readout", dut.state == 15'h7fff);
 
-        // Shutter opened while CLK is high
+        // Shutter opened while a hit is in progress
         send_hits(5);
         @(posedge CLK);
-        #10 SHUTTER = 1'b1;
-        @(negedge CLK);
-        for (int i = 0; i < BITS; i++) begin
-            #10 word[BITS - i] = DOUT;
-            @(posedge CLK);
-            #5;
-        end
-        @(negedge CLK);
+        #2 HIT = 1'b1;
+        read_frame(word, '1);
+        HIT = 1'b0;
         close_frame();
-        check_int("count of 5 hits, shutter opened with CLK high", lfsr_decode(word), 5);
+        check_int("count of 6 hits, shutter opened during the sixth", lfsr_decode(word), 6);
 
         // Configuration load
         write_config(5'b01010);
@@ -229,43 +258,36 @@ module pixel_logic_tb;
 
         // Occupancy counts of known duty cycles
         pulse_reset();
-        @(negedge CLK);
-        EQUALIZE = 1'b1;
-        occupancy_window("occupancy of 0 in 1024", 0);
-        occupancy_window("occupancy of 1 in 1024", 1);
-        occupancy_window("occupancy of 512 in 1024, first half", 512);
-        occupancy_window("occupancy of 512 in 1024, every other cycle", 512, 1);
-        occupancy_window("occupancy of 1023 in 1024", 1023);
-        occupancy_window("occupancy of 1024 in 1024", 1024);
+        @(posedge CLK);
+        #5 EQUALIZE = 1'b1;
+        occupancy_window("occupancy of 0 in 1024", 0, 0, 0);
+        occupancy_window("occupancy of 1 in 1024", 1, 0, 0);
+        occupancy_window("occupancy of 512 in 1024, first half", 512, 0, 0);
+        occupancy_window("occupancy of 512 in 1024, every other cycle", 512, 1, 0);
+        occupancy_window("occupancy of 1023 in 1024", 1023, 0, 0);
+        occupancy_window("occupancy of 1024 in 1024", 1024, 0, 0);
         close_frame();
         check("chain all ones between windows", dut.state == 15'h7fff);
 
         // Counting to equalization, with HIT high at the change
+        @(posedge CLK);
+        #5 EQUALIZE = 1'b0;
         @(negedge CLK);
-        EQUALIZE = 1'b0;
         send_hits(7);
         repeat (3) @(negedge CLK);
-        HIT = 1'b1;
+        @(posedge CLK);
+        #2 HIT = 1'b1;
         #5 EQUALIZE = 1'b1;
         #20 HIT = 1'b0;
-        for (int window_edge = 0; window_edge < 1024; window_edge++) begin
-            HIT = window_edge >= 2 && window_edge < 302;
-            @(posedge CLK);
-            @(negedge CLK);
-        end
+        run_window(300, 0, -2, 0);
+        read_now(word, '1);
         HIT = 1'b0;
-        read_frame(word, '1);
         check_int("8 hits, the last at the change, then occupancy of 300", lfsr_decode(word), 308);
 
         // Equalization to counting, with HIT high at the change
-        for (int window_edge = 0; window_edge < 1024; window_edge++) begin
-            if (window_edge == 0)
-                #5 SHUTTER = 1'b0;
-            HIT = window_edge >= 2 && window_edge < 42;
-            @(posedge CLK);
-            @(negedge CLK);
-        end
-        HIT = 1'b1;
+        #5 SHUTTER = 1'b0;
+        run_window(40, 0, -2, 0);
+        #2 HIT = 1'b1;
         #5 EQUALIZE = 1'b0;
         #30 HIT = 1'b0;
         send_hits(9);
@@ -284,35 +306,30 @@ module pixel_logic_tb;
         #20;
 
         // Noisy pixel equalized with HIT stuck high
-        @(negedge CLK);
-        EQUALIZE = 1'b1;
+        @(posedge CLK);
+        #5 EQUALIZE = 1'b1;
         HIT = 1'b1;
-        occupancy_window("occupancy of 1024 with HIT stuck high", 1024);
-        close_frame();
-        @(negedge CLK);
-        EQUALIZE = 1'b0;
+        occupancy_window("occupancy of 1024 with HIT stuck high", 1024, 0, 1);
         HIT = 1'b0;
+        close_frame();
+        @(posedge CLK);
+        #5 EQUALIZE = 1'b0;
         read_frame(word, '1);
         close_frame();
 
         // Masked pixel does not count occupancy
         write_config(5'b01000);
-        @(negedge CLK);
-        EQUALIZE = 1'b1;
-        occupancy_window("occupancy of a masked pixel", 0);
-        HIT = 1'b1;
-        for (int window_edge = 0; window_edge < 1024; window_edge++) begin
-            if (window_edge == 0)
-                #5 SHUTTER = 1'b0;
-            @(posedge CLK);
-            @(negedge CLK);
-        end
-        HIT = 1'b0;
+        @(posedge CLK);
+        #5 EQUALIZE = 1'b1;
         read_frame(word, '1);
+        #5 SHUTTER = 1'b0;
+        run_window(1024, 0, 0, 0);
+        read_now(word, '1);
+        HIT = 1'b0;
         close_frame();
         check_int("masked pixel with HIT high through a window", lfsr_decode(word), 0);
-        @(negedge CLK);
-        EQUALIZE = 1'b0;
+        @(posedge CLK);
+        #5 EQUALIZE = 1'b0;
         write_config(5'b00000);
 
         // Reset clears the configuration

@@ -1,0 +1,154 @@
+"""Electrical characteristics table of the datasheet"""
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+SOURCES = {
+    "model": "model against the extracted pixel",
+    "logic": "RTL in Icarus",
+    "flow": "routed netlist",
+    "coupling": "layout",
+}
+DEFAULT_SOURCE = "extracted pixel"
+PARAMETERS = [
+    ("gain_uv_per_e", "Gain", "uV/e", "extracted pixel"),
+    ("baseline_mv", "Baseline with 1 nA leakage", "mV", "extracted pixel"),
+    ("rise_ns", "Rise, 10 to 90%", "ns", "extracted pixel"),
+    ("return_half_ns", "Return of 6,100 e to half height", "ns", "extracted pixel"),
+    ("discharge_v_per_us", "Discharge rate", "V/us", "extracted pixel"),
+    ("enc_e", "ENC, .noise estimate", "e", "extracted pixel"),
+    ("offset_mv", "Discriminator offset", "mV", "disc and trimdac schematics"),
+    *[(f"trim_shift_mv_c{code}", f"Trim shift of code {code}", "mV", "disc and trimdac schematics")
+      for code in range(1, 8)],
+    ("delay_ns", "Discriminator delay", "ns", "disc and trimdac schematics"),
+    ("pulse_offset_mv", "Pulse overdrive over the DC edge", "mV", "disc and trimdac schematics"),
+]
+
+
+class TableError(Exception):
+    pass
+
+
+def rows_of(config_path):
+    """Rows of a configuration and its included limits, in order."""
+    config = tomllib.loads(config_path.read_text())
+    rows = []
+    if "include" in config:
+        rows += tomllib.loads((config_path.parent.parent / config["include"]).read_text()).get("spec", [])
+    return rows + config.get("spec", [])
+
+
+def read_values(path):
+    """Figures by row and corner, samples in their order."""
+    if not path.is_file():
+        raise TableError(f"no {path}")
+    values = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split()[0]
+            values.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
+    return values
+
+
+def read_status(path):
+    """Status column of signoff's table, by the row's words."""
+    if not path.is_file():
+        raise TableError(f"no {path}")
+    status = {}
+    for line in path.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            raise TableError(f"unparsed line in {path.name}: {line}")
+        status[cells[0]] = cells[7]
+    return status
+
+
+def figure(number):
+    return f"{number:.3g}" if abs(number) < 1000 else f"{number:,.0f}"
+
+
+def limit(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']}")
+    if "max" in row:
+        parts.append(f"at most {row['max']}")
+    return ", ".join(parts)
+
+
+def table(config_path, spec_folder):
+    values = read_values(spec_folder / "values.csv")
+    status = read_status(spec_folder / "table.md")
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - Row", "     - Limit", *[f"     - {corner}" for corner in CORNERS],
+             "     - Unit", "     - Netlist", "     - Status"]
+    for row in rows_of(config_path):
+        bench = row["figure"].split(".")[0]
+        found = values.get(row["name"], {})
+        if row["about"] not in status:
+            raise TableError(f"row {row['name']} is not in {spec_folder / 'table.md'}")
+        lines += [f"   * - {row['about']}", f"     - {limit(row)}"]
+        lines += [f"     - {', '.join(figure(value) for value in found.get(corner, []))}" for corner in CORNERS]
+        lines += [f"     - {row.get('unit', '')}", f"     - {SOURCES.get(bench, DEFAULT_SOURCE)}",
+                  f"     - {status[row['about']]}"]
+    return "\n".join(lines) + "\n"
+
+
+def printed_number(text, name):
+    for line in reversed(text.splitlines()):
+        words = line.split()
+        if len(words) == 3 and words[0] == name and words[1] == "=":
+            try:
+                return float(words[2])
+            except ValueError as error:
+                raise TableError(f"{name} = {words[2]} is not a number") from error
+    raise TableError(f"no {name} printed")
+
+
+def model_table(spec_folder):
+    """The pixel model's parameters as the model bench printed them at each corner."""
+    logs = {}
+    for corner in CORNERS:
+        log = spec_folder / "model" / corner / "command.log"
+        if not log.is_file():
+            raise TableError(f"no {log}")
+        logs[corner] = log.read_text(errors="replace")
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - Parameter", *[f"     - {corner}" for corner in CORNERS], "     - Unit", "     - Taken from"]
+    for name, words, unit, source in PARAMETERS:
+        lines += [f"   * - {words}"]
+        lines += [f"     - {printed_number(logs[corner], name):.4g}" for corner in CORNERS]
+        lines += [f"     - {unit}", f"     - {source}"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    if len(argv) == 3 and argv[1] == "model":
+        try:
+            print(".. Generated by scripts/characteristics.py from the model bench's printout; do not edit.\n")
+            print(model_table(Path(argv[2])))
+        except TableError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if len(argv) < 3 or len(argv) % 2 == 0:
+        print("usage: characteristics.py CONFIG SPEC_FOLDER [CONFIG SPEC_FOLDER ...]", file=sys.stderr)
+        print("       characteristics.py model SPEC_FOLDER", file=sys.stderr)
+        return 2
+    pieces = [".. Generated by scripts/characteristics.py from signoff's values.csv and table.md; do not edit.", ""]
+    try:
+        for config, folder in zip(argv[1::2], argv[2::2]):
+            print(f"reading {config}", file=sys.stderr)
+            pieces += [f"``{Path(config).name}``", "", table(Path(config), Path(folder))]
+    except (TableError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(pieces))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
