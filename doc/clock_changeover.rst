@@ -8,7 +8,7 @@ You run it with ``make clock-changeover``, which rebuilds the flow's netlist whe
 Procedure
 ---------
 
-The configuration outputs are read right after a reset, when they must be all zeros. A configuration of zeros is then loaded through the chain. Every trial counts five hits, and a sixth HIT pulse, 20 ns wide, starts 20 ns into a low phase of CLK. SHUTTER rises in the same low phase, at an offset from the rising edge of that pulse in the first sweep and from its falling edge in the second. The offset is the time of the SHUTTER edge less that of the HIT edge, and runs from -1.5 ns to +1.5 ns in steps of 20 ps. The chain is then read on 15 rising edges of CLK while a marker word is shifted in, and the marker is read back on 15 more edges, which shows a lost or an extra shift. No reset is given between trials, because the readout leaves the chain at all ones.
+The configuration outputs are read right after a reset, when they must be all zeros. A configuration of zeros is then loaded through the chain. Every trial counts five hits, and a sixth HIT pulse, 20 ns wide, starts 20 ns into a high phase of CLK. SHUTTER rises in the same high phase, as the pixel's rule asks, at an offset from the rising edge of that pulse in the first sweep and from its falling edge in the second. The offset is the time of the SHUTTER edge less that of the HIT edge, and runs from -1.5 ns to +1.5 ns in steps of 20 ps. The chain is then read on 15 rising edges of CLK while a marker word is shifted in, and the marker is read back on 15 more edges, which shows a lost or an extra shift. No reset is given between trials, because the readout leaves the chain at all ones.
 
 A trial passes when the decoded count equals the hits sent ahead of the SHUTTER edge. Within 0.5 ns of coincidence, one count more is also accepted, and across the rising edge the swept hit may fall on either side. An unknown bit, a word outside the counter's sequence or a marker that does not come back is a miss.
 
@@ -28,14 +28,13 @@ Configuration after loading zeros 00000             pass
 ======== ============= ====== ========= ========== ======
 HIT edge Offset (ps)   Trials Hits sent Count read Result
 ======== ============= ====== ========= ========== ======
-rise     -1500 to -340 59     5         5          pass
-rise     -320 to 0     17     5         10455      miss
-rise     20 to 260     13     6         10455      miss
-rise     280 to 1500   62     6         6          pass
+rise     -1500 to -320 60     5         5          pass
+rise     -300 to 0     16     5         6          pass
+rise     20 to 1500    75     6         6          pass
 fall     -1500 to 1500 151    6         6          pass
 ======== ============= ====== ========= ========== ======
 
-302 trials at the slow corner, 30 missed.
+302 trials at the slow corner, 0 missed.
 
 Fast corner
 ~~~~~~~~~~~
@@ -50,11 +49,10 @@ Configuration after loading zeros 00000             pass
 ======== ============= ====== ========= ========== ======
 HIT edge Offset (ps)   Trials Hits sent Count read Result
 ======== ============= ====== ========= ========== ======
-rise     -1500 to -160 68     5         5          pass
-rise     -140 to 0     8      5         10455      miss
-rise     20 to 80      4      6         10455      miss
-rise     100 to 1500   71     6         6          pass
+rise     -1500 to -140 69     5         5          pass
+rise     -120 to 0     7      5         6          pass
+rise     20 to 1500    75     6         6          pass
 fall     -1500 to 1500 151    6         6          pass
 ======== ============= ====== ========= ========== ======
 
-302 trials at the fast corner, 12 missed.
+302 trials at the fast corner, 0 missed.

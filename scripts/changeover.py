@@ -8,7 +8,7 @@ TRIAL = re.compile(r"^TRIAL (?P<sweep>rise|fall) (?P<offset>-?\d+) (?P<sent>\d+)
                    r"(?P<word>[01xz]{15}) (?P<marker>[01xz]{15}) (?P<verdict>pass|MISS)$")
 CHECK = re.compile(r"^CHECK (?P<name>reset|load) (?P<outputs>[01xz]{5}) (?P<verdict>pass|MISS)$")
 SUMMARY = re.compile(r"^(?P<passed>\d+) passed, (?P<failed>\d+) failed$")
-SWEEPS = {"rise": "SHUTTER across the rising edge of HIT", "fall": "SHUTTER across the falling edge of HIT"}
+SWEEPS = ("rise", "fall")
 CHECKS = {"reset": "Configuration right after RESET_N", "load": "Configuration after loading zeros"}
 
 
@@ -97,15 +97,14 @@ def record(logs):
         "---------",
         "",
         "The configuration outputs are read right after a reset, when they must be all zeros. "
-        "A configuration of zeros is then loaded through the chain. Every trial "
-        "counts five hits, and a sixth HIT pulse, 20 ns wide, starts 20 ns into a low phase of CLK. "
-        "SHUTTER rises in the same low phase, at an offset from the rising edge of that pulse in "
-        "the first sweep and from its falling edge in the second. The offset is the time of the "
-        "SHUTTER edge less that of the HIT edge, and runs from -1.5 ns to +1.5 ns in steps of "
-        "20 ps. The chain is then read on 15 rising edges of CLK while a marker "
-        "word is shifted in, and the marker is read back on 15 more edges, which shows a lost or an "
-        "extra shift. No reset is given between trials, because the readout leaves the chain at "
-        "all ones.",
+        "A configuration of zeros is then loaded through the chain. Every trial counts five hits, "
+        "and a sixth HIT pulse, 20 ns wide, starts 20 ns into a high phase of CLK. SHUTTER rises in "
+        "the same high phase, as the pixel's rule asks, at an offset from the rising edge of that "
+        "pulse in the first sweep and from its falling edge in the second. The offset is the time "
+        "of the SHUTTER edge less that of the HIT edge, and runs from -1.5 ns to +1.5 ns in steps "
+        "of 20 ps. The chain is then read on 15 rising edges of CLK while a marker word is shifted "
+        "in, and the marker is read back on 15 more edges, which shows a lost or an extra shift. "
+        "No reset is given between trials, because the readout leaves the chain at all ones.",
         "",
         "A trial passes when the decoded count equals the hits sent ahead of the SHUTTER edge. "
         "Within 0.5 ns of coincidence, one count more is also accepted, and across the rising edge "
@@ -129,7 +128,8 @@ def record(logs):
             first, last = run["first_ps"], run["last_ps"]
             span = f"{first}" if first == last else f"{first} to {last}"
             count = "unknown" if run["count"] < 0 else run["count"]
-            rows.append([run["sweep"], span, run["trials"], run["sent"], count, "pass" if run["good"] else "miss"])
+            verdict = "pass" if run["good"] else "miss"
+            rows.append([run["sweep"], span, run["trials"], run["sent"], count, verdict])
             misses += 0 if run["good"] else run["trials"]
         lines += rst_table(["HIT edge", "Offset (ps)", "Trials", "Hits sent", "Count read", "Result"], rows)
         lines.append("")

@@ -59,14 +59,13 @@ module clock_changeover_tb;
         end
     endtask
 
-    // Shift a word in with SHUTTER high, sampling DOUT ahead of each rising edge.
-    // DIN changes only at the sample, because it must hold past the edge.
+    // Shift a word in with SHUTTER high. DIN changes on the falling edge, and
+    // DOUT is sampled just ahead of the rising edge.
     task automatic shift_word(input logic [15:1] din_word, output logic [15:1] word);
         for (int i = 0; i < BITS; i++) begin
             @(negedge CLK);
-            #(CLK_HALF - 5.0);
-            word[BITS - i] = DOUT;
-            DIN = din_word[BITS - i];
+            #5 DIN = din_word[BITS - i];
+            #(CLK_HALF - 10.0) word[BITS - i] = DOUT;
             @(posedge CLK);
         end
     endtask
@@ -80,14 +79,13 @@ module clock_changeover_tb;
         #10;
         reset_clear = {TEN, MASK, T2, T1, T0} === 5'b0;
         $display("CHECK reset %b%b%b%b%b %s", TEN, MASK, T2, T1, T0, reset_clear ? "pass" : "MISS");
-        @(negedge CLK);
+        @(posedge CLK);
         #5 SHUTTER = 1'b1;
         shift_word(15'b111111111100000, unused);
         @(negedge CLK);
         #5 LOAD = 1'b1;
         #10 LOAD = 1'b0;
         shift_word('1, unused);
-        @(negedge CLK);
         #5 SHUTTER = 1'b0;
         #20;
         config_clear = {TEN, MASK, T2, T1, T0} === 5'b0;
@@ -96,36 +94,23 @@ module clock_changeover_tb;
 
     // Read the chain with the marker shifted in, then shift ones in and read
     // the marker back, which shows a lost or an extra shift.
-    task automatic read_chain(input realtime low_start, output logic [15:1] word,
-                              output logic [15:1] marker);
-        #(low_start + CLK_HALF - 5.0 - $realtime);
-        word[BITS] = DOUT;
-        DIN = MARKER[BITS];
-        @(posedge CLK);
-        for (int i = 1; i < BITS; i++) begin
-            @(negedge CLK);
-            #(CLK_HALF - 5.0);
-            word[BITS - i] = DOUT;
-            DIN = MARKER[BITS - i];
-            @(posedge CLK);
-        end
+    task automatic read_chain(output logic [15:1] word, output logic [15:1] marker);
+        shift_word(MARKER, word);
         shift_word('1, marker);
-        @(negedge CLK);
+        DIN = 1'b1;
         #5 SHUTTER = 1'b0;
         #20;
     endtask
 
-    // One trial: the swept hit rises at 20 ns into a low phase of CLK and
-    // falls 20 ns later. SHUTTER rises at the chosen edge plus the offset.
+    // One trial: the swept hit rises 20 ns into a high phase of CLK and falls
+    // 20 ns later. SHUTTER rises at the chosen edge plus the offset.
     task automatic trial(string sweep, bit on_fall, real offset);
         logic [15:1] word, marker;
-        realtime     low_start;
         int          count, sent;
         bit          near, good;
 
         send_hits();
-        @(negedge CLK);
-        low_start = $realtime;
+        @(posedge CLK);
         fork
             begin
                 #20 HIT = 1'b1;
@@ -135,7 +120,7 @@ module clock_changeover_tb;
                 #(20.0 + (on_fall ? 20.0 : 0.0) + offset) SHUTTER = 1'b1;
             end
         join
-        read_chain(low_start, word, marker);
+        read_chain(word, marker);
 
         count = $isunknown(word) ? -1 : lfsr_decode(word);
         near = offset > -COINCIDENCE && offset < COINCIDENCE;

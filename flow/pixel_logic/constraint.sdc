@@ -12,13 +12,14 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # Periphery inputs and outputs
-# SHUTTER, EQUALIZE, LOAD and RESET_N change only while CLK is low, so they
-# are launched on its falling edge. DIN follows the chain on the rising edge.
-set controls [get_ports {SHUTTER EQUALIZE LOAD RESET_N}]
-set_input_delay -max 10 -clock CLK -clock_fall $controls
-set_input_delay -min 1 -clock CLK -clock_fall $controls
-set_input_delay -max 10 -clock CLK [get_ports DIN]
-set_input_delay -min 1 -clock CLK [get_ports DIN]
+# SHUTTER and EQUALIZE change just after a rising edge of CLK, LOAD and RESET_N
+# while CLK is low. DIN comes from the engine on the falling edge, or from the
+# previous pixel just after the rising edge, so its hold is timed from that one.
+set_input_delay -max 10 -clock CLK [get_ports {SHUTTER EQUALIZE}]
+set_input_delay -min 1 -clock CLK [get_ports {SHUTTER EQUALIZE}]
+set_input_delay -max 10 -clock CLK -clock_fall [get_ports {LOAD RESET_N DIN}]
+set_input_delay -min 1 -clock CLK -clock_fall [get_ports {LOAD RESET_N}]
+set_input_delay -min 1 -clock CLK -add_delay [get_ports DIN]
 set inputs [get_ports {SHUTTER EQUALIZE LOAD RESET_N DIN}]
 set_output_delay -max 20 -clock CLK [all_outputs]
 set_output_delay -min 0 -clock CLK [all_outputs]
