@@ -135,6 +135,23 @@ For a 64 x 64 matrix with the default sweep (290 to 336 mV in 1 mV steps, which 
 
 The engine testbench (`make engine-test`) runs 16 model pixels, each behind its own pixel logic, with offsets of 3 mV sigma drawn from a fixed seed, one dead pixel, one noisy pixel, and two pixels whose edges lie in the sweep but out of the trim's reach. It checks every code against the nearest-code choice from the model's known edges (a pixel within two threshold steps plus a tenth of the noise sigma of a code midpoint may take either code), the masks and the step that set each, the codes in the pixels' latches, the trimmed dispersion against LSB/sqrt(12) plus that margin, the waits, the timing of SHUTTER, EQUALIZE and LOAD against the pixel clock, and the chain faults. The reset test (`make reset-test`) counts the outputs of the engine and of four pixels that are unknown after reset. Both run in the command bench `logic`, which prints `bench_failures` and `reset_unknown_outputs`.
 
+## Logic flow
+
+The pixel logic and the trim engine (N = 64) go through the stock OpenROAD flow of the ihp-sg13g2 platform, each as a macro of its own. You run both with `make flow` (`flow/flow.py`), which takes about 10 minutes on two cores and leaves everything under `build/flow`. The script then loads each routed design with its extracted parasitics at the slow and at the fast Liberty corner, one at a time, with a 5% derate on every delay, and prints the figures that the `flow` bench hands to signoff. The route count is the detailed router's final count from its log, and a missing log, report or figure stops the script with an error.
+
+| Figure | Pixel logic | Trim engine |
+|---|---|---|
+| Routing violations | 0 | 0 |
+| Worst setup slack, slow / fast (ns) | 0 / 0 | 28.7 / 29.4 |
+| Worst hold slack, slow / fast (ns) | 0.27 / 0.11 | 0.40 / 0.17 |
+| Die area (um2) | 3,178 | 167,070 |
+| Standard-cell area (um2) | 1,843 | 70,644 |
+| Cells | 111 | 4,295 |
+
+The setup slack of the pixel logic reads 0 because its configuration and enable latches borrow time, and the paths that leave them keep 19 ns or more. HIT is timed as a clock of its own (200 ns, 20 ns pulses), asynchronous to CLK. SHUTTER and EQUALIZE are launched on the rising edge of CLK, and LOAD, RESET_N and DIN on the falling edge, as the pixel's rules ask. Both macros use a grid of Metal1 rails and TopMetal1 straps in place of the stock core rings.
+
+The clock changeover sweep (`make clock-changeover`, outside CI) runs the routed pixel logic in Icarus Verilog with SDF delays at both corners and rewrites `doc/clock_changeover.rst`.
+
 ## Repository
 
 | Folder | Contents |
@@ -164,4 +181,4 @@ Each fault is a patch that signoff applies to a copy of the project. It must tur
 
 ## Open items
 
-Everything that is not met or not built yet stands in `signoff/pending`, which `.ci/run` prints. Not built yet are the circuit fault that must move a figure of the pixel model, the flow of the logic, the gate-level clock changeover sweep, and the datasheet. The stretch rows are missed at ff_hot (noise) and at ss_cold (dispersion), the span of one sample of the 8-sample record is under 6 sigma, and the drawn pixel's own noise row stands open with a 'tool:' reason.
+Everything that is not met or not built yet stands in `signoff/pending`, which `.ci/run` prints. Not built yet are the circuit fault that must move a figure of the pixel model and the datasheet. Every trial of the clock changeover sweep passes, but the routed pixel logic comes up with its five configuration bits set after a reset, because synthesis folds the latches' reset into their enable. The stretch rows are missed at ff_hot (noise) and at ss_cold (dispersion), the span of one sample of the 8-sample record is under 6 sigma, and the drawn pixel's own noise row stands open with a 'tool:' reason.
