@@ -148,7 +148,7 @@ The pixel logic and the trim engine (N = 64) go through the stock OpenROAD flow 
 | Standard-cell area (um2) | 1,843 | 70,644 |
 | Cells | 111 | 4,295 |
 
-The setup slack of the pixel logic reads 0 because its configuration and enable latches borrow time, and the paths that leave them keep 19 ns or more. HIT is timed as a clock of its own (200 ns, 20 ns pulses), asynchronous to CLK. SHUTTER and EQUALIZE are launched on the rising edge of CLK, and LOAD, RESET_N and DIN on the falling edge, as the pixel's rules ask. Both macros use a grid of Metal1 rails and TopMetal1 straps in place of the stock core rings.
+The setup slack of the pixel logic reads 0 because its configuration and enable latches borrow time, and the paths that leave them keep 18 ns or more. HIT is timed as a clock of its own (200 ns, 20 ns pulses), asynchronous to CLK. SHUTTER and EQUALIZE are launched on the rising edge of CLK, and LOAD, RESET_N and DIN on the falling edge, as the pixel's rules ask. Both macros use a grid of Metal1 rails and TopMetal1 straps in place of the stock core rings.
 
 The clock changeover sweep (`make clock-changeover`, outside CI) runs the routed pixel logic in Icarus Verilog with SDF delays at both corners and rewrites `doc/clock_changeover.rst`.
 
