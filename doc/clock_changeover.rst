@@ -21,15 +21,15 @@ Slow corner
 ================================= ================= ======
 Check                             TEN MASK T2 T1 T0 Result
 ================================= ================= ======
-Configuration right after RESET_N 11111             miss
+Configuration right after RESET_N 00000             pass
 Configuration after loading zeros 00000             pass
 ================================= ================= ======
 
 ======== ============= ====== ========= ========== ======
 HIT edge Offset (ps)   Trials Hits sent Count read Result
 ======== ============= ====== ========= ========== ======
-rise     -1500 to -320 60     5         5          pass
-rise     -300 to 0     16     5         6          pass
+rise     -1500 to -180 67     5         5          pass
+rise     -160 to 0     9      5         6          pass
 rise     20 to 1500    75     6         6          pass
 fall     -1500 to 1500 151    6         6          pass
 ======== ============= ====== ========= ========== ======
@@ -42,15 +42,15 @@ Fast corner
 ================================= ================= ======
 Check                             TEN MASK T2 T1 T0 Result
 ================================= ================= ======
-Configuration right after RESET_N 11111             miss
+Configuration right after RESET_N 00000             pass
 Configuration after loading zeros 00000             pass
 ================================= ================= ======
 
 ======== ============= ====== ========= ========== ======
 HIT edge Offset (ps)   Trials Hits sent Count read Result
 ======== ============= ====== ========= ========== ======
-rise     -1500 to -140 69     5         5          pass
-rise     -120 to 0     7      5         6          pass
+rise     -1500 to -100 71     5         5          pass
+rise     -80 to 0      5      5         6          pass
 rise     20 to 1500    75     6         6          pass
 fall     -1500 to 1500 151    6         6          pass
 ======== ============= ====== ========= ========== ======
