@@ -64,11 +64,12 @@ module pixel_logic (
     // its enable cleared there, which only ends its pulse, so a pixel whose HIT
     // sticks high still shifts on the first rising edge with the others. The
     // HIT gate opens again only after the copies have returned to counting.
+    // The gate's data carries every term of its enable, so that a reset
+    // released while HIT is high cannot race the latch into a runt.
     always_latch begin
-        if (!RESET_N || shutter_held || equalize_held)
-            hit_enable <= 1'b0;
-        else if (!HIT)
-            hit_enable <= !SHUTTER && !EQUALIZE && !MASK && !clk_enable;
+        if (!RESET_N || shutter_held || equalize_held || !HIT)
+            hit_enable <= RESET_N && !shutter_held && !equalize_held && !HIT
+                          && !SHUTTER && !EQUALIZE && !MASK && !clk_enable;
     end
 
     always_latch begin
@@ -96,14 +97,14 @@ module pixel_logic (
 
     // Configuration latches
     // LOAD is honoured only in readout mode with CLK low, so the latches see a
-    // stable chain and an ordinary readout never writes them.
+    // stable chain and an ordinary readout never writes them. The reset goes
+    // through the latch's own enable, and the data stays zero until the held
+    // SHUTTER rises, so the release of RESET_N cannot race the chain's ones in.
     assign config_word = state[5:1];
 
     always_latch begin
-        if (!RESET_N)
-            {TEN, MASK, T2, T1, T0} <= '0;
-        else if (LOAD && shutter_held && !CLK)
-            {TEN, MASK, T2, T1, T0} <= config_word;
+        if (!RESET_N || (LOAD && shutter_held && !CLK))
+            {TEN, MASK, T2, T1, T0} <= shutter_held ? config_word : 5'b0;
     end
 
 endmodule
