@@ -108,18 +108,23 @@ endmodule
 // upper reach, and a pixel that ends outside the two is masked.
 //
 // The threshold code drives a DAC outside the engine, VTHR = code x
-// THRESHOLD_STEP_UV. The defaults sweep 290 to 336 mV in 1 mV steps, which
-// holds the typical model's edges at codes 3 and 4 over the whole reach of
-// the trim, so that only pixels beyond it are taken for dead or noisy.
+// THRESHOLD_STEP_UV. The sweep window is a register that resets to 290 to
+// 345 mV in 1 mV steps, which holds the model's edges at codes 3 and 4 within
+// 5 LSB of the baseline at every corner.
+//
+// Codes from an earlier run survive only a chain-check error. Any later stop
+// loads the fallback (code 4, no mask) into every pixel and raises UNTRIMMED.
 module trim_engine #(
     parameter int N = 64,
     parameter int THRESHOLD_BITS = 12,
     parameter int THRESHOLD_STEP_UV = 125,
-    parameter int SWEEP_BOTTOM = 2320,
-    parameter int SWEEP_STEPS = 47,
+    parameter int STEP_BITS = 7,
+    parameter int DEFAULT_BOTTOM = 2320,
+    parameter int DEFAULT_STEPS = 56,
     parameter int SWEEP_STRIDE = 8,
     parameter int TARGET_CODE = 4,
     parameter int BOUND_CODE = 3,
+    parameter int FALLBACK_CODE = 4,
     parameter bit EDGES_FALL = 1'b1,
     parameter int LOAD_WAIT = 1500,
     parameter int STEP_WAIT = 100,
@@ -132,6 +137,7 @@ module trim_engine #(
 
     output logic                  BUSY,
     output logic                  DONE,
+    output logic                  UNTRIMMED,
     output logic                  CHAIN_LENGTH_ERROR,
     output logic                  DOUT_STUCK_ERROR,
     output logic                  START_IGNORED,
@@ -140,6 +146,12 @@ module trim_engine #(
     output logic [INDEX_BITS-1:0] MASKED_COUNT,
     output logic [CODE_BITS-1:0]  TARGET,
     output logic [CODE_BITS-1:0]  BOUND,
+
+    input  logic                  SET_WINDOW,
+    input  logic [CODE_BITS-1:0]  SET_BOTTOM,
+    input  logic [STEP_BITS-1:0]  SET_STEPS,
+    output logic [CODE_BITS-1:0]  WINDOW_BOTTOM,
+    output logic [STEP_BITS-1:0]  WINDOW_STEPS,
 
     input  logic [INDEX_BITS-1:0] READ_INDEX,
     output logic                  READ_VALID,
@@ -160,16 +172,20 @@ module trim_engine #(
     localparam int HALF = 512;
     localparam int CHAIN = 15 * N;
     localparam int FILL = 2 * CHAIN;
-    localparam int SWEEP_TOP = SWEEP_BOTTOM + (SWEEP_STEPS - 1) * SWEEP_STRIDE;
-    localparam int SUM_BITS = $clog2(N + 1) + $clog2(SWEEP_STEPS + 1) + $clog2(SWEEP_STRIDE + 1) + 2;
+    localparam int DEFAULT_TOP = DEFAULT_BOTTOM + (DEFAULT_STEPS - 1) * SWEEP_STRIDE;
+    localparam int SUM_BITS = $clog2(N + 1) + STEP_BITS + $clog2(SWEEP_STRIDE + 1) + 2;
     localparam int WAIT_BITS = $clog2((LOAD_WAIT > STEP_WAIT ? LOAD_WAIT : STEP_WAIT) + 1) + 1;
     localparam int SHIFT_BITS = $clog2(FILL + 2) + 1;
+    localparam int WIDE_BITS = CODE_BITS + STEP_BITS + 8;
 
     // Flip-flops of the engine as written, for its size at a given N (synthesis
     // drops a few that stay constant)
-    localparam int STATE_BITS = 4 * N + 4 + 4 + 8 + SHIFT_BITS + 4 + 5 * INDEX_BITS + WAIT_BITS + 11 + 3
-        + $clog2(SWEEP_STEPS + 1) + 1 + 15 + 4 + 1 + SUM_BITS + INDEX_BITS + 2 * (SUM_BITS + 1)
-        + 2 * (INDEX_BITS + 2) + $clog2(SUM_BITS + 2) + 1 + 7 + INDEX_BITS + 3 * CODE_BITS + 33;
+    localparam int STATE_BITS = 4 * N + 8 + 8
+        + SHIFT_BITS + 4 + INDEX_BITS + WAIT_BITS + 11 + 3 + STEP_BITS + 2
+        + 15 + 4 + 2 * INDEX_BITS + 1
+        + SUM_BITS + INDEX_BITS + 2 * (SUM_BITS + 1) + 2 * (INDEX_BITS + 2) + $clog2(SUM_BITS + 2) + 1
+        + 8 + INDEX_BITS + 4 * CODE_BITS + STEP_BITS
+        + 33 + 2 * INDEX_BITS;
 
     // Stages of the procedure, in order
     typedef enum logic [3:0] {
@@ -220,8 +236,13 @@ module trim_engine #(
     logic [WAIT_BITS-1:0]      settle;
     logic [10:0]               window_count;
     logic [2:0]                search_bit;
-    logic [$clog2(SWEEP_STEPS+1)-1:0] sweep_step;
+    logic [STEP_BITS-1:0]      sweep_step;
     logic                      start_seen;
+    logic                      exit_pending;
+
+    // Sweep window
+    logic [CODE_BITS-1:0] window_top;
+    logic                 window_fits;
 
     // Readout capture
     logic [15:1]           capture;
@@ -282,8 +303,14 @@ module trim_engine #(
         ? config_word(written_code(stage, code_of[pixel_index], search_bit), mask_of[pixel_index])
         : '1;
 
-    // Read port
-    assign READ_VALID = READ_INDEX < INDEX_BITS'(N);
+    assign window_top = WINDOW_BOTTOM + CODE_BITS'((WINDOW_STEPS - 1'b1) * SWEEP_STRIDE);
+
+    // A window of fewer than two steps, or one whose top passes the last code, is refused
+    assign window_fits = SET_STEPS >= STEP_BITS'(2)
+        && WIDE_BITS'(SET_BOTTOM) + WIDE_BITS'(SET_STEPS - 1'b1) * SWEEP_STRIDE < WIDE_BITS'(1) << CODE_BITS;
+
+    // Read port, valid only for codes of a completed run
+    assign READ_VALID = READ_INDEX < INDEX_BITS'(N) && !BUSY && !UNTRIMMED;
     assign READ_CODE = READ_VALID ? code_of[READ_INDEX] : 3'b000;
     assign READ_MASK = READ_VALID ? mask_of[READ_INDEX] : 1'b0;
 
@@ -322,12 +349,27 @@ module trim_engine #(
     endtask
 
     // End of a run, good or refused
+    // SHUTTER and EQUALIZE go to counting while the pixel clock is high, and
+    // the clock stops only after one more whole pulse, because the pixels act
+    // on the copies that they take at its falling edge.
     task automatic finish();
         stage <= FINISHED;
         BUSY <= 1'b0;
         DONE <= 1'b1;
+        SHUTTER <= 1'b0;
         EQUALIZE <= 1'b0;
-        clock_next <= 1'b0;
+        exit_pending <= 1'b1;
+    endtask
+
+    // Stop after step 1: load the fallback into every pixel
+    task automatic fall_back();
+        for (int pixel = 0; pixel < N; pixel++) begin
+            code_of[pixel] <= 3'(FALLBACK_CODE);
+            mask_of[pixel] <= 1'b0;
+        end
+        MASKED_COUNT <= '0;
+        stage <= FINAL;
+        begin_shift(WRITE);
     endtask
 
     task automatic set_mask(input logic [INDEX_BITS-1:0] pixel);
@@ -343,11 +385,12 @@ module trim_engine #(
                 code_of[pixel] <= 3'b000;
                 mask_of[pixel] <= 1'b0;
             end
-            SHUTTER <= 1'b1;
+            SHUTTER <= 1'b0;
             EQUALIZE <= 1'b0;
             load_next <= 1'b0;
             din_next <= 1'b1;
-            clock_next <= 1'b0;
+            clock_next <= 1'b1;
+            exit_pending <= 1'b1;
             shift_count <= '0;
             bit_index <= 4'd15;
             pixel_index <= '0;
@@ -370,6 +413,7 @@ module trim_engine #(
             divide_step <= '0;
             BUSY <= 1'b0;
             DONE <= 1'b0;
+            UNTRIMMED <= 1'b1;
             CHAIN_LENGTH_ERROR <= 1'b0;
             DOUT_STUCK_ERROR <= 1'b0;
             START_IGNORED <= 1'b0;
@@ -378,13 +422,30 @@ module trim_engine #(
             MASKED_COUNT <= '0;
             TARGET <= '0;
             BOUND <= '0;
-            THRESHOLD <= CODE_BITS'(SWEEP_TOP);
+            THRESHOLD <= CODE_BITS'(DEFAULT_TOP);
+            WINDOW_BOTTOM <= CODE_BITS'(DEFAULT_BOTTOM);
+            WINDOW_STEPS <= STEP_BITS'(DEFAULT_STEPS);
         end else begin
             start_seen <= START;
             capture_load <= 1'b0;
             load_next <= 1'b0;
             if (settle != '0)
                 settle <= settle - 1'b1;
+
+            // Exit pulse, after a run and after reset
+            // A reset stops the pixel clock at once, perhaps in a pulse and
+            // together with SHUTTER and EQUALIZE, so clock_next resets high to
+            // give one clean pulse at the idle levels after the release.
+            if (exit_pending && clock_on) begin
+                clock_next <= 1'b0;
+                exit_pending <= 1'b0;
+            end
+
+            // Window write, ignored during a run
+            if (SET_WINDOW && !BUSY && window_fits) begin
+                WINDOW_BOTTOM <= SET_BOTTOM;
+                WINDOW_STEPS <= SET_STEPS;
+            end
 
             // Start, or a start that comes during a run
             if (START && !start_seen) begin
@@ -400,9 +461,9 @@ module trim_engine #(
                     NO_PIXEL_ERROR <= 1'b0;
                     stage <= CHECK_FILL;
                     shift_count <= '0;
-                    SHUTTER <= 1'b1;
                     din_next <= 1'b1;
                     clock_next <= 1'b1;
+                    exit_pending <= 1'b0;
                 end
             end
 
@@ -421,17 +482,20 @@ module trim_engine #(
             end
 
             // Decisions on each decoded count
+            // Only the code-4 sweep masks, so that both means are taken over the
+            // same pixels. At code 3 a pixel whose edge lies above the window
+            // is counted as sitting at its top.
             if (decode_failed && BUSY) begin
                 WORD_ERROR <= 1'b1;
             end else if (decode_ready && BUSY && !mask_of[decode_pixel]) begin
                 case (stage)
-                    SWEEP_TARGET, SWEEP_BOUND: begin
+                    SWEEP_TARGET: begin
                         if (sweep_step == '0 && occupied) begin
                             set_mask(decode_pixel);
                         end else begin
                             if (occupied)
                                 edge_sum <= edge_sum + 1'b1;
-                            if (sweep_step == ($bits(sweep_step))'(SWEEP_STEPS - 1)) begin
+                            if (sweep_step == WINDOW_STEPS - 1'b1) begin
                                 if (occupied)
                                     good_count <= good_count + 1'b1;
                                 else
@@ -439,6 +503,9 @@ module trim_engine #(
                             end
                         end
                     end
+                    SWEEP_BOUND:
+                        if (sweep_step != '0 && occupied)
+                            edge_sum <= edge_sum + 1'b1;
                     SEARCH:
                         code_of[decode_pixel][search_bit] <= keep;
                     REACH_LOW:
@@ -456,9 +523,11 @@ module trim_engine #(
 
                 // Chain check: fill with ones, then time a single zero to DOUT
                 CHECK_FILL: begin
-                    // EQUALIZE rises with the first pixel clock pulse, while it is high
-                    if (shift_count == '0)
+                    // SHUTTER and EQUALIZE rise with the first pixel clock pulse, while it is high
+                    if (shift_count == '0) begin
+                        SHUTTER <= 1'b1;
                         EQUALIZE <= 1'b1;
+                    end
                     shift_count <= shift_count + 1'b1;
                     if (shift_count == SHIFT_BITS'(FILL - 1)) begin
                         if (!DOUT) begin
@@ -489,11 +558,12 @@ module trim_engine #(
                                 mask_of[pixel] <= 1'b0;
                             end
                             MASKED_COUNT <= '0;
+                            UNTRIMMED <= 1'b1;
                             stage <= SWEEP_TARGET;
                             sweep_step <= '0;
                             edge_sum <= '0;
                             good_count <= '0;
-                            set_threshold(CODE_BITS'(SWEEP_TOP));
+                            set_threshold(window_top);
                             begin_shift(WRITE);
                         end
                     end
@@ -534,9 +604,11 @@ module trim_engine #(
                         REFILL: begin
                             shift_count <= shift_count + 1'b1;
                             if (shift_count == SHIFT_BITS'(CHAIN - 1)) begin
-                                if (stage == FINAL)
+                                if (stage == FINAL) begin
                                     finish();
-                                else
+                                    if (!WORD_ERROR && !NO_PIXEL_ERROR)
+                                        UNTRIMMED <= 1'b0;
+                                end else
                                     begin_measure();
                             end
                         end
@@ -588,14 +660,13 @@ module trim_engine #(
                         DIVIDE: begin
                             if (divide_step == ($bits(divide_step))'(SUM_BITS + 1)) begin
                                 if (stage == SWEEP_TARGET) begin
-                                    TARGET <= CODE_BITS'(SWEEP_BOTTOM + quotient);
+                                    TARGET <= WINDOW_BOTTOM + CODE_BITS'(quotient);
                                     stage <= SWEEP_BOUND;
                                     sweep_step <= '0;
                                     edge_sum <= '0;
-                                    good_count <= '0;
-                                    set_threshold(CODE_BITS'(SWEEP_TOP));
+                                    set_threshold(window_top);
                                 end else begin
-                                    BOUND <= CODE_BITS'(SWEEP_BOTTOM + quotient);
+                                    BOUND <= WINDOW_BOTTOM + CODE_BITS'(quotient);
                                     stage <= SEARCH;
                                     search_bit <= 3'd2;
                                     set_threshold(TARGET);
@@ -616,18 +687,17 @@ module trim_engine #(
 
                         NEXT: begin
                             if (WORD_ERROR) begin
-                                finish();
+                                fall_back();
                             end else begin
                                 case (stage)
                                     SWEEP_TARGET, SWEEP_BOUND: begin
-                                        if (sweep_step != ($bits(sweep_step))'(SWEEP_STEPS - 1)) begin
+                                        if (sweep_step != WINDOW_STEPS - 1'b1) begin
                                             sweep_step <= sweep_step + 1'b1;
                                             set_threshold(THRESHOLD - CODE_BITS'(SWEEP_STRIDE));
                                             begin_measure();
                                         end else if (good_count == '0) begin
                                             NO_PIXEL_ERROR <= 1'b1;
-                                            stage <= FINAL;
-                                            begin_shift(WRITE);
+                                            fall_back();
                                         end else begin
                                             // Mean edge, rounded: bottom + stride x sum / pixels - stride / 2
                                             numerator <= (SUM_BITS + 1)'(2 * SWEEP_STRIDE) * edge_sum

@@ -8,44 +8,60 @@ module reset_tb;
     localparam real CLK_HALF = 50.0;
 
     logic CLK = 1'b0;
-    // RESET_N starts unknown and falls at 1 ns, as at power-up, because an
+    // POWER_RESET_N starts unknown and falls at 1 ns, as at power-up, because an
     // asynchronous reset acts on its falling edge and the pixel counters see no clock.
+    logic POWER_RESET_N;
+    logic ENGINE_RESET_N = 1'b1;
     logic RESET_N;
     logic START = 1'b0;
     logic [N-1:0] hit = '0;
 
     always #(CLK_HALF) CLK = !CLK;
 
-    logic       BUSY, DONE, CHAIN_LENGTH_ERROR, DOUT_STUCK_ERROR, START_IGNORED, WORD_ERROR, NO_PIXEL_ERROR;
+    logic       BUSY, DONE, UNTRIMMED, CHAIN_LENGTH_ERROR, DOUT_STUCK_ERROR, START_IGNORED, WORD_ERROR, NO_PIXEL_ERROR;
     logic [2:0] MASKED_COUNT;
     logic [9:0] TARGET, BOUND, THRESHOLD;
+    logic       SET_WINDOW = 1'b0;
+    logic [9:0] SET_BOTTOM = '0;
+    logic [6:0] SET_STEPS = '0;
+    logic [9:0] WINDOW_BOTTOM;
+    logic [6:0] WINDOW_STEPS;
     logic [2:0] READ_INDEX = '0;
     logic       READ_VALID, READ_MASK;
     logic [2:0] READ_CODE;
     logic       PIXEL_CLK, SHUTTER, EQUALIZE, LOAD, DIN, DOUT;
 
+    // The engine has a reset of its own, to reset it alone in a window
+    assign RESET_N = POWER_RESET_N && ENGINE_RESET_N;
+
     trim_engine #(
         .N(N),
         .THRESHOLD_BITS(10),
-        .SWEEP_BOTTOM(100),
-        .SWEEP_STEPS(4),
+        .DEFAULT_BOTTOM(100),
+        .DEFAULT_STEPS(4),
         .SWEEP_STRIDE(2)
     ) engine (.*);
 
     logic [N:0]   chain;
     logic [N-1:0] t0, t1, t2, mask, ten;
+    logic [N-1:0] shutter_held, equalize_held;
+    logic [15*N-1:0] counters;
 
     assign chain[0] = DIN;
     assign DOUT = chain[N];
 
     for (genvar pixel = 0; pixel < N; pixel++) begin : pixels
+        assign shutter_held[pixel] = logic_cell.shutter_held;
+        assign equalize_held[pixel] = logic_cell.equalize_held;
+        assign counters[15*pixel +: 15] = logic_cell.state;
+
         pixel_logic logic_cell (
             .HIT(hit[pixel]),
             .CLK(PIXEL_CLK),
             .SHUTTER(SHUTTER),
             .EQUALIZE(EQUALIZE),
             .LOAD(LOAD),
-            .RESET_N(RESET_N),
+            .RESET_N(POWER_RESET_N),
             .DIN(chain[pixel]),
             .DOUT(chain[pixel + 1]),
             .T0(t0[pixel]),
@@ -57,7 +73,7 @@ module reset_tb;
     end
 
     // Outputs of the engine, then six a pixel
-    localparam int ENGINE_OUTPUTS = 19;
+    localparam int ENGINE_OUTPUTS = 22;
     localparam int OUTPUTS = ENGINE_OUTPUTS + 6 * N;
 
     bit unknown [OUTPUTS];
@@ -72,7 +88,7 @@ module reset_tb;
     string engine_names [ENGINE_OUTPUTS] = '{"BUSY", "DONE", "CHAIN_LENGTH_ERROR", "DOUT_STUCK_ERROR",
             "START_IGNORED", "WORD_ERROR", "NO_PIXEL_ERROR", "MASKED_COUNT", "TARGET", "BOUND",
             "READ_VALID", "READ_CODE", "READ_MASK", "THRESHOLD", "PIXEL_CLK", "SHUTTER", "EQUALIZE",
-            "LOAD", "DIN"};
+            "LOAD", "DIN", "UNTRIMMED", "WINDOW_BOTTOM", "WINDOW_STEPS"};
     string pixel_names [6] = '{"DOUT", "T0", "T1", "T2", "MASK", "TEN"};
 
     function automatic string output_name(int index);
@@ -103,6 +119,9 @@ module reset_tb;
         now[16] = unknown_bits(EQUALIZE, 1);
         now[17] = unknown_bits(LOAD, 1);
         now[18] = unknown_bits(DIN, 1);
+        now[19] = unknown_bits(UNTRIMMED, 1);
+        now[20] = unknown_bits(WINDOW_BOTTOM, 10);
+        now[21] = unknown_bits(WINDOW_STEPS, 7);
         for (int pixel = 0; pixel < N; pixel++) begin
             now[ENGINE_OUTPUTS + 6 * pixel + 0] = unknown_bits(chain[pixel + 1], 1);
             now[ENGINE_OUTPUTS + 6 * pixel + 1] = unknown_bits(t0[pixel], 1);
@@ -131,16 +150,51 @@ module reset_tb;
         READ_INDEX = '0;
     endtask
 
+    // Counting after a run or an engine reset
+    // A failure here ends the test before its figure is printed.
+    function automatic logic [15:1] advanced(logic [15:1] state, int steps);
+        for (int step = 0; step < steps; step++)
+            state = {state[14:1], state[15] ^ state[14]};
+        return state;
+    endfunction
+
+    task automatic expect_counting(string when);
+        logic [15*N-1:0] start_states;
+        int wrong;
+        if (shutter_held !== '0 || equalize_held !== '0 || SHUTTER !== 1'b0 || EQUALIZE !== 1'b0
+                || PIXEL_CLK !== 1'b0) begin
+            $display("FAIL pixels not left counting %s: SHUTTER %b, EQUALIZE %b, held %b and %b", when,
+                     SHUTTER, EQUALIZE, shutter_held, equalize_held);
+            $fatal(1, "reset test: pixels not left counting");
+        end
+        start_states = counters;
+        repeat (5) begin
+            hit = '1;
+            #30;
+            hit = '0;
+            #30;
+        end
+        wrong = 0;
+        for (int pixel = 0; pixel < N; pixel++)
+            if (counters[15*pixel +: 15] !== advanced(start_states[15*pixel +: 15], 5))
+                wrong++;
+        if (wrong != 0) begin
+            $display("FAIL %0d pixels did not count 5 HIT pulses %s", wrong, when);
+            $fatal(1, "reset test: pixels not counting");
+        end
+        $display("every pixel counted 5 HIT pulses %s", when);
+    endtask
+
     initial begin
         int total;
 
         $display("reset test: trim engine and %0d pixels", N);
-        #1 RESET_N = 1'b0;
+        #1 POWER_RESET_N = 1'b0;
 
         // Reset held over a few clock edges
         repeat (3) @(negedge CLK);
         sample("during reset");
-        RESET_N = 1'b1;
+        POWER_RESET_N = 1'b1;
         @(negedge CLK);
         sample_read_port("after reset");
         repeat (20) @(negedge CLK);
@@ -161,6 +215,27 @@ module reset_tb;
             $fatal(1, "reset test did not finish");
         end
         sample_read_port("after a run");
+        expect_counting("after a run");
+
+        // Engine reset alone, in the first window of the next run, with CLK low
+        START = 1'b1;
+        @(negedge CLK);
+        START = 1'b0;
+        wait (engine.phase == engine.COUNT);
+        repeat (10) @(negedge CLK);
+        #10 ENGINE_RESET_N = 1'b0;
+        #1;
+        sample("during an engine reset in a window");
+        if (SHUTTER !== 1'b0 || EQUALIZE !== 1'b0 || LOAD !== 1'b0 || PIXEL_CLK !== 1'b0) begin
+            $display("FAIL engine outputs not idle during its reset: SHUTTER %b, EQUALIZE %b, LOAD %b, PIXEL_CLK %b",
+                     SHUTTER, EQUALIZE, LOAD, PIXEL_CLK);
+            $fatal(1, "reset test: engine outputs not idle");
+        end
+        repeat (3) @(negedge CLK);
+        #10 ENGINE_RESET_N = 1'b1;
+        repeat (4) @(negedge CLK);
+        sample_read_port("after an engine reset in a window");
+        expect_counting("after an engine reset in a window");
 
         total = 0;
         for (int index = 0; index < OUTPUTS; index++)
