@@ -107,33 +107,49 @@ The trim engine sits in the chip periphery and sets every pixel's trim code by n
 | CLK, RESET_N | in | 10 MHz clock, asynchronous reset |
 | START | in | A rising edge starts a run; one during a run is ignored and sets START_IGNORED |
 | BUSY, DONE | out | Run in progress, run ended (held until the next start) |
+| UNTRIMMED | out | The pixels hold no codes of a completed run (high after reset and after a stop past the chain check) |
 | CHAIN_LENGTH_ERROR, DOUT_STUCK_ERROR | out | The chain check failed, and nothing was written |
 | START_IGNORED | out | A start came during the run |
 | WORD_ERROR | out | A word read from the chain is no count of a window, and the run stopped |
-| NO_PIXEL_ERROR | out | Every pixel was dead or noisy |
+| NO_PIXEL_ERROR | out | Every pixel was dead or noisy, and the run stopped |
 | MASKED_COUNT | out | Pixels masked by the run |
 | TARGET, BOUND | out | Threshold codes of the mean edges at codes 4 and 3 |
-| READ_INDEX, READ_VALID, READ_CODE, READ_MASK | in, out | Read port of the code and mask of one pixel; an index of N or more reads as not valid |
+| SET_WINDOW, SET_BOTTOM, SET_STEPS | in | Writes the sweep window while the engine is not busy |
+| WINDOW_BOTTOM, WINDOW_STEPS | out | The sweep window in force |
+| READ_INDEX, READ_VALID, READ_CODE, READ_MASK | in, out | Read port of the code and mask of one pixel; READ_VALID is low for an index of N or more, while BUSY is high and while UNTRIMMED is high |
 | THRESHOLD | out | Threshold code, VTHR = code x THRESHOLD_STEP_UV |
 | PIXEL_CLK | out | CLK gated by an enable that changes while CLK is low; stopped between runs and for one cycle at each LOAD |
-| SHUTTER, EQUALIZE | out | To the chain; they change just after a rising edge, while PIXEL_CLK is high |
+| SHUTTER, EQUALIZE | out | To the chain; low between runs, so that the pixels count; they change just after a rising edge, while PIXEL_CLK is high |
 | LOAD, DIN | out | To the chain; they change on the falling edge, and LOAD is high for one whole cycle with PIXEL_CLK stopped |
 | DOUT | in | From the chain's last pixel |
 
+The sweep window is a register. A write with SET_WINDOW high is taken on a rising CLK edge while BUSY is low, and a write of fewer than 2 steps or one whose top passes the last threshold code is refused. The top of the window is WINDOW_BOTTOM + (WINDOW_STEPS - 1) x SWEEP_STRIDE.
+
+| Register | Reset value | Range | Meaning |
+|---|---|---|---|
+| WINDOW_BOTTOM | 2,320 (290 mV) | 0 to 4,095 | Threshold code of the last sweep step |
+| WINDOW_STEPS | 56 (top at 345 mV) | 2 to 127 | Sweep steps, SWEEP_STRIDE = 8 codes (1 mV) apart |
+
+The reset window holds the edges at codes 3 and 4 of a pixel up to 5 LSB off the baseline at every corner. The model's baselines are 311.9, 312.3 and 317.6 mV at tt, ss_cold and ff_hot, and its LSB is 3.4 to 3.9 mV.
+
 A run goes through these steps:
 
-1. The chain is filled with 30N ones, and one zero is timed to DOUT. A zero that arrives after other than 15N cycles sets CHAIN_LENGTH_ERROR, and a DOUT that stays low after the ones or never falls sets DOUT_STUCK_ERROR. The run then ends, and the codes held from the last run are kept.
-2. Every pixel is loaded with code 4, and VTHR is swept down from the top of its window. At each step every pixel counts its occupancy over 1,024 cycles, and the engine adds up the pixels whose count is 512 or more. A pixel at or above 512 at the top of the sweep (noisy) or below it at the bottom (dead) is masked. The sum gives the mean edge at code 4, which is the target.
-3. The same sweep at code 3 gives the mean edge there, which bounds the reach from above.
+1. SHUTTER and EQUALIZE rise with the first pixel clock pulse. The chain is filled with 30N ones, and one zero is timed to DOUT. A zero that arrives after other than 15N cycles sets CHAIN_LENGTH_ERROR, and a DOUT that stays low after the ones or never falls sets DOUT_STUCK_ERROR. The run then ends, and the codes held from the last run are kept in the pixels and in the engine.
+2. Every pixel is loaded with code 4, and VTHR is swept down from the top of the window. At each step every pixel counts its occupancy over 1,024 cycles, and the engine adds up the pixels whose count is 512 or more. A pixel at or above 512 at the top of the sweep (noisy) or below it at the bottom (dead) is masked. The sum gives the mean edge at code 4, which is the target.
+3. The same sweep at code 3 over the same pixels gives the mean edge there, which bounds the reach from above. This sweep masks no pixel, and a pixel whose edge at code 3 lies above the window is counted as sitting at its top.
 4. Each of the three code bits is decided for all pixels at once, from bit 2 down. Every pixel is loaded with its decided bits and the trial bit, and one window is counted at the target. A pixel keeps the trial bit when its count is 512 or more, that is when its edge is still at or above the target.
 5. One window at the target and one at the bound mask any pixel at code 0 whose edge is still below the target and any pixel at code 7 whose edge is still above the bound.
-6. The codes and masks are loaded, and the chain is refilled with ones.
+6. The codes and masks are loaded, the chain is refilled with ones, and UNTRIMMED falls.
 
 Because a pixel's edge falls as its code rises, keeping the highest code whose edge is at or above the mean edge at code 4 picks the code nearest the mean edge at mid scale (3.5), which is the choice that `scripts/trim.py` makes from measured edges. The engine keeps 4 bits a pixel, because LOAD writes all five configuration bits of every pixel at once and they cannot be read back. It waits 1,500 CLK (150 us) after each load and 100 CLK (10 us) after each threshold step before the first counted sample (LOAD_WAIT and STEP_WAIT). A step with a load costs 30N + 1,046 CLK cycles plus the larger of 15N + 1 and 1,500 (45N + 1,047 in a large matrix), and a threshold step costs 15N + 1,144.
 
-For a 64 x 64 matrix with the default sweep (290 to 336 mV in 1 mV steps, which holds the typical edges at codes 3 and 4 over the whole reach of the trim), the engine holds 16,755 bits of state, 16,384 of them codes and masks, and a run takes 7,239,772 CLK cycles (0.72 s at 10 MHz), mostly in the 94 sweep steps. Yosys gives 534 flip-flops for N = 64.
+Every run ends the same way. SHUTTER and EQUALIZE fall while PIXEL_CLK is high, and PIXEL_CLK gives one more whole pulse before it stops, so the copies that the pixels take on its falling edge return to counting. An engine reset drops SHUTTER, EQUALIZE, LOAD and the clock enable at once, and the pixels keep their last mode while RESET_N is low. After the release the engine gives one pixel clock pulse at the idle levels, which returns the pixels to counting within two CLK cycles.
 
-The engine testbench (`make engine-test`) runs 16 model pixels, each behind its own pixel logic, with offsets of 3 mV sigma drawn from a fixed seed, one dead pixel, one noisy pixel, and two pixels whose edges lie in the sweep but out of the trim's reach. It checks every code against the nearest-code choice from the model's known edges (a pixel within two threshold steps plus a tenth of the noise sigma of a code midpoint may take either code), the masks and the step that set each, the codes in the pixels' latches, the trimmed dispersion against LSB/sqrt(12) plus that margin, the waits, the timing of SHUTTER, EQUALIZE and LOAD against the pixel clock, and the chain faults. The reset test (`make reset-test`) counts the outputs of the engine and of four pixels that are unknown after reset. Both run in the command bench `logic`, which prints `bench_failures` and `reset_unknown_outputs`.
+The codes of an earlier run survive only a chain-check error. The engine gives them up once the chain check passes, so a WORD_ERROR or NO_PIXEL_ERROR after that loads the fallback, code 4 with no pixel masked, into every pixel and into the engine's store, refills the chain with ones and leaves UNTRIMMED high. The matrix then counts as an untrimmed matrix would, and you must run the engine again to trim it. If the chain itself has failed, the fallback may not reach every pixel, and the next run's chain check will report it. An engine reset during a run leaves the pixels at the codes last loaded, and UNTRIMMED high. A window with a bad word is not measured again.
+
+For a 64 x 64 matrix with the reset window, the engine holds 16,780 bits of state, 16,384 of them codes and masks, and a run takes 8,366,286 CLK cycles (0.84 s at 10 MHz), mostly in the 112 sweep steps. Each step that you take off the window is swept twice, so it saves 125,168 cycles (12.5 ms) at that size. Yosys (`read_slang` and `synth`) gives 558 flip-flops for N = 64.
+
+The engine testbench (`make engine-test`) runs 16 model pixels, each behind its own pixel logic, with offsets of 3 mV sigma drawn from a fixed seed, one dead pixel, one noisy pixel, and two pixels whose edges lie in the sweep but out of the trim's reach. It runs the procedure in the reset window and in a narrow window (299 to 316 mV) whose top lies between the code-4 and code-3 edges of four pixels that are within reach. In both it checks every code against the nearest-code choice from the model's known edges (a pixel within two threshold steps plus a tenth of the noise sigma of a code midpoint may take either code), the masks and the step that set each, the codes in the pixels' latches, and TARGET and BOUND against a sweep of the known edges. The trimmed rms of n pixels must be at most sqrt(LSB^2/12 + q^2/12) x sqrt(chi2(0.999, n - 1)/(n - 1)), where q is the threshold step (125 uV), and under half the untrimmed rms at code 4. A normal residual exceeds that factor 0.1% of the time, and the uniform residual that a trim leaves does so less often. For the 12 pixels kept the limit is 1.69 mV, against 1.03 mV trimmed and 4.25 mV untrimmed. It also checks the waits, the timing of SHUTTER, EQUALIZE and LOAD against the pixel clock, the chain faults, the window register, the fallback after a bad word in the window of code bit 1, after DOUT that toggles and after a window above every edge, READ_VALID during runs, and that every pixel counts its HIT edges after a run and after an engine reset in a window with CLK high and with CLK low. The reset test (`make reset-test`) counts the outputs of the engine and of four pixels that are unknown after reset, after a run and after an engine reset in a window, and it stops before its figure if a pixel does not count HIT pulses after the run or after that reset. Both run in the command bench `logic`, which prints `bench_failures` and `reset_unknown_outputs`, and the engine testbench takes about a minute of CPU time.
 
 ## Repository
 
