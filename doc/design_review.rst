@@ -228,3 +228,48 @@ One reviewer had only the specification and the changed plan of these blocks. Th
      - Minor
      - The tail, the VBD diode and the second-stage load are 16/1 um (two 8 um fingers), which lowers the tail's saturation voltage at the same current. The crossing at ss, 1.08 V, -20 C with bcs passives had shown 91 mV of headroom with the 4/1 um tail, and shows 105 mV with the wider one (range bench, crossing run on the schematic).
      - ``range_high`` at ss_cold, the printed ``tail_headroom_mv``, and the ss_cold crossing with bcs passives in ``doc/crossings.rst``.
+
+Review of the equalization mode and the trim engine
+---------------------------------------------------
+
+The equalization mode of the pixel logic changed its clock selection, and the trim engine added a procedure that the plan had only outlined. Both were given to one more reviewer, who had only the specification, the plan and the changed description of the pixel logic and the engine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - SHUTTER changed just after a rising edge of CLK and the pixel used it unregistered at the next rising edge, both in the CLK gate's latch and in the select that breaks the feedback. A pixel whose CLK arrives 0.5 ns after SHUTTER (a buffered chain) takes a shift at the last edge of a window, so its word leaves the LFSR sequence and the run stops, every run.
+     - Serious
+     - Every clocked use of SHUTTER and EQUALIZE takes their copies from the falling CLK edge, which leaves half a period of margin on both sides. The direct inputs only close the HIT gate.
+     - The pixel logic testbench, which runs a second pixel with CLK 8 ns late beside the first and checks its counts and occupancies. The previous logic fails its 1,024 of 1,024 window.
+   * - L2
+     - A HIT edge 0.1 ns ahead of a SHUTTER edge reaches the flip-flops after SHUTTER has switched bit 1's select to DIN, so the word leaves the sequence (about one pixel in 4,096 a frame at 2 MHz).
+     - Moderate
+     - The same change. The select stays in counting until the falling edge, and the HIT gate opens again only after the copies have returned to counting.
+     - The gate-level sweep of SHUTTER edges across HIT edges (``doc/clock_changeover.rst``).
+   * - L3
+     - A run stopped after the chain check (one unreadable word in the window of code bit 1) left the pixels at trial codes and the store with partly decided bits, lost the previous run's codes, and still reported them as valid.
+     - Moderate
+     - Any stop after the chain check loads code 4 with every mask cleared into the store and the pixels, and refills the chain. UNTRIMMED stays high until a run completes, and READ_VALID is low while BUSY or UNTRIMMED. The previous codes survive only a chain-check error. A bad window is not retried.
+     - ``logic_bench``: a run with one bad word right after a good run, a DOUT that toggles, and a window above every edge, each checked for the fallback codes and latches, no valid index and refilled counters.
+   * - L4
+     - A run ended with SHUTTER and EQUALIZE high and the pixel clock stopped, so the pixels' held copies kept EQUALIZE and never counted photons. An engine reset during a window did the same.
+     - Moderate
+     - Every run ends with SHUTTER and EQUALIZE low while the pixel clock is high and one more whole clock pulse. The engine's clock enable comes out of reset on, which gives one pulse at the idle levels after a reset.
+     - ``logic_bench`` and ``logic_reset``, which check that every unmasked pixel counts its HIT edges after a run and after an engine reset in a window.
+   * - L5
+     - The fixed sweep window of 290 to 336 mV sits low for ff_hot (baseline 317.6 mV, LSB 3.9 mV), where a pixel within reach has its code-3 edge above the top and the code-3 sweep masked it as noisy. The two sweeps also masked different pixels.
+     - Minor
+     - Only the code-4 sweep masks, and the code-3 mean is over the same pixels, with a pixel above the window counted at its top. The window is a register (reset value 290 to 345 mV in 1 mV steps).
+     - ``logic_bench``, with a narrow window that puts four pixels within reach above its top at code 3.
+   * - L6
+     - The bench's dispersion check (LSB/sqrt(12) plus two threshold steps plus a tenth of the noise) passed 74 to 85% of matrices left at code 4.
+     - Minor
+     - The trimmed rms must be within sqrt(LSB^2/12 + q^2/12) times a chi-square factor for the number of pixels (1.69 for 12), and under half the untrimmed rms.
+     - ``logic_bench``.
