@@ -184,6 +184,9 @@ Configuration word left in the chain
 Readout of a pixel whose HIT sticks high
    The HIT enable latch was transparent only while HIT was low, so it could leave counting mode only when HIT fell. A pixel whose discriminator stays high (a noisy pixel below its threshold) could then never be read out, masked or equalized, and it stopped the shift of every pixel behind it in the chain, because the CLK enable waits for the HIT enable to clear. The first repair cleared the HIT enable at once from SHUTTER, EQUALIZE and MASK. The gate-level sweep of SHUTTER edges across a HIT edge (``doc/clock_changeover.rst``) then left the counter at a word outside its sequence whenever SHUTTER rose within about 0.3 ns of a HIT rising edge, because the immediate clear cut the new HIT pulse to a runt that only some flip-flops took. SHUTTER and EQUALIZE are now taken on the falling CLK edge, that copy clears a HIT enable that is still high, and the rule for both inputs is that they change while CLK is high. By that falling edge the HIT pulse is at least as old as the SHUTTER edge plus the rest of the high phase, so the clear only ends it, and the remaining window is the latch's own. The pixel logic testbench reads out a pixel with HIT held high, opens the shutter during a hit, and equalizes a pixel with HIT stuck high (1,024 of 1,024).
 
+Configuration after reset on the routed netlist
+   The gate-level changeover run read TEN, MASK, T2, T1 and T0 as 11111 right after RESET_N, although the RTL clears them. Synthesis has no latch with a reset in its map, so it folded the reset into a plain latch's enable and data, and at the release of RESET_N the data turned to the chain's ones before the enable closed. The configuration latches now take data that stays zero until the held SHUTTER rises, and the HIT gate's data carries every term of its enable, so the release has nothing to race.
+
 Icarus 13
    ``$isunknown`` on a concatenation returned 1 with every bit known, and a task input with a default value arrived as 0. The testbench compares an XOR reduction with ``1'bx`` and passes every task input explicitly.
 
