@@ -28,8 +28,8 @@ Configuration after loading zeros 00000             pass
 ======== ============= ====== ========= ========== ======
 HIT edge Offset (ps)   Trials Hits sent Count read Result
 ======== ============= ====== ========= ========== ======
-rise     -1500 to -180 67     5         5          pass
-rise     -160 to 0     9      5         6          pass
+rise     -1500 to -300 61     5         5          pass
+rise     -280 to 0     15     5         6          pass
 rise     20 to 1500    75     6         6          pass
 fall     -1500 to 1500 151    6         6          pass
 ======== ============= ====== ========= ========== ======
@@ -49,8 +49,8 @@ Configuration after loading zeros 00000             pass
 ======== ============= ====== ========= ========== ======
 HIT edge Offset (ps)   Trials Hits sent Count read Result
 ======== ============= ====== ========= ========== ======
-rise     -1500 to -100 71     5         5          pass
-rise     -80 to 0      5      5         6          pass
+rise     -1500 to -120 70     5         5          pass
+rise     -100 to 0     6      5         6          pass
 rise     20 to 1500    75     6         6          pass
 fall     -1500 to 1500 151    6         6          pass
 ======== ============= ====== ========= ========== ======

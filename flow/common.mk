@@ -4,6 +4,8 @@ export PLATFORM = ihp-sg13g2
 FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG))/..)
 PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
 
+export SYNTH_HDL_FRONTEND = slang
+
 export SDC_FILE = $(dir $(DESIGN_CONFIG))constraint.sdc
 
 # Repair both library corners

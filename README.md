@@ -159,12 +159,12 @@ The pixel logic and the trim engine (N = 64) go through the stock OpenROAD flow 
 |---|---|---|
 | Routing violations | 0 | 0 |
 | Worst setup slack, slow / fast (ns) | 0 / 0 | 28.7 / 29.4 |
-| Worst hold slack, slow / fast (ns) | 0.18 / 0.08 | 0.40 / 0.17 |
-| Die area (um2) | 2,975 | 167,070 |
-| Standard-cell area (um2) | 1,709 | 70,644 |
-| Cells | 103 | 4,295 |
+| Worst hold slack, slow / fast (ns) | 0.10 / 0.05 | 0.40 / 0.17 |
+| Die area (um2) | 3,159 | 167,070 |
+| Standard-cell area (um2) | 1,838 | 70,644 |
+| Cells | 112 | 4,295 |
 
-The setup slack of the pixel logic reads 0 because its configuration and enable latches borrow time, and the paths that leave them keep 18 ns or more. HIT is timed as a clock of its own (200 ns, 20 ns pulses), asynchronous to CLK. SHUTTER and EQUALIZE are launched on the rising edge of CLK, and LOAD, RESET_N and DIN on the falling edge, as the pixel's rules ask. Both macros use a grid of Metal1 rails and TopMetal1 straps in place of the stock core rings. The pixel logic is read by the Yosys frontend rather than slang, because only that one keeps the asynchronous reset of its latches. Through slang the reset was folded into the latch enable, and the routed configuration latches caught the chain's ones when RESET_N rose.
+The setup slack of the pixel logic reads 0 because its configuration and enable latches borrow time, and the paths that leave them keep 18 ns or more. HIT is timed as a clock of its own (200 ns, 20 ns pulses), asynchronous to CLK. SHUTTER and EQUALIZE are launched on the rising edge of CLK, and LOAD, RESET_N and DIN on the falling edge, as the pixel's rules ask. Both macros use a grid of Metal1 rails and TopMetal1 straps in place of the stock core rings.
 
 The clock changeover sweep (`make clock-changeover`, outside CI) runs the routed pixel logic in Icarus Verilog with SDF delays at both corners and rewrites `doc/clock_changeover.rst`. Every trial and both configuration checks pass at both corners.
 
