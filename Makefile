@@ -11,7 +11,7 @@ RTL_BUILD := build/rtl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 comma := ,
 
-.PHONY: all setup rtl gds picture counting test pytest logic-test engine-test reset-test logic signoff crossings mismatch model-parameters count-rate threshold-scan curves clean
+.PHONY: all setup rtl gds picture counting test pytest logic-test engine-test reset-test logic signoff crossings mismatch model-parameters count-rate threshold-scan curves characteristics clean
 
 all: rtl gds counting
 
@@ -156,7 +156,8 @@ threshold-scan:
 # Datasheet curves, outside CI: pulses from their own bench, edges and trim
 # transfer from the last signoff run in this tree, count rate from the model
 PLOTS_VENV := build/venv-plots
-CURVES_RUN ?= build/signoff/raitune/spec
+SIGNOFF_RUNS ?= build/signoff
+CURVES_RUN ?= $(SIGNOFF_RUNS)/raitune/spec
 COUNT_RATE_CSV ?= build/count_rate/count_rate.csv
 
 $(PLOTS_VENV)/ready:
@@ -168,6 +169,12 @@ curves: $(PLOTS_VENV)/ready gds
 	rm -rf build/curves
 	signoff sim signoff/raitune.toml pulses --corner tt,ss_cold,ff_hot -j 3 --out build/curves > build/curves.log 2>&1
 	$(PLOTS_VENV)/bin/python scripts/curves.py --signoff $(CURVES_RUN) --pulses build/curves/spec/pulses --count-rate $(COUNT_RATE_CSV)
+
+# Datasheet tables, from the last signoff run on both configurations
+characteristics:
+	$(PYTHON) scripts/characteristics.py signoff/raitune.toml $(SIGNOFF_RUNS)/raitune/spec signoff/raitune_pixel.toml $(SIGNOFF_RUNS)/raitune_pixel/spec > build/characteristics.rst
+	$(PYTHON) scripts/characteristics.py model $(SIGNOFF_RUNS)/raitune/spec > build/model_parameters.rst
+	mv build/characteristics.rst build/model_parameters.rst doc/
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan and the specification added five cases, the review of the first circuit six more, and the reading of the revised plan six. The revised discriminator, trim DAC and bias cell were then given to one more reviewer, who had only the specification and the changed plan. These tables keep each finding with its fix and the test or run that covers it. A run marked "to come" does not exist yet, and its part stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan and the specification added five cases, the review of the first circuit six more, and the reading of the revised plan six. The revised discriminator, trim DAC and bias cell were then given to one more reviewer, who had only the specification and the changed plan, and the equalization mode and trim engine to another. These tables keep each finding with its fix and the test or run that covers it. A finding whose run misses its figure stands in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -24,7 +24,7 @@ Findings of the first review
      - A count of HIT edges peaks around the baseline, so a noise edge taken at half the window lands 130 to 240 e away from the DC crossing and the model cannot agree with the transistors.
      - Serious
      - In equalization mode the logic counts the CLK cycles in which the synchronized HIT is high over 1,024 cycles. The edge is at 50% occupancy.
-     - ``model_agreement`` at every corner, where the model walks its occupancy through ``pixel_logic`` in equalization mode and lands within 8 to 9 e of the extracted pixel's DC edges at all 8 codes (model bench, ``signoff sim``), and the model's walk tests, which find the edges of a model pixel with a known offset. The trim-engine bench is to come.
+     - ``model_agreement`` at every corner, where the model walks its occupancy through ``pixel_logic`` in equalization mode and lands within 7.5 to 8.6 e of the extracted pixel's DC edges at all 8 codes (model bench in the sign-off run of the datasheet), the model's walk tests, which find the edges of a model pixel with a known offset, and ``logic_bench``, whose engine finds its target from occupancy through the real pixel logic.
    * - R3
      - At a 5 ns rise time the series noise alone is about 131 e, and with the discharge transconductor and leakage shot noise ENC exceeds 150 e.
      - Serious
@@ -59,12 +59,12 @@ Findings of the first review
      - A planted fault aimed at the uniformity bench adds about 18 minutes to CI.
      - Moderate
      - Circuit faults aim at the short rows, and the uniformity sweeps cover 30 mV either side of the expected edge.
-     - The CI wall time printed by ``.ci/run`` (393 s with the three planted faults, each aimed at a short row or a test).
+     - The CI wall time printed by ``.ci/run``. In the sign-off run of the datasheet the spec stage of ``signoff/raitune.toml`` took 880 s, about 10 minutes of it the stock flow, and the four planted faults, each aimed at a short row, a test or LVS, take about a minute more.
    * - R10
      - About 20 flip-flops do not fit a 55 um pitch below the analog core.
      - Moderate
      - The pitch follows from the drawn core and the routed logic, and the datasheet prints both areas.
-     - The drawn core's area (``pixel.area_um2``, 2,133 um2). The flow bench, which gives the logic's area, is to come.
+     - The drawn core's area (``pixel.area_um2``, 2,133 um2) and the routed die of the pixel logic from the flow bench (3,159 um2), both in the datasheet.
 
 The plan also stated that gm rises with temperature. In weak inversion it falls, so the trim LSB rises with temperature and the span is sized at -20 C.
 
@@ -89,7 +89,7 @@ Cases from the second reading
      - The pixel logic had no signal that turns shifted bits into configuration, and the trim engine's ports do not fit the pixel's serial interface.
      - Serious
      - pixel_logic has a LOAD input that copies chain bits 1 to 5 into T0 to T2, MASK and TEN, only with SHUTTER high and CLK low, so a readout never writes them. The trim engine must drive SHUTTER, LOAD, DIN and CLK and decode DOUT, and its bench must run through the real pixel_logic.
-     - The logic testbench (LOAD of two words, and a readout that leaves the configuration unchanged). The trim engine is to come.
+     - The logic testbench (LOAD of two words, and a readout that leaves the configuration unchanged), and ``logic_bench``, whose engine writes the codes through the real pixel logic and compares the pixels' latches with its own store.
    * - S3
      - A readout with DIN low leaves all zeros in the chain, which locks the XOR feedback, so the next frame counts nothing. Clearing the configuration with the counter loses the trim.
      - Serious
@@ -103,8 +103,8 @@ Cases from the second reading
    * - S5
      - HIT and CLK clock the same flip-flops, so a SHUTTER edge during a high CLK or close to a HIT edge can add a shift or leave the register arbitrary.
      - Moderate
-     - A break-before-make selector of two latch-based clock gates, each transparent only while its own clock is low. SHUTTER must change while CLK is low.
-     - The logic testbench opens SHUTTER with CLK high. The sweep of SHUTTER edges across a HIT edge on the gate-level netlist is to come with the flow.
+     - A break-before-make selector of two latch-based clock gates, each transparent only while its own clock is low. SHUTTER was first to change while CLK is low. After the review of the equalization mode (L1, L2) it changes while CLK is high, and every clocked use takes its copy from the falling edge.
+     - The logic testbench, and the sweep of SHUTTER edges across HIT edges on the routed netlist of the pixel logic with SDF delays at the slow and fast corners (``doc/clock_changeover.rst``, ``make clock-changeover``), where all 604 trials read the hits sent or one more.
 
 Review of the first circuit
 ---------------------------
@@ -192,7 +192,7 @@ Reading of the revised plan
      - Three bits have no middle code, so the engine's search must name its code and direction.
      - Moderate
      - The engine and the datasheet name the code and the direction. The target is the mean edge at code 4, and each pixel keeps the highest code whose edge is at or above it, because the edges fall as the code rises.
-     - ``logic_bench``, which compares every pick with the nearest-code choice from the model's known edges. The datasheet is to come.
+     - ``logic_bench``, which compares every pick with the nearest-code choice from the model's known edges. The datasheet names the target code (4) and the decision (keep the highest code whose edge is at or above the target).
 
 Review of the revised discriminator, trim DAC and bias cell
 -----------------------------------------------------------
@@ -217,7 +217,7 @@ One reviewer had only the specification and the changed plan of these blocks. Th
      - In a 64 x 64 matrix, VBDS carries about 0.74 nF of unit gates and settles with a time constant of about 26 us, so a code load that swings every unit drain dips VBDS by about 17 mV for about 100 us. VTHR through 10 kOhm into about 0.25 nF needs about 10 us a step. The 32-pixel benches cannot show this.
      - Moderate
      - The trim procedure waits at least 150 us after each code load and 10 us after each VTHR step before it counts, and the datasheet gives both waits.
-     - ``logic_bench``, which measures the shortest wait before every counting window. The datasheet is to come.
+     - ``logic_bench``, which measures the shortest wait before every counting window (1,501 cycles after a load and 100 after a threshold step). The datasheet gives both waits.
    * - W3
      - Over the crossings the LSB moves by about 32% (2.99 mV at ff_cold with bcs passives to 3.96 mV at ss, 1.08 V, 85 C), because the unit current moves 54 to 61 nA with the drain voltage and the IREF source resistance, and ln(N I1/I2) falls with temperature. At ss_hot the residual LSB/sqrt(12) is 54 to 63 e.
      - Minor

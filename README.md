@@ -2,7 +2,7 @@
 
 raitune is the photon-counting front end of one pixel of an X-ray imaging chip in IHP SG13G2, delivered as a hard macro. A charge-sensitive amplifier integrates the charge of each photon from a silicon sensor pixel, a two-stage discriminator compares its output with a global threshold, and every discriminator edge steps a 15-bit pseudo-random counter. A 3-bit trim DAC shifts the threshold of each pixel alone, and the noise-floor equalization procedure picks each pixel's code so that every pixel's noise edge lands nearest a common target. The headline figure is the threshold dispersion after trim.
 
-The analog blocks are hand-written SPICE on the kit's 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim), and the counter is synthesisable SystemVerilog that runs inside the transistor benches through ngspice's d_cosim.
+The analog blocks are hand-written SPICE on the kit's 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim), and the counter is synthesisable SystemVerilog that runs inside the transistor benches through ngspice's d_cosim. The trim engine, also SystemVerilog, runs the equalization in the chip periphery, and a timed real-number model of the pixel serves its testbench and the records too long for transistors. The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -15,16 +15,20 @@ The analog blocks are hand-written SPICE on the kit's 1.2 V devices (sg13_lv_nmo
  +-------+-------+                    TRIMA  |     | TRIMB
          |                                +--v-----v--+
  sensor -+-- IN --> [ csa ] -- OUT ------>|   disc    |-- HIT --> [ pixel_logic ] -- DOUT
- 100 fF, 1 nA       Cf, constant   VTHR ->|  2-stage  |            LFSR15, config
-                    discharge             +-----------+            CLK SHUTTER LOAD RESET_N DIN
+ 100 fF, 1 nA       Cf, constant   VTHR ->|  2-stage  |            LFSR15, occupancy, config
+                    discharge             +-----------+            CLK SHUTTER EQUALIZE LOAD RESET_N DIN
  IREF --> [ bias ] --> VBIN VBCN VBCP VBFB VBD VBDS (one bias cell serves the whole matrix)
+
+ periphery: [ trim_engine ] -- threshold code --> DAC --> VTHR
+                  | SHUTTER EQUALIZE LOAD DIN PIXEL_CLK           ^
+                  +------------> chain of N pixels --> DOUT ------+ (back to the engine)
 ```
 
 VREF (the amplifier baseline, 0.30 V) and VTHR (the threshold) are global voltages from the chip periphery, and IREF is a 2 uA reference current.
 
 ## Results
 
-Every figure below comes from `signoff run` on both configurations in `signoff/`, as `make test` runs it, on commit e219450 (the last CI run on a clean clone, with an empty HOME). The pixel core (csa, injector, disc and trimdac) is simulated as the netlist extracted from its drawn layout, with wiring capacitance, and the bias cell, which is shared by the matrix and not drawn, as its schematic. signoff labels these runs "on the schematic", because the bias cell is one. The model agreement row is the only one that involves the pixel model, and its figures come from `signoff sim` of the model bench at each corner, not yet from a whole CI run. The corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Uniformity uses two fixed-seed mismatch samples of 32 pixels at each corner, and the figures give the two samples.
+Every figure below comes from `signoff run` on both configurations in `signoff/`, as `make test` runs it, in a clean clone of commit bfe3a3e with an empty HOME. There `.ci/run` met all 22 rows of `signoff/raitune.toml` and then stopped, because the planted counter fault no longer applied to the changed pixel logic. The fault was refreshed in the next commit, and `signoff/raitune_pixel.toml` ran on the same clone afterwards. The pixel core (csa, injector, disc and trimdac) is simulated as the netlist extracted from its drawn layout, with wiring capacitance, and the bias cell, which is shared by the matrix and not drawn, as its schematic. signoff labels these runs "on the schematic", because the bias cell is one. The model agreement row compares the pixel model with the extracted pixel, the logic rows come from RTL simulations in Icarus, and the flow rows from the routed netlists. The corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Uniformity uses two fixed-seed mismatch samples of 32 pixels at each corner, and the figures give the two samples. The datasheet gives every row with its limit (`doc/characteristics.rst`, generated from that run).
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -51,15 +55,15 @@ Every figure below comes from `signoff run` on both configurations in `signoff/`
 | DRC errors, LVS of the drawn pixel | 0, match | 0, match | | | layout | met |
 | Stretch: dispersion after trim (e rms) | 60 | 52.0, 59.9 | 55.9, 68.3 | 48.3, 51.9 | extracted pixel | missed at ss_cold |
 | Stretch: ENC (e rms) | 100 | 96.3 | 92.2 | 106.7 | extracted pixel | missed at ff_hot |
-| Model agreement: largest gap between model and transistor noise edges over the 8 codes (e) | 40 | 8.1 | 7.8 | 9.0 | model against extracted pixel | met |
+| Model agreement: largest gap between model and transistor noise edges over the 8 codes (e) | 40 | 7.8 | 7.5 | 8.6 | model against extracted pixel | met |
 | Trim engine testbench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | RTL with the model | met |
-| Flow | | | | | | not built |
+| Routing violations, worst slack at slow and fast with 5% derate (ns), both logic macros | 0, 0 | 0, 0 | | | routed netlists | met |
 
-The power row measures the analog pixel's own supply while it counts. The bias cell has its own supply in the benches, because one bias cell serves the whole matrix, and the counter's power will come from its flow. The noise row of the drawn pixel's own configuration (`signoff/raitune_pixel.toml`) stands open with a reason that starts with 'tool:', because signoff fails it while the bias cell has no layout. The same bench on the same extracted pixel is held to 150 e in `signoff/raitune.toml`, which gives the figures above. The five largest noise contributors are the input device (26 to 28% of the output noise power), the VREF-side discharge device, the half-tail sink and the fold source (11.9 to 15.3% each), and the OUT-side discharge device or, at ss_cold, the injector's hold switch (5.2 to 6.5%).
+The power row measures the analog pixel's own supply while it counts. The bias cell has its own supply in the benches, because one bias cell serves the whole matrix, and the counter's power is not part of this row. The noise row of the drawn pixel's own configuration (`signoff/raitune_pixel.toml`) stands open with a reason that starts with 'tool:', because signoff fails it while the bias cell has no layout. The same bench on the same extracted pixel is held to 150 e in `signoff/raitune.toml`, which gives the figures above. The five largest noise contributors are the input device (26 to 28% of the output noise power), the VREF-side discharge device, the half-tail sink and the fold source (11.9 to 15.3% each), and the OUT-side discharge device or, at ss_cold, the injector's hold switch (5.2 to 6.5%).
 
-The drawn core is 58.4 um by 36.5 um (2,133 um2, `pixel.area_um2`) against an aim of 55 um by 30 um, with 212 fF of wiring capacitance. Its layout is in `doc/pixel_layout.png`. The range bench puts the 1,400 e threshold 5.6 to 8.0 noise sigma above the noise edge, and prints 142 mV of tail headroom for the discriminator pair at ss_cold with VTHR at the 8,800 e boundary. The discriminator takes 50 to 71 ns at 10 mV of overdrive (disc bench, schematic), against a plan budget of 50 ns. The crossing runs (`doc/crossings.rst`) met every row at the five crossings on the schematic. The 8-sample mismatch record (`doc/mismatch.rst`, extracted pixel) met the 100 e limit in every sample, but its third sample spans only 5.6 to 5.8 untrimmed sigma, under the 6 sigma that CI holds on the first two samples, and that miss stands in `signoff/pending`. On 8 cores `.ci/run` took 393 s, and it prints its own wall time at the end.
+The drawn core is 58.4 um by 36.5 um (2,133 um2, `pixel.area_um2`) against an aim of 55 um by 30 um, with 212 fF of wiring capacitance. Its layout is in `doc/pixel_layout.png`. The range bench puts the 1,400 e threshold 5.6 to 8.0 noise sigma above the noise edge, and prints 142 mV of tail headroom for the discriminator pair at ss_cold with VTHR at the 8,800 e boundary. The discriminator takes 50 to 71 ns at 10 mV of overdrive (disc bench, schematic), against a plan budget of 50 ns. The crossing runs (`doc/crossings.rst`) met every row at the five crossings on the schematic. The 8-sample mismatch record (`doc/mismatch.rst`, extracted pixel) met the 100 e limit in every sample, but its third sample spans only 5.6 to 5.8 untrimmed sigma, under the 6 sigma that CI holds on the first two samples, and that miss stands in `signoff/pending`. The sign-off of `signoff/raitune.toml` took 880 s on 8 cores, of which the stock flow takes about 10 minutes, and `.ci/run` prints its own wall time at the end.
 
-The pixel model (`rtl/pixel_model.sv`) is a timed real-number SystemVerilog pixel for the trim engine's bench and for records too long for transistors. The model bench takes its parameters at the corner being judged: gain, baseline, rise, discharge rate and ENC from the extracted pixel, and the discriminator offset, trim shifts, delay and pulse overdrive from the discriminator and trim DAC schematics with their input held at the measured baseline. The model then walks its occupancy through `pixel_logic` in equalization mode, and its noise edges at the 8 codes are compared with the extracted pixel's DC edges. The bench takes 76 to 108 s of CPU time a corner.
+The pixel model (`rtl/pixel_model.sv`) is a timed real-number SystemVerilog pixel for the trim engine's bench and for records too long for transistors. The model bench takes its parameters at the corner being judged: gain, baseline, rise, discharge rate and ENC from the extracted pixel, and the discriminator offset, trim shifts, delay and pulse overdrive from the discriminator and trim DAC schematics with their input held at the measured baseline. The model then walks its occupancy through `pixel_logic` in equalization mode, and its noise edges at the 8 codes are compared with the extracted pixel's DC edges. The bench takes 76 to 108 s of CPU time a corner. Its parameters at each corner are in the datasheet.
 
 ## Getting started
 
@@ -74,7 +78,7 @@ make test   # unit tests, the logic testbenches, and signoff run on every config
 
 `make test` runs `signoff run` on `signoff/raitune.toml` (every row, on the extracted pixel) and on `signoff/raitune_pixel.toml` (DRC, LVS and extraction of the drawn pixel, its noise row and the planted layout fault). The last line of each is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason, which is where the project is now. While you work on one block, run its bench at one corner, for example `signoff sim signoff/raitune.toml counting --corner tt`, and while you draw, `signoff extract signoff/raitune_pixel.toml pixel` checks LVS in seconds.
 
-Two longer records run outside CI: `make -j6 crossings` runs each block's shortest bench at five crossings of process, supply, temperature and passives, and `make mismatch` runs the array with 8 fixed-seed samples at each corner. Each writes its tables into `doc/`. Three more run the pixel model: `make model-parameters` writes `model/typical.params` from the model bench at tt, and `make count-rate` and `make threshold-scan` run the model with those parameters and write `doc/count_rate.rst` and `doc/threshold_scan.rst`.
+Two longer records run outside CI: `make -j6 crossings` runs each block's shortest bench at five crossings of process, supply, temperature and passives, and `make mismatch` runs the array with 8 fixed-seed samples at each corner. Each writes its tables into `doc/`. Three more run the pixel model: `make model-parameters` writes `model/typical.params` from the model bench at tt, and `make count-rate` and `make threshold-scan` run the model with those parameters and write `doc/count_rate.rst` and `doc/threshold_scan.rst`. `make curves` draws the datasheet's curves from the last `signoff run` in the tree and the model's count-rate run, and `make characteristics` writes the datasheet's tables from the same sign-off run. `make curves` needs matplotlib, which it installs in a virtual environment of its own.
 
 ## Pixel logic
 
@@ -183,7 +187,7 @@ The clock changeover sweep (`make clock-changeover`, outside CI) runs the routed
 | `signoff/` | The two configurations, the locked limits copies and the pending list |
 | `flow/` | Stock OpenROAD flow of the logic macros (`make flow`): one configuration and SDC for each design, the shared settings, and the script that runs both and judges the routed designs at the slow and fast corners |
 | `crossings/` | The configuration of the crossing runs |
-| `doc/` | Design review, design notes, crossing and mismatch records, the model's count-rate and threshold-scan records, and the layout picture |
+| `doc/` | Datasheet with its generated tables and curves, design review, design notes, crossing and mismatch records, the model's count-rate and threshold-scan records, the clock changeover record, and the layout picture |
 
 ## Planted faults
 
@@ -193,8 +197,9 @@ Each fault is a patch that signoff applies to a copy of the project. It must tur
 |---|---|---|
 | Hold and step switch controls of the injector swapped, in the schematic and the layout | `tests/faults/injector_swapped_controls.patch` | `injector_charge` |
 | One drain finger of the discriminator's input pair wired to the other side | `tests/faults/layout_pair_finger.patch` | LVS of the drawn pixel |
+| Feedback capacitor drawn and netlisted at twice its area, which lowers the gain that the model takes | `tests/faults/feedback_cap_doubled.patch` | `discharge_residual` (423 e at tt in a run of the discharge bench on the patched, extracted pixel) |
 | Counter feedback taken from bit 13 instead of bit 14 | `tests/faults/logic_feedback_bit.patch` | the logic testbench (`make logic-test`) |
 
 ## Open items
 
-Everything that is not met or not built yet stands in `signoff/pending`, which `.ci/run` prints. Not built yet are the circuit fault that must move a figure of the pixel model and the datasheet. The stretch rows are missed at ff_hot (noise) and at ss_cold (dispersion), the span of one sample of the 8-sample record is under 6 sigma, and the drawn pixel's own noise row stands open with a 'tool:' reason.
+Everything that is not met stands in `signoff/pending`, which `.ci/run` prints. The stretch rows are missed at ff_hot (noise, 106.7 e against 100 e) and at ss_cold (dispersion, 68.3 e against 60 e in one sample), the span of one sample of the 8-sample record is under 6 sigma, and the drawn pixel's own noise row stands open with a 'tool:' reason. The trim engine does not retry a window that gives an unreadable word, and the model's pulse behaviour (delay, overdrive, discharge) is compared with the transistors only through the parameters that it takes, not with transistor pulse trains.
