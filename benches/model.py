@@ -252,7 +252,7 @@ def run_walk(folder, parameters_path, parameters):
 
     design = folder / "model_walk.vvp"
     sources = [ROOT / "rtl" / "pixel_model.sv", ROOT / "rtl" / "pixel_logic.sv", ROOT / "tb" / "model_walk_tb.sv"]
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", "model_walk_tb", "-o", str(design), *map(str, sources)],
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-s", "model_walk_tb", "-o", str(design), *map(str, sources)],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError(f"iverilog failed: {compiled.stderr.strip()}")

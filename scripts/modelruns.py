@@ -42,7 +42,7 @@ def simulate(top, testbench, folder, arguments):
     """Compile one model testbench with pixel_logic and run it; a failed run or a missing end line fails."""
     design = (folder / f"{top}.vvp").resolve()
     sources = [*MODEL_SOURCES, ROOT / "tb" / testbench]
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(design), *map(str, sources)],
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-s", top, "-o", str(design), *map(str, sources)],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise MeasureError(f"iverilog failed: {compiled.stderr.strip()}")

@@ -193,7 +193,7 @@ def test_all_zero_readout_fails():
 def run_walk(tmp_path, parameters, *arguments):
     design = tmp_path / "walk.vvp"
     sources = [ROOT / "rtl" / "pixel_model.sv", ROOT / "rtl" / "pixel_logic.sv", ROOT / "tb" / "model_walk_tb.sv"]
-    subprocess.run(["iverilog", "-g2012", "-s", "model_walk_tb", "-o", str(design), *map(str, sources)], check=True)
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-s", "model_walk_tb", "-o", str(design), *map(str, sources)], check=True)
     return subprocess.run(["vvp", "-n", str(design), f"+params={parameters}", f"+plan={CASES / 'walk_plan.txt'}", *arguments],
                           capture_output=True, text=True)
 
