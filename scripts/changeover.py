@@ -1,6 +1,7 @@
 """Clock changeover sweep record"""
 
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -73,7 +74,17 @@ def rst_table(header, rows):
     return lines + [rule]
 
 
-def record(logs):
+def commit():
+    """The checked-out commit, marked when the tracked files differ from it."""
+    root = Path(__file__).resolve().parent.parent
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+    if head.returncode != 0:
+        raise ChangeoverError("git cannot name the commit")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root, capture_output=True, text=True)
+    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def record(logs, made_on=None):
     """The document's lines, and the number of misses, for logs given as {corner: text}."""
     results = {corner: parse_log(text) for corner, text in logs.items()}
     misses = 0
@@ -91,7 +102,7 @@ def record(logs):
         "",
         "You run it with ``make clock-changeover``, which rebuilds the flow's netlist when the RTL or "
         "the flow configuration has changed and rewrites this document. The testbench is "
-        "``tb/clock_changeover_tb.sv``.",
+        "``tb/clock_changeover_tb.sv``." + (f" The results below were made on commit {made_on}." if made_on else ""),
         "",
         "Procedure",
         "---------",
@@ -147,7 +158,7 @@ def main(argv):
     try:
         for corner, path in zip(argv[2::2], argv[3::2]):
             logs[corner] = Path(path).read_text()
-        lines, misses = record(logs)
+        lines, misses = record(logs, commit())
     except (OSError, ChangeoverError) as error:
         print(f"changeover: {error}", file=sys.stderr)
         return 1
