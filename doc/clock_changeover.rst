@@ -3,7 +3,7 @@ Clock changeover sweep
 
 The sweep checks the changeover of pixel_logic from counting to readout on its routed gate-level netlist. The netlist is the final Verilog of the stock OpenROAD flow (``make flow``), simulated in Icarus Verilog with the standard-cell models of the ihp-sg13g2 platform. Cell and wire delays are annotated from SDF that OpenSTA writes from the routed design and its extracted parasitics, once with the slow and once with the fast Liberty corner. Icarus does not run the models' timing checks, so a setup or hold violation shows only through the value that a flip-flop or latch takes.
 
-You run it with ``make clock-changeover``, which rebuilds the flow's netlist when the RTL or the flow configuration has changed and rewrites this document. The testbench is ``tb/clock_changeover_tb.sv``.
+You run it with ``make clock-changeover``, which rebuilds the flow's netlist when the RTL or the flow configuration has changed and rewrites this document. The testbench is ``tb/clock_changeover_tb.sv``. The results below were made on commit 57e1970.
 
 Procedure
 ---------

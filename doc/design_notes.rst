@@ -187,8 +187,20 @@ Readout of a pixel whose HIT sticks high
 Configuration after reset on the routed netlist
    The gate-level changeover run read TEN, MASK, T2, T1 and T0 as 11111 right after RESET_N, although the RTL clears them. Synthesis has no latch with a reset in its map, so it folded the reset into a plain latch's enable and data, and at the release of RESET_N the data turned to the chain's ones before the enable closed. The configuration latches now take data that stays zero until the held SHUTTER rises, and the HIT gate's data carries every term of its enable, so the release has nothing to race.
 
+Occupancy window one edge long
+   The testbench's occupancy windows held SHUTTER low for 1,025 rising edges, because the readout after a window waited for one more edge before it raised SHUTTER. The test patterns left that last sample low, which hid it. A window now ends with SHUTTER raised right after its 1,024th edge, and a window with HIT held high throughout must count exactly 1,024.
+
 Icarus 13
    ``$isunknown`` on a concatenation returned 1 with every bit known, and a task input with a default value arrived as 0. The testbench compares an XOR reduction with ``1'bx`` and passes every task input explicitly.
+
+Pixel model
+-----------
+
+Double counts from stepped noise
+   The first count-rate run of the model counted 101.5% of the photons at 0.1 Mcps. The noise was redrawn in steps every 100 ns, and a step on the falling edge of a pulse took the output back over the threshold, so the discriminator fired twice. The noise is now interpolated linearly between draws.
+
+HIT changes on the CLK edges
+   The model's HIT changes at odd multiples of 50 ns, the same instants as the CLK edges of a 100 ns clock that starts at zero, so the order of events in Icarus decided some samples. The trim engine's testbench runs CLK 20 ns later, so that the two never coincide.
 
 Benches
 -------

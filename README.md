@@ -157,7 +157,7 @@ The engine testbench (`make engine-test`) runs 16 model pixels, each behind its 
 
 ## Logic flow
 
-The pixel logic and the trim engine (N = 64) go through the stock OpenROAD flow of the ihp-sg13g2 platform, each as a macro of its own. You run both with `make flow` (`flow/flow.py`), which takes about 11 minutes on two cores and leaves everything under `build/flow`. The script then loads each routed design with its extracted parasitics at the slow and at the fast Liberty corner, one at a time, with a 5% derate on every delay, and prints the figures that the `flow` bench hands to signoff. The route count is the detailed router's final count from its log, and a missing log, report or figure stops the script with an error.
+The pixel logic and the trim engine (N = 64) go through the stock OpenROAD flow of the ihp-sg13g2 platform, each as a macro of its own. You run both with `make flow` (`flow/flow.py`), which takes about 11 minutes on two cores and leaves everything under `build/flow`. The script then loads each routed design with its extracted parasitics at the slow and at the fast Liberty corner, one at a time, with a 5% derate on every delay, and prints the figures that the `flow` bench hands to signoff. The route count is the detailed router's final count from its log, and a missing log, report or figure stops the script with an error. The figures below come from the flow bench of the sign-off run named under Results.
 
 | Figure | Pixel logic | Trim engine |
 |---|---|---|
@@ -170,7 +170,7 @@ The pixel logic and the trim engine (N = 64) go through the stock OpenROAD flow 
 
 The setup slack of the pixel logic reads 0 because its configuration and enable latches borrow time, and the paths that leave them keep 18 ns or more. HIT is timed as a clock of its own (200 ns, 20 ns pulses), asynchronous to CLK. SHUTTER and EQUALIZE are launched on the rising edge of CLK, and LOAD, RESET_N and DIN on the falling edge, as the pixel's rules ask. Both macros use a grid of Metal1 rails and TopMetal1 straps in place of the stock core rings.
 
-The clock changeover sweep (`make clock-changeover`, outside CI) runs the routed pixel logic in Icarus Verilog with SDF delays at both corners and rewrites `doc/clock_changeover.rst`. Every trial and both configuration checks pass at both corners.
+The clock changeover sweep (`make clock-changeover`, outside CI) runs the routed pixel logic in Icarus Verilog with SDF delays at both corners and rewrites `doc/clock_changeover.rst`, which names the commit it ran on. Every trial and both configuration checks pass at both corners.
 
 ## Repository
 
