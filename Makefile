@@ -29,9 +29,9 @@ $(RTL_BUILD)/pixel_logic.vvp: rtl/pixel_logic.sv
 	mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -s pixel_logic -o $@ $<
 
-$(RTL_BUILD)/pixel_logic_tb.vvp: rtl/pixel_logic.sv tb/pixel_logic_tb.sv
+$(RTL_BUILD)/pixel_logic_tb.vvp: rtl/pixel_logic.sv tb/pixel_logic_tb.sv tb/lfsr.svh
 	mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -s pixel_logic_tb -o $@ $^
+	$(IVERILOG) -g2012 -I tb -s pixel_logic_tb -o $@ rtl/pixel_logic.sv tb/pixel_logic_tb.sv
 
 $(RTL_BUILD)/trim_engine_tb.vvp: rtl/trim_engine.sv rtl/pixel_logic.sv rtl/pixel_model.sv tb/trim_engine_tb.sv
 	mkdir -p $(RTL_BUILD)
@@ -102,9 +102,9 @@ $(CHANGEOVER)/%.sdf: $(PIXEL_RESULTS)/6_final.v flow/sdf.tcl
 	SDF_LIBERTY=$(LIBERTY_$*) SDF_ODB=$(PIXEL_RESULTS)/6_final.odb SDF_SDC=$(PIXEL_RESULTS)/6_final.sdc \
 	  SDF_SPEF=$(PIXEL_RESULTS)/6_final.spef SDF_OUT=$@ openroad -no_init -exit flow/sdf.tcl > $(CHANGEOVER)/$*_sdf.log 2>&1
 
-$(CHANGEOVER)/changeover.vvp: tb/clock_changeover_tb.sv $(PIXEL_RESULTS)/6_final.v
+$(CHANGEOVER)/changeover.vvp: tb/clock_changeover_tb.sv tb/lfsr.svh $(PIXEL_RESULTS)/6_final.v
 	mkdir -p $(CHANGEOVER)
-	$(IVERILOG) -g2012 -gspecify -ginterconnect -s clock_changeover_tb -o $@ $^ $(PLATFORM_DIR)/verilog/sg13g2_stdcell.v 2> $(CHANGEOVER)/compile.log
+	$(IVERILOG) -g2012 -gspecify -ginterconnect -I tb -s clock_changeover_tb -o $@ tb/clock_changeover_tb.sv $(PIXEL_RESULTS)/6_final.v $(PLATFORM_DIR)/verilog/sg13g2_stdcell.v 2> $(CHANGEOVER)/compile.log
 
 .PRECIOUS: $(CHANGEOVER)/%.sdf
 
