@@ -21,8 +21,6 @@ module trim_engine_tb;
     localparam int    NOISY = 11;
     localparam int    SHORT = 2;
     localparam int    LONG = 9;
-    localparam real   SHORT_OFFSET_V = 16.0e-3;
-    localparam real   LONG_OFFSET_V = -17.0e-3;
     localparam real   FAR_V = 0.5;
 
     // Narrow windows: one whose top lies between the code-4 and code-3 edges
@@ -236,6 +234,10 @@ module trim_engine_tb;
 
     function automatic real model_noise_v();
         return pixels[0].model.enc_e * pixels[0].model.gain_v_per_e;
+    endfunction
+
+    function automatic real default_top_v();
+        return (DEFAULT_BOTTOM + (DEFAULT_STEPS - 1) * SWEEP_STRIDE) * THRESHOLD_STEP_UV * 1.0e-6;
     endfunction
 
     function automatic real known_edge(int pixel, int code);
@@ -781,9 +783,15 @@ module trim_engine_tb;
             offset_v[DEAD] = FAR_V;
             offset_v[NOISY] = -FAR_V;
 
-            // Edges inside the sweep but out of the trim's reach, below and above the target
-            offset_v[SHORT] = SHORT_OFFSET_V;
-            offset_v[LONG] = LONG_OFFSET_V;
+            // Edges inside the default window but out of the trim's reach, below and above the
+            // target. SHORT's code-0 edge lies below the nominal code-4 edge while its code-4 edge
+            // stays above the window's bottom, and LONG's code-7 edge lies above the nominal code-3
+            // edge while its code-3 edge stays below the window's top. Each sits halfway between
+            // its two limits, so it follows the trim shifts of the parameter file.
+            offset_v[SHORT] = ((model_edge(0.0, 0) - model_edge(0.0, 4))
+                               + (model_edge(0.0, 4) - DEFAULT_BOTTOM * THRESHOLD_STEP_UV * 1.0e-6)) / 2.0;
+            offset_v[LONG] = ((model_edge(0.0, 7) - model_edge(0.0, 3))
+                              + (model_edge(0.0, 3) - default_top_v())) / 2.0;
         end
         tolerance_v += 0.1 * model_noise_v();
         $display("model: LSB %.3f mV, noise %.3f mV, offset sigma %.1f mV, seed %0d",
