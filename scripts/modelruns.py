@@ -23,9 +23,10 @@ RATES_HZ = [1e5, 2e5, 5e5, 1e6, 2e6, 3e6, 5e6, 7e6, 1e7]
 PHOTONS = 2000
 ARRIVAL_SEED = 1
 PIXELS = 64
-# The uniformity row's dispersion before trim at tt, extracted pixel (150.3 and
-# 165.2 e in the two CI samples), rounded to the mean of the two
-UNTRIMMED_SIGMA_E = 158.0
+# The uniformity row's dispersion before trim at tt, extracted pixel, in the two
+# CI samples of the sign-off run, and the mean of the two, rounded
+UNTRIMMED_SAMPLES_E = (181.4, 151.9)
+UNTRIMMED_SIGMA_E = 167.0
 OFFSET_SEED = 1
 WALK_SIGMAS = 4
 
@@ -239,7 +240,7 @@ def threshold_scan(parameters_path, folder, document):
 Threshold scan of a model array
 ===============================
 
-These figures come from the pixel model, not from transistors. An array of {PIXELS} model pixels, each with its own ``pixel_logic``, shares VTHR, CLK, SHUTTER, EQUALIZE and LOAD (``tb/model_array_tb.sv``) and runs with the typical parameters in ``model/typical.params`` on commit {commit()}. Every pixel gets its own threshold offset, drawn from a normal distribution with seed {OFFSET_SEED} and scaled so that the 64 offsets have a mean of zero and a sigma of exactly {UNTRIMMED_SIGMA_E:.0f} e. That sigma is the mean of the dispersion before trim that the uniformity row reports at tt on the extracted pixel in CI's two samples (150.3 and 165.2 e). Each model pixel draws its own noise from its own seed.
+These figures come from the pixel model, not from transistors. An array of {PIXELS} model pixels, each with its own ``pixel_logic``, shares VTHR, CLK, SHUTTER, EQUALIZE and LOAD (``tb/model_array_tb.sv``) and runs with the typical parameters in ``model/typical.params`` on commit {commit()}. Every pixel gets its own threshold offset, drawn from a normal distribution with seed {OFFSET_SEED} and scaled so that the 64 offsets have a mean of zero and a sigma of exactly {UNTRIMMED_SIGMA_E:.0f} e. That sigma is the mean of the dispersion before trim that the uniformity row reports at tt on the extracted pixel in CI's two samples ({UNTRIMMED_SAMPLES_E[0]} and {UNTRIMMED_SAMPLES_E[1]} e). Each model pixel draws its own noise from its own seed.
 
 The scan follows the noise-floor equalization. The array is loaded with one code at a time, and VTHR walks down in steps of one noise sigma ({sigma_v * 1e3:.2f} mV) from four sigma above the highest expected edge to four sigma below the lowest. At each step every pixel counts its occupancy over 1,024 CLK cycles in equalization mode, and is read through SHUTTER and DOUT. A pixel's edge is where its occupancy crosses 512, interpolated between steps. The target is the mean edge at mid scale (codes 3 and 4), and each pixel takes the code whose edge is nearest it. The array is then loaded with the picked codes and walked once more, and the dispersion after trim comes from that final walk.
 
