@@ -62,9 +62,11 @@ def build(design, flow_home, work):
     shutil.rmtree(work, ignore_errors=True)
     os.makedirs(work)
 
+    # Every core that this process may use: the detailed router of the trim engine takes
+    # 1,062 s on 2 threads and 478 s on 8, with the same wires, vias and slacks
     make = ["make", "-C", flow_home,
             f"DESIGN_CONFIG={os.path.join(FLOW_DIR, design, 'config.mk')}",
-            f"WORK_HOME={work}", "NUM_CORES=2"]
+            f"WORK_HOME={work}", f"NUM_CORES={len(os.sched_getaffinity(0))}"]
 
     # The finish stage starts KLayout, so give it a TMPDIR that no other KLayout run shares
     scratch = tempfile.mkdtemp(prefix=f"flow_{design}_")
