@@ -104,21 +104,23 @@ Operating conditions
 
 SHUTTER and EQUALIZE must change while CLK is high, and LOAD is pulsed while CLK is low. The threshold DAC, VTHR and VREF reach the pixels through the matrix wiring, and the benches feed them through 10 kOhm.
 
+A threshold of Q electrons is the VTHR at which a pulse of Q electrons just fires, the 50% point of a test-pulse scan with the injector; it lies below the noise edge plus Q times the gain, because a short pulse must overdrive the discriminator. The range bench sets VTHR midway between the VTHRs at which pulses of 0.9 Q and 1.1 Q just fire. In the sign-off run that setting lay 14.2 to 21.0 mV above the noise edge for 1,400 e, 0.55 to 0.72 of 1,400 e times the gain of the model table, and 107 to 135 mV above it for 8,000 e, 0.73 to 0.81 of 8,000 e times the gain (the range bench's printed margin times its printed noise sigma, at tt, ss_cold and ff_hot).
+
 Electrical characteristics
 --------------------------
 
-The table below comes from ``signoff run`` on both configurations in a clean clone of commit bfe3a3e with an empty HOME (the sign-off run). There ``.ci/run`` met all 22 rows of ``signoff/raitune.toml`` and then stopped, because the planted counter fault no longer applied to the changed pixel logic. The fault was refreshed in the next commit, and ``signoff/raitune_pixel.toml`` was run on the same clone afterwards. The pixel core (amplifier, injector, discriminator and trim DAC) is simulated as the netlist extracted from its drawn layout, with wiring capacitance, and the bias cell, which serves the whole matrix and is not drawn, as its schematic. signoff therefore marks these rows "on the schematic". The model agreement row compares the pixel model with the extracted pixel, the logic rows come from RTL simulations in Icarus, and the flow rows from the routed netlists of the stock OpenROAD flow. Uniformity and trim span give both fixed-seed mismatch samples of 32 pixels at each corner. Every limit is the specification's, except the rows of ``signoff/raitune.toml`` that the project added after its design reviews (injector, discharge and coupling rows).
+The table below comes from ``signoff run`` on both configurations, as ``.ci/run`` runs them, in a clean clone of commit e3b01d4 with an empty HOME (the sign-off run). The pixel core (amplifier, injector, discriminator and trim DAC with its pMOS units) is simulated as the netlist extracted from its drawn layout, with wiring capacitance, the bump pad and its route (34.8 fF) on IN and the logic's input and its route (7.6 fF) on HIT, and the bias cell, which serves the whole matrix and is not drawn, as its schematic. signoff therefore marks these rows "on the schematic". The model agreement row compares the pixel model with the extracted pixel, the logic rows come from RTL simulations in Icarus, and the flow rows from the routed netlists of the stock OpenROAD flow. Uniformity and trim span give both fixed-seed mismatch samples of 32 pixels at each corner. Every limit is the specification's, except the rows of ``signoff/raitune.toml`` that the project added after its design reviews (injector, discharge and coupling rows).
 
 .. include:: characteristics.rst
 
-The dispersion before trim (code 3) in the same uniformity runs was 150.3 and 165.2 e at tt, 161.6 and 173.7 e at ss_cold, and 141.3 and 155.7 e at ff_hot, with a trim LSB of 162 to 215 e.
+The dispersion figures are the spread of the 32 pixels' noise edges divided by the amplifier's gain, the height of a 6,100 e pulse over its charge in the same array. A test-pulse scan reads them larger, because the VTHR at which a pulse just fires moves by less than the charge times the gain (Operating conditions). The dispersion before trim (code 3) in the same uniformity runs was 181.4 and 151.9 e at tt, 196.1 and 166.8 e at ss_cold, and 171.4 and 138.6 e at ff_hot, with a trim LSB of 227 e at tt, 205 e at ss_cold and 259 e at ff_hot.
 
 The ENC rows are .noise estimates. ngspice has no periodic noise analysis, so the estimate leaves out any noise folded by the clocked logic, which is quiet while the pixel counts.
 
 Pixel model
 -----------
 
-The pixel model (``rtl/pixel_model.sv``) is a timed real-number SystemVerilog pixel. The amplifier output rises with the measured rise time to the charge times the gain and falls back at the measured discharge rate. The discriminator trips at the threshold plus its offset and the shift of the trim code, after its delay, and a pulse needs the measured overdrive above its DC edge. Gaussian noise of the measured ENC is drawn from a fixed seed every 100 ns and interpolated in between. The model bench (``benches/model.py``) measures these parameters at each corner, runs the model's occupancy walk through ``pixel_logic`` at all 8 codes, and compares the model's noise edges with the extracted pixel's DC edges. The model takes nothing from the edges that it is compared with. The parameters below are those that the model bench printed in the sign-off run. The model's worst error over the 8 codes was 7.8 e at tt, 7.5 e at ss_cold and 8.6 e at ff_hot.
+The pixel model (``rtl/pixel_model.sv``) is a timed real-number SystemVerilog pixel. The amplifier output rises with the measured rise time to the charge times the gain and falls back at the measured discharge rate. The discriminator trips at the threshold plus its offset and the shift of the trim code, after its delay, and a pulse needs the measured overdrive above its DC edge. Gaussian noise of the measured ENC is drawn from a fixed seed every 100 ns and interpolated in between. The model bench (``benches/model.py``) measures these parameters at each corner, runs the model's occupancy walk through ``pixel_logic`` at all 8 codes, and compares the model's noise edges with the extracted pixel's DC edges. The model takes nothing from the edges that it is compared with. The parameters below are those that the model bench printed in the sign-off run. The model's worst error over the 8 codes was 8.5 e at tt, 8.1 e at ss_cold and 9.4 e at ff_hot.
 
 .. include:: model_parameters.rst
 
@@ -139,7 +141,7 @@ Because a pixel's edge falls as its code rises, keeping the highest code whose e
 Areas
 -----
 
-The analog core is drawn by ``layout/pixel.py`` and measures 58.4 um by 36.5 um (2,133 um2), against the plan's aim of 55 um by 30 um. The pixel logic goes through the stock OpenROAD flow as a macro of its own (``make flow``). Its routed die is 3,159 um2 (2,524 um2 of core), with 1,838 um2 of standard cells (112 cells), from the flow bench of the sign-off run. The pixel needs the two together, about 5,300 um2, or a pitch of about 73 um. The trim engine for one chain of 64 pixels routes in 177,877 um2 (4,599 cells) and sits in the periphery. Both routed with no violation, and the worst slack at the slow and fast corners with a 5% derate is 0 ns, where the pixel logic's latches borrow time (the paths that leave them keep 18.9 ns or more).
+The analog core is drawn by ``layout/pixel.py`` and measures 58.4 um by 34.9 um (2,035 um2), against the plan's aim of 55 um by 30 um. The pixel logic goes through the stock OpenROAD flow as a macro of its own (``make flow``). Its routed die is 3,159 um2 (2,524 um2 of core), with 1,838 um2 of standard cells (112 cells), from the flow bench of the sign-off run. The pixel needs the two together, about 5,200 um2, or a pitch of about 72 um. The trim engine for one chain of 64 pixels routes in 177,877 um2 (4,599 cells) and sits in the periphery. Both routed with no violation, and the worst slack at the slow and fast corners with a 5% derate is 0 ns, where the pixel logic's latches borrow time (the paths that leave them keep 18.9 ns or more).
 
 .. image:: pixel_layout.png
    :width: 480
@@ -147,12 +149,12 @@ The analog core is drawn by ``layout/pixel.py`` and measures 58.4 um by 36.5 um 
 Curves
 ------
 
-The curves are drawn by ``scripts/curves.py`` (``make curves``). The amplifier pulses come from the pulse bench on the extracted pixel, run by ``make curves`` at the three corners on commit 970c73f, whose pixel is that of the sign-off run. The noise edges come from the first mismatch sample of the uniformity bench, and the trim transfer from the trim DAC bench, both in the sign-off run. The count rate comes from the pixel model (``make count-rate``).
+The curves are drawn by ``scripts/curves.py`` (``make curves``). The amplifier pulses come from the pulse bench on the extracted pixel, run by ``make curves`` at the three corners on commit 91c3a5f, whose pixel is that of the sign-off run. The noise edges come from the first mismatch sample of the uniformity bench, and the trim transfer from the trim DAC bench, both in the sign-off run. The count rate comes from the pixel model (``make count-rate``).
 
 .. image:: curves/pulses.png
    :width: 480
 
-The amplifier output for 1,400, 6,100 and 8,000 e at tt, ss_cold and ff_hot (extracted pixel). The constant-current discharge returns every pulse to its baseline within about 400 ns.
+The amplifier output for 1,400, 6,100 and 8,000 e at tt, ss_cold and ff_hot (extracted pixel). The constant-current discharge brings every pulse back to within 1 mV of its baseline 500 ns after the charge (the residual row gives at most 43.8 e after 8,800 e).
 
 .. image:: curves/noise_edges.png
    :width: 640

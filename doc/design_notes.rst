@@ -247,8 +247,14 @@ Double counts from stepped noise
 HIT changes on the CLK edges
    The model's HIT changes at odd multiples of 50 ns, the same instants as the CLK edges of a 100 ns clock that starts at zero, so the order of events in Icarus decided some samples. The trim engine's testbench runs CLK 20 ns later, so that the two never coincide.
 
+Out-of-reach pixels that the redrawn trim reached
+   The engine testbench gave two pixels fixed offsets of 16 and -17 mV, out of the former trim DAC's reach of about 14 mV either way. With the parameters of the redrawn trim DAC (4.48 mV LSB at tt) both came within reach, and the bench's check of the step that masks them failed. Each offset is now computed from the parameter file, halfway between the trim's reach and the end of the reset window.
+
 Benches
 -------
+
+Flow time-out on a slower machine
+   On a machine where the detailed router of the trim engine took 1,062 s on the flow's 2 threads, the flow bench passed its 20-minute time-out in the sign-off run and both flow rows gave no value. The flow now gives the router every core that the process may use, and 8 threads gave the same wires, vias and slacks in 478 s.
 
 Vectors made in one plot
    An ngspice control loop failed because a vector made with ``let`` lives in the plot that was current, and the next analysis makes a new plot where it is not found. Loop state is declared before the first analysis, so it lives in the constant plot, and is written as ``const.NAME``.

@@ -24,7 +24,7 @@ Findings of the first review
      - A count of HIT edges peaks around the baseline, so a noise edge taken at half the window lands 130 to 240 e away from the DC crossing and the model cannot agree with the transistors.
      - Serious
      - In equalization mode the logic counts the CLK cycles in which the synchronized HIT is high over 1,024 cycles. The edge is at 50% occupancy.
-     - ``model_agreement`` at every corner, where the model walks its occupancy through ``pixel_logic`` in equalization mode and lands within 7.5 to 8.6 e of the extracted pixel's DC edges at all 8 codes (model bench in the sign-off run of the datasheet), the model's walk tests, which find the edges of a model pixel with a known offset, and ``logic_bench``, whose engine finds its target from occupancy through the real pixel logic.
+     - ``model_agreement`` at every corner, where the model walks its occupancy through ``pixel_logic`` in equalization mode and lands within 8.1 to 9.4 e of the extracted pixel's DC edges at all 8 codes (model bench in the sign-off run of the datasheet), the model's walk tests, which find the edges of a model pixel with a known offset, and ``logic_bench``, whose engine finds its target from occupancy through the real pixel logic.
    * - R3
      - At a 5 ns rise time the series noise alone is about 131 e, and with the discharge transconductor and leakage shot noise ENC exceeds 150 e.
      - Serious
@@ -59,12 +59,12 @@ Findings of the first review
      - A planted fault aimed at the uniformity bench adds about 18 minutes to CI.
      - Moderate
      - Circuit faults aim at the short rows, and the uniformity sweeps cover 30 mV either side of the expected edge.
-     - The CI wall time printed by ``.ci/run``. In the sign-off run of the datasheet the spec stage of ``signoff/raitune.toml`` took 880 s, about 10 minutes of it the stock flow, and the four planted faults, each aimed at a short row, a test or LVS, take about a minute more.
+     - The CI wall time printed by ``.ci/run``. In the sign-off run of the datasheet the spec stage of ``signoff/raitune.toml`` took 1,273 s, 13.2 minutes of it the stock flow, and the four planted faults, each aimed at a short row, a test or LVS, took 130 s more (122 s and 8 s in the two configurations).
    * - R10
      - About 20 flip-flops do not fit a 55 um pitch below the analog core.
      - Moderate
      - The pitch follows from the drawn core and the routed logic, and the datasheet prints both areas.
-     - The drawn core's area (``pixel.area_um2``, 2,133 um2) and the routed die of the pixel logic from the flow bench (3,159 um2), both in the datasheet.
+     - The drawn core's area (``pixel.area_um2``, 2,035 um2) and the routed die of the pixel logic from the flow bench (3,159 um2), both in the datasheet.
 
 The plan also stated that gm rises with temperature. In weak inversion it falls, so the trim LSB rises with temperature and the span is sized at -20 C.
 
@@ -333,6 +333,11 @@ The landed design was read as a design review: every circuit, the benches, the l
      - Serious
      - A smaller untrimmed spread, which the compensation can give if it holds OUT against the discharge network's mismatch, and an LSB in electrons that moves less between corners.
      - Open. ``mismatch_record_span`` in ``signoff/pending``.
+   * - X10
+     - Datasheet, README and model parameters kept the former trim DAC's figures, and no threshold in electrons was defined.
+     - Moderate
+     - Regenerated from one sign-off run; threshold in electrons defined.
+     - ``make characteristics``, ``make curves``, ``make model-parameters``.
    * - Z1
      - A slow compensation's rate and leakage rows could pass without it, because a bench of a few microseconds checks only its DC state and a hold node preset without photons reads no rate shift.
      - Serious

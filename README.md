@@ -28,46 +28,43 @@ VREF (the amplifier baseline, 0.30 V) and VTHR (the threshold) are global voltag
 
 ## Results
 
-Every figure below comes from `signoff run` on both configurations in `signoff/`, as `make test` runs it, in a clean clone of commit bfe3a3e with an empty HOME. There `.ci/run` met all 22 rows of `signoff/raitune.toml` and then stopped, because the planted counter fault no longer applied to the changed pixel logic. The fault was refreshed in the next commit, and `signoff/raitune_pixel.toml` ran on the same clone afterwards. The pixel core (csa, injector, disc and trimdac) is simulated as the netlist extracted from its drawn layout, with wiring capacitance, and the bias cell, which is shared by the matrix and not drawn, as its schematic. signoff labels these runs "on the schematic", because the bias cell is one. The model agreement row compares the pixel model with the extracted pixel, the logic rows come from RTL simulations in Icarus, and the flow rows from the routed netlists. The corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Uniformity uses two fixed-seed mismatch samples of 32 pixels at each corner, and the figures give the two samples. The datasheet gives every row with its limit (`doc/characteristics.rst`, generated from that run).
+Every figure below comes from `signoff run` on both configurations in `signoff/`, as `make test` runs it, in a clean clone of commit e3b01d4 with an empty HOME. The pixel core (csa, injector, disc and trimdac, whose units are pMOS on VBD steered between TRIMA and TRIMB) is simulated as the netlist extracted from its drawn layout, with wiring capacitance, and the bias cell, which is shared by the matrix and not drawn, as its schematic. Every bench loads IN with the bump pad and its route (34.8 fF) and HIT with the logic's input and its route (7.6 fF), from the shared surroundings. signoff labels these runs "on the schematic", because the bias cell is one. The model agreement row compares the pixel model with the extracted pixel, the logic rows come from RTL simulations in Icarus, and the flow rows from the routed netlists. The corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Uniformity uses two fixed-seed mismatch samples of 32 pixels at each corner, and the figures give the two samples. The dispersion figures are the spread of the pixels' noise edges divided by the amplifier's gain, and a test-pulse scan reads them larger (the datasheet's Operating conditions define a threshold in electrons). The datasheet gives every row with its limit (`doc/characteristics.rst`, generated from that run).
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
 | Counting: 6,100 e at 2 MHz, counts lost or added (two frames, 16 and 4 photons) | 0 | 0 | 0 | 0 | extracted pixel | met |
 | Counting at typical alone | 0 | 0 | | | extracted pixel | met |
-| Threshold dispersion after trim (e rms), final sweep at the picked codes | 100 | 52.0, 59.9 | 55.9, 68.3 | 48.3, 51.9 | extracted pixel | met |
-| Dispersion before trim, code 3 (e rms) | printed | 150.3, 165.2 | 161.6, 173.7 | 141.3, 155.7 | extracted pixel | |
-| Trim LSB (e) | printed | 176, 190 | 196, 215 | 162, 173 | extracted pixel | |
-| Trim span over untrimmed sigma | 6 | 7.83, 7.30 | 8.06, 7.77 | 7.74, 7.21 | extracted pixel | met |
-| Trim DNL (LSB), nominal devices | 0.49 | 0.012 | 0.022 | 0.007 | extracted pixel | met |
+| Threshold dispersion after trim (e rms), final sweep at the picked codes | 100 | 70.3, 73.5 | 62.3, 63.6 | 73.6, 74.6 | extracted pixel | met |
+| Dispersion before trim, code 3 (e rms) | printed | 181.4, 151.9 | 196.1, 166.8 | 171.4, 138.6 | extracted pixel | |
+| Trim LSB (e) | printed | 227, 227 | 205, 205 | 259, 259 | extracted pixel | |
+| Trim span over untrimmed sigma | 6 | 8.57, 10.08 | 7.16, 8.25 | 10.43, 12.62 | extracted pixel | met |
+| Trim DNL (LSB), nominal devices | 0.49 | 0.019 | 0.021 | 0.025 | extracted pixel | met |
 | Trim monotonic | 1 | 1 | 1 | 1 | extracted pixel | met |
-| ENC, .noise estimate (e rms) | 150 | 96.3 | 92.2 | 106.7 | extracted pixel | met |
+| ENC, .noise estimate (e rms) | 150 | 105.1 | 99.4 | 117.0 | extracted pixel | met |
 | Range, 1,400 e threshold: wrong decisions | 0 | 0 | 0 | 0 | extracted pixel | met |
 | Range, 8,000 e threshold: wrong decisions | 0 | 0 | 0 | 0 | extracted pixel | met |
-| Power while counting (uW), pixel supply alone | 20 | 10.47 | | | extracted pixel | met |
-| Amplifier loop phase margin (deg) | 60 | 77.4 | 77.5 | 78.2 | extracted pixel | met |
+| Power while counting (uW), pixel supply alone | 20 | 10.44 | | | extracted pixel | met |
+| Amplifier loop phase margin (deg) | 60 | 79.0 | 78.7 | 80.1 | extracted pixel | met |
 | Test charge against the sensor's charge (%), project row | 15 | 2.8 | 12.9 | 7.1 | extracted pixel | met |
-| Response with TEN low (e), project row | 50 | 23.3 | 20.8 | 25.8 | extracted pixel | met |
-| Counting with 0.2 fF more from HIT to IN, project row | 0 | 0 | 0 | 0 | extracted pixel | met |
-| Undershoot after 8,800 e (e), project row | 100 | 9.9 | 11.3 | 8.9 | extracted pixel | met |
-| Residual 500 ns after 8,800 e (e), project row | 200 | 25.4 | 43.6 | 10.3 | extracted pixel | met |
-| Return of 6,100 e to half height (ns), project row | 200 | 99.9 | 106.0 | 98.2 | extracted pixel | met |
-| Extracted HIT-to-IN capacitance (fF), project row | 0.2 | 0 | | | layout | met |
+| Response with TEN low (e), project row | 50 | 23.3 | 20.7 | 25.8 | extracted pixel | met |
+| Counting at the 1,400 e threshold with 0.05 fF from HIT to IN, project row | 0 | 0 | 0 | 0 | extracted pixel | met |
+| Undershoot after 8,800 e (e), project row | 100 | 8.2 | 9.3 | 7.4 | extracted pixel | met |
+| Residual 500 ns after 8,800 e (e), project row | 200 | 24.8 | 43.8 | 8.8 | extracted pixel | met |
+| Return of 6,100 e to half height (ns), project row | 200 | 104.0 | 109.5 | 103.0 | extracted pixel | met |
+| Supply: move of the noise edge for 10 mV less VDD or more VSS at the pixel (e), project row | 60 | 181 | 216 | 233 | extracted pixel | missed |
+| Extracted HIT-to-IN capacitance (fF), project row | 0.05 | 0 | | | layout | met |
 | DRC errors, LVS of the drawn pixel | 0, match | 0, match | | | layout | met |
-| Stretch: dispersion after trim (e rms) | 60 | 52.0, 59.9 | 55.9, 68.3 | 48.3, 51.9 | extracted pixel | missed at ss_cold |
-| Stretch: ENC (e rms) | 100 | 96.3 | 92.2 | 106.7 | extracted pixel | missed at ff_hot |
-| Model agreement: largest gap between model and transistor noise edges over the 8 codes (e) | 40 | 7.8 | 7.5 | 8.6 | model against extracted pixel | met |
+| Stretch: dispersion after trim (e rms) | 60 | 70.3, 73.5 | 62.3, 63.6 | 73.6, 74.6 | extracted pixel | missed at every corner |
+| Stretch: ENC (e rms) | 100 | 105.1 | 99.4 | 117.0 | extracted pixel | missed at tt and ff_hot |
+| Model agreement: largest gap between model and transistor noise edges over the 8 codes (e) | 40 | 8.5 | 8.1 | 9.4 | model against extracted pixel | met |
 | Trim engine testbench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | RTL with the model | met |
 | Routing violations, worst slack at slow and fast with 5% derate (ns), both logic macros | 0, 0 | 0, 0 | | | routed netlists | met |
 
-Three changes came after that run. Every bench now loads IN with the bump pad and its route (34.8 fF) and HIT with the logic's input and route (7.6 fF), from the shared surroundings. The drawn pixel's configuration lists the pixel alone and takes the bias schematic as an include, and its own `signoff run` ended SIGNOFF PASS with ENC of 105.1 e at tt, 99.4 e at ss_cold and 117.0 e at ff_hot on the extracted pixel with these loads. The coupled counting row now runs at the 1,400 e threshold with 0.05 fF from HIT to IN, and `hit_in_coupling` holds the layout to 0.05 fF. At tt alone (`signoff sim`) it counted 16 and 4 photons with no error, and the other rows of `signoff/raitune.toml` were not rerun with the loads.
+The power row measures the analog pixel's own supply while it counts. The bias cell has its own supply in the benches, because one bias cell serves the whole matrix, and the counter's power is not part of this row. In the noise bench of the sign-off run, the five largest noise contributors are the input device (30.1 to 31.7% of the output noise power), the fold source, the VREF-side discharge device and the half-tail sink (11.3 to 16.5% each), and the OUT-side discharge device or, at ss_cold, the injector's hold switch (4.7 to 5.0%).
 
-The trim DAC then changed. Its units are now pMOS on VBD, each steered between TRIMA and TRIMB, and the pixel no longer takes VBDS. The layout was redrawn to match, and on it `signoff run signoff/raitune_pixel.toml` ended SIGNOFF PASS, with DRC clean, LVS matched, ENC of 105.1 e at tt, 99.4 e at ss_cold and 117.0 e at ff_hot, and the planted layout fault caught by LVS. On the extracted pixel at tt alone (`signoff sim`), the trim DAC bench gives an LSB of 4.48 mV, a DNL of 0.019 LSB and a monotonic code, and the supply bench moves the noise edge by 181 e, of which 177 e is the amplifier's share. The table above still comes from the former layout, and the other rows of `signoff/raitune.toml` were not rerun on the redrawn pixel.
+The drawn core is 58.4 um by 34.9 um (2,035 um2, `pixel.area_um2`) against an aim of 55 um by 30 um, with 193 fF of wiring capacitance. Its layout is in `doc/pixel_layout.png`. In the sign-off run, the range bench puts the 1,400 e threshold 8.6 to 9.0 noise sigma above the noise edge, and prints 149 mV of tail headroom for the discriminator pair at ss_cold with VTHR at the 8,800 e boundary, and the model bench times the discriminator at 45.5 to 66.5 ns for 10 mV of overdrive (disc and trimdac schematics), against a plan budget of 50 ns. Two longer records predate the redrawn trim DAC and were not rerun on the current pixel. The crossing runs (`doc/crossings.rst`) met every row at the five crossings on the extracted pixel with the loads outside the core, with the former trim DAC. The 8-sample mismatch record (`doc/mismatch.rst`, extracted pixel of commit bfe3a3e, before the loads and the redrawn trim DAC) met the 100 e limit in every sample, but its third sample spans only 5.6 to 5.8 untrimmed sigma, under the 6 sigma that CI holds on the first two samples, and that miss stands in `signoff/pending`. In the sign-off run the spec stage of `signoff/raitune.toml` took 1,273 s on 8 cores and its planted faults 122 s more, and `.ci/run` took 1,712 s in all. The stock flow took 13.2 minutes of the spec stage, and it ends that stage, because its bench starts only when the benches of the rows before it free a worker, 8 minutes in. `.ci/run` prints its own wall time at the end.
 
-The power row measures the analog pixel's own supply while it counts. The bias cell has its own supply in the benches, because one bias cell serves the whole matrix, and the counter's power is not part of this row. The five largest noise contributors are the input device (26 to 28% of the output noise power), the VREF-side discharge device, the half-tail sink and the fold source (11.9 to 15.3% each), and the OUT-side discharge device or, at ss_cold, the injector's hold switch (5.2 to 6.5%).
-
-The drawn core is 58.4 um by 34.9 um (2,035 um2, `pixel.area_um2`) against an aim of 55 um by 30 um, with 193 fF of wiring capacitance. Its layout is in `doc/pixel_layout.png`. The range bench puts the 1,400 e threshold 5.6 to 8.0 noise sigma above the noise edge, and prints 142 mV of tail headroom for the discriminator pair at ss_cold with VTHR at the 8,800 e boundary. The discriminator takes 50 to 71 ns at 10 mV of overdrive (disc bench, schematic), against a plan budget of 50 ns. The crossing runs (`doc/crossings.rst`) met every row at the five crossings on the extracted pixel, with the loads outside the core. The 8-sample mismatch record (`doc/mismatch.rst`, extracted pixel) met the 100 e limit in every sample, but its third sample spans only 5.6 to 5.8 untrimmed sigma, under the 6 sigma that CI holds on the first two samples, and that miss stands in `signoff/pending`. The sign-off of `signoff/raitune.toml` took 880 s on 8 cores, of which the stock flow takes about 10 minutes, and `.ci/run` prints its own wall time at the end.
-
-The pixel model (`rtl/pixel_model.sv`) is a timed real-number SystemVerilog pixel for the trim engine's bench and for records too long for transistors. The model bench takes its parameters at the corner being judged: gain, baseline, rise, discharge rate and ENC from the extracted pixel, and the discriminator offset, trim shifts, delay and pulse overdrive from the discriminator and trim DAC schematics with their input held at the measured baseline. The model then walks its occupancy through `pixel_logic` in equalization mode, and its noise edges at the 8 codes are compared with the extracted pixel's DC edges. The bench takes 76 to 108 s of CPU time a corner. Its parameters at each corner are in the datasheet.
+The pixel model (`rtl/pixel_model.sv`) is a timed real-number SystemVerilog pixel for the trim engine's bench and for records too long for transistors. The model bench takes its parameters at the corner being judged: gain, baseline, rise, discharge rate and ENC from the extracted pixel, and the discriminator offset, trim shifts, delay and pulse overdrive from the discriminator and trim DAC schematics with their input held at the measured baseline. The model then walks its occupancy through `pixel_logic` in equalization mode, and its noise edges at the 8 codes are compared with the extracted pixel's DC edges. The bench took 160 s of CPU time at tt (`make model-parameters`). Its parameters at each corner are in the datasheet, and `model/typical.params` holds those at tt.
 
 ## Getting started
 
@@ -138,7 +135,7 @@ The sweep window is a register. A write with SET_WINDOW high is taken on a risin
 | WINDOW_BOTTOM | 2,320 (290 mV) | 0 to 4,095 | Threshold code of the last sweep step |
 | WINDOW_STEPS | 56 (top at 345 mV) | 2 to 127 | Sweep steps, SWEEP_STRIDE = 8 codes (1 mV) apart |
 
-The reset window holds the edges at codes 3 and 4 of a pixel up to 5 LSB off the baseline at every corner. The model's baselines are 311.9, 312.3 and 317.6 mV at tt, ss_cold and ff_hot, and its LSB is 3.4 to 3.9 mV.
+The reset window holds the edges at codes 3 and 4 of a pixel whose threshold is off by up to 4.3 LSB either way, at every corner. With the parameters that the model bench printed in the sign-off run, the baselines are 311.9, 312.3 and 317.6 mV at tt, ss_cold and ff_hot, and the LSB is 4.48, 3.79 and 5.42 mV, so the window reaches 4.4, 5.3 and 4.8 LSB below the nominal code-4 edge and 6.9, 8.3 and 4.35 LSB above the nominal code-3 edge.
 
 A run goes through these steps:
 
@@ -157,11 +154,11 @@ The codes of an earlier run survive only a chain-check error. The engine gives t
 
 For a 64 x 64 matrix with the reset window, the engine holds 16,780 bits of state, 16,384 of them codes and masks, and a run takes 8,366,286 CLK cycles (0.84 s at 10 MHz), mostly in the 112 sweep steps. Each step that you take off the window is swept twice, so it saves 125,168 cycles (12.5 ms) at that size. Yosys (`read_slang` and `synth`) gives 558 flip-flops for N = 64.
 
-The engine testbench (`make engine-test`) runs 16 model pixels, each behind its own pixel logic, with offsets of 3 mV sigma drawn from a fixed seed, one dead pixel, one noisy pixel, and two pixels whose edges lie in the sweep but out of the trim's reach. It runs the procedure in the reset window and in a narrow window (299 to 316 mV) whose top lies between the code-4 and code-3 edges of four pixels that are within reach. In both it checks every code against the nearest-code choice from the model's known edges (a pixel within two threshold steps plus a tenth of the noise sigma of a code midpoint may take either code), the masks and the step that set each, the codes in the pixels' latches, and TARGET and BOUND against a sweep of the known edges. The trimmed rms of n pixels must be at most sqrt(LSB^2/12 + q^2/12) x sqrt(chi2(0.999, n - 1)/(n - 1)), where q is the threshold step (125 uV), and under half the untrimmed rms at code 4. A normal residual exceeds that factor 0.1% of the time, and the uniform residual that a trim leaves does so less often. For the 12 pixels kept the limit is 1.69 mV, against 1.03 mV trimmed and 4.25 mV untrimmed. It also checks the waits, the timing of SHUTTER, EQUALIZE and LOAD against the pixel clock, the chain faults, the window register, the fallback after a bad word in the window of code bit 1, after DOUT that toggles and after a window above every edge, READ_VALID during runs, and that every pixel counts its HIT edges after a run and after an engine reset in a window with CLK high and with CLK low. The reset test (`make reset-test`) counts the outputs of the engine and of four pixels that are unknown after reset, after a run and after an engine reset in a window, and it stops before its figure if a pixel does not count HIT pulses after the run or after that reset. Both run in the command bench `logic`, which prints `bench_failures` and `reset_unknown_outputs`, and the engine testbench takes about a minute of CPU time.
+The engine testbench (`make engine-test`) runs 16 model pixels, each behind its own pixel logic, with offsets of 3 mV sigma drawn from a fixed seed, one dead pixel, one noisy pixel, and two pixels whose edges lie in the sweep but out of the trim's reach, each halfway between the reach and the end of the reset window as the parameter file (`model/typical.params`) places them. It runs the procedure in the reset window and in a narrow window (299 to 316 mV) whose top lies between the code-4 and code-3 edges of five pixels that are within reach. In both it checks every code against the nearest-code choice from the model's known edges (a pixel within two threshold steps plus a tenth of the noise sigma of a code midpoint may take either code), the masks and the step that set each, the codes in the pixels' latches, and TARGET and BOUND against a sweep of the known edges. The trimmed rms of n pixels must be at most sqrt(LSB^2/12 + q^2/12) x sqrt(chi2(0.999, n - 1)/(n - 1)), where q is the threshold step (125 uV), and under half the untrimmed rms at code 4. A normal residual exceeds that factor 0.1% of the time, and the uniform residual that a trim leaves does so less often. For the 12 pixels kept in the reset window the limit is 2.19 mV, against 1.52 mV trimmed and 4.25 mV untrimmed. It also checks the waits, the timing of SHUTTER, EQUALIZE and LOAD against the pixel clock, the chain faults, the window register, the fallback after a bad word in the window of code bit 1, after DOUT that toggles and after a window above every edge, READ_VALID during runs, and that every pixel counts its HIT edges after a run and after an engine reset in a window with CLK high and with CLK low. The reset test (`make reset-test`) counts the outputs of the engine and of four pixels that are unknown after reset, after a run and after an engine reset in a window, and it stops before its figure if a pixel does not count HIT pulses after the run or after that reset. Both run in the command bench `logic`, which prints `bench_failures` and `reset_unknown_outputs`, and the engine testbench takes about a minute of CPU time.
 
 ## Logic flow
 
-The pixel logic and the trim engine (N = 64) go through the stock OpenROAD flow of the ihp-sg13g2 platform, each as a macro of its own. You run both with `make flow` (`flow/flow.py`), which takes about 11 minutes on two cores and leaves everything under `build/flow`. The script then loads each routed design with its extracted parasitics at the slow and at the fast Liberty corner, one at a time, with a 5% derate on every delay, and prints the figures that the `flow` bench hands to signoff. The route count is the detailed router's final count from its log, and a missing log, report or figure stops the script with an error. The figures below come from the flow bench of the sign-off run named under Results.
+The pixel logic and the trim engine (N = 64) go through the stock OpenROAD flow of the ihp-sg13g2 platform, each as a macro of its own. You run both with `make flow` (`flow/flow.py`), which gives the router every core that it may use, took 13.2 minutes on 8 cores in the sign-off run and leaves everything under `build/flow`. The script then loads each routed design with its extracted parasitics at the slow and at the fast Liberty corner, one at a time, with a 5% derate on every delay, and prints the figures that the `flow` bench hands to signoff. The route count is the detailed router's final count from its log, and a missing log, report or figure stops the script with an error. The figures below come from the flow bench of the sign-off run named under Results.
 
 | Figure | Pixel logic | Trim engine |
 |---|---|---|
@@ -201,9 +198,9 @@ Each fault is a patch that signoff applies to a copy of the project. It must tur
 |---|---|---|
 | Hold and step switch controls of the injector swapped, in the schematic and the layout | `tests/faults/injector_swapped_controls.patch` | `injector_charge` |
 | One drain finger of the discriminator's input pair wired to the other side | `tests/faults/layout_pair_finger.patch` | LVS of the drawn pixel |
-| Feedback capacitor drawn and netlisted at twice its area, which lowers the gain that the model takes | `tests/faults/feedback_cap_doubled.patch` | `discharge_residual` (423 e at tt in a run of the discharge bench on the patched, extracted pixel) |
+| Feedback capacitor drawn and netlisted at twice its area, which lowers the gain that the model takes | `tests/faults/feedback_cap_doubled.patch` | `discharge_residual` (432 e at tt and 345 to 512 e over the three corners on the patched, extracted pixel, in the sign-off run) |
 | Counter feedback taken from bit 13 instead of bit 14 | `tests/faults/logic_feedback_bit.patch` | the logic testbench (`make logic-test`) |
 
 ## Open items
 
-Everything that is not met stands in `signoff/pending`, which `.ci/run` prints. The stretch rows are missed at tt and ff_hot (noise, 105.1 and 117.0 e against 100 e with the loads outside the core) and at ss_cold (dispersion, 68.3 e against 60 e in one sample), and the span of one sample of the 8-sample record is under 6 sigma. The supply row is not met, because OUT's baseline follows the pixel's own VDD against the bias cell's by 16 to 21 e/mV, and the leakage compensation that removes it is not in the pixel yet. The trim engine does not retry a window that gives an unreadable word, and the model's pulse behaviour (delay, overdrive, discharge) is compared with the transistors only through the parameters that it takes, not with transistor pulse trains.
+Everything that is not met stands in `signoff/pending`, which `.ci/run` prints. In the sign-off run the stretch rows are missed at tt and ff_hot (noise, 105.1 and 117.0 e against 100 e) and in every sample at every corner (dispersion, 62.3 to 74.6 e against 60 e, where the trim LSB of 205 to 259 e alone leaves 59 to 75 e of quantization), and the span of one sample of the 8-sample record, run with the former trim DAC, is under 6 sigma. The supply row is not met, because OUT's baseline follows the pixel's own VDD against the bias cell's by 18 to 23 e/mV, and the leakage compensation that removes it is not in the pixel yet. The trim engine does not retry a window that gives an unreadable word, and the model's pulse behaviour (delay, overdrive, discharge) is compared with the transistors only through the parameters that it takes, not with transistor pulse trains.
