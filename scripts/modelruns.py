@@ -26,7 +26,7 @@ PIXELS = 64
 # The uniformity row's dispersion before trim at tt, extracted pixel, in the two
 # CI samples of the sign-off run, and the mean of the two, rounded
 UNTRIMMED_SAMPLES_E = (181.4, 151.9)
-UNTRIMMED_SIGMA_E = 167.0
+UNTRIMMED_SIGMA_E = float(round(sum(UNTRIMMED_SAMPLES_E) / len(UNTRIMMED_SAMPLES_E)))
 OFFSET_SEED = 1
 WALK_SIGMAS = 4
 

@@ -236,8 +236,9 @@ module trim_engine_tb;
         return pixels[0].model.enc_e * pixels[0].model.gain_v_per_e;
     endfunction
 
-    function automatic real default_top_v();
-        return (DEFAULT_BOTTOM + (DEFAULT_STEPS - 1) * SWEEP_STRIDE) * THRESHOLD_STEP_UV * 1.0e-6;
+    // Threshold of the top step of a sweep window
+    function automatic real window_top_v(int bottom, int steps);
+        return (bottom + (steps - 1) * SWEEP_STRIDE) * THRESHOLD_STEP_UV * 1.0e-6;
     endfunction
 
     function automatic real known_edge(int pixel, int code);
@@ -482,7 +483,7 @@ module trim_engine_tb;
     task automatic swept_mean(input int code, input int bottom, input int steps,
                               output real mean_v, output real slack_v);
         real step_v = THRESHOLD_STEP_UV * 1.0e-6;
-        real top_v = (bottom + (steps - 1) * SWEEP_STRIDE) * step_v;
+        real top_v = window_top_v(bottom, steps);
         int  occupied = 0, good = 0, unsure = 0;
         for (int pixel = 0; pixel < N; pixel++) begin
             if (!kept_by_sweep[pixel])
@@ -503,7 +504,7 @@ module trim_engine_tb;
     task automatic expected_codes(input int bottom, input int steps);
         real step_v = THRESHOLD_STEP_UV * 1.0e-6;
         real bottom_v = bottom * step_v;
-        real top_v = (bottom + (steps - 1) * SWEEP_STRIDE) * step_v;
+        real top_v = window_top_v(bottom, steps);
         int  good = 0;
 
         // Pixels that the code-4 sweep keeps
@@ -791,7 +792,7 @@ module trim_engine_tb;
             offset_v[SHORT] = ((model_edge(0.0, 0) - model_edge(0.0, 4))
                                + (model_edge(0.0, 4) - DEFAULT_BOTTOM * THRESHOLD_STEP_UV * 1.0e-6)) / 2.0;
             offset_v[LONG] = ((model_edge(0.0, 7) - model_edge(0.0, 3))
-                              + (model_edge(0.0, 3) - default_top_v())) / 2.0;
+                              + (model_edge(0.0, 3) - window_top_v(DEFAULT_BOTTOM, DEFAULT_STEPS))) / 2.0;
         end
         tolerance_v += 0.1 * model_noise_v();
         $display("model: LSB %.3f mV, noise %.3f mV, offset sigma %.1f mV, seed %0d",
