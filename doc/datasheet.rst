@@ -104,7 +104,7 @@ Operating conditions
 
 SHUTTER and EQUALIZE must change while CLK is high, and LOAD is pulsed while CLK is low. The threshold DAC, VTHR and VREF reach the pixels through the matrix wiring, and the benches feed them through 10 kOhm.
 
-A threshold of Q electrons is the VTHR at which a pulse of Q electrons just fires, the 50% point of a test-pulse scan with the injector; it lies below the noise edge plus Q times the gain, because a short pulse must overdrive the discriminator. The range bench sets VTHR midway between the VTHRs at which pulses of 0.9 Q and 1.1 Q just fire. In the sign-off run that setting lay 14.2 to 21.0 mV above the noise edge for 1,400 e, 0.55 to 0.72 of 1,400 e times the gain of the model table, and 107 to 135 mV above it for 8,000 e, 0.73 to 0.81 of 8,000 e times the gain (the range bench's printed margin times its printed noise sigma, at tt, ss_cold and ff_hot).
+A threshold of Q electrons is the VTHR at which a pulse of Q electrons just fires, the 50% point of a test-pulse scan with the injector; it lies below the noise edge plus Q times the gain, because a short pulse must overdrive the discriminator. The range bench sets VTHR midway between the VTHRs at which pulses of 0.9 Q and 1.1 Q just fire. In the sign-off run on the extracted pixel that setting lay 14.2 to 21.0 mV above the noise edge for 1,400 e, 0.55 to 0.72 of 1,400 e times the gain of the model table, and 107 to 135 mV above it for 8,000 e, 0.73 to 0.81 of 8,000 e times the gain (the range bench's printed margin times its printed noise sigma, at tt, ss_cold and ff_hot).
 
 Electrical characteristics
 --------------------------

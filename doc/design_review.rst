@@ -413,3 +413,93 @@ The first plan of the compensation had a long pMOS source from VDD into IN whose
      - Moderate
      - At most 0.05 nA of leakage on the hold node: longer or stacked switches.
      - Open. ``leakage_shift`` at ff_hot, not built.
+
+Review of the repairs, the supply row and the pMOS trim units
+-------------------------------------------------------------
+
+The landing with the repairs X1, X2, X7 and X8, the supply bench and the redrawn trim DAC was read as a design review, with a clean-clone run of ``.ci/run`` and four uniformity samples a corner from a seed that no project run uses (extracted pixel). Figures marked as the reviewer's come from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - With the units on VBD like the tail, the trim LSB follows absolute temperature: 201 to 205 e at ss_cold, 223 to 228 e at tt and 255 to 259 e at ff_hot (reviewer's runs). CI's trimmed dispersion rose to 62 to 75 e, and a sample of the reviewer's seed reached 84.2 e at ff_hot.
+     - Serious
+     - An LSB in electrons that holds over the corners while the units stay referred to the pixel's VDD, for example units on a pMOS line of their own with a constant current, made smaller once the compensation has shrunk the spread.
+     - Open. ``uniformity`` and ``uniformity_stretch`` at every corner (sign-off run: LSB 205 to 259 e, 62.3 to 74.6 e after trim), and the 8-sample record (``doc/mismatch.rst``).
+   * - Y2
+     - The third compensation circuit exists only as a description in the design notes; it ran in design decks that were never committed, so its netlist and sizes can be lost and its figures cannot be checked.
+     - Serious
+     - A block is committed as its own subcircuit with the deck that runs it as soon as its first cut works.
+     - Open. The netlist is not in the project, so the compensation starts again from its notes; ``leakage_compensation`` in ``signoff/pending``.
+   * - Y3
+     - CI took 1,759 s on another machine of the same kind, 987 s of it the flow bench, whose detailed route of the trim engine ran 775 s on 2 cores.
+     - Moderate
+     - A routing setup that starts near zero violations, and a CI under 20 minutes where it is measured.
+     - Partly. The flow gives its router every core (478 s for the route on 8). ``.ci/run`` still took 1,716 s here; ``ci_wall_time`` in ``signoff/pending``.
+   * - Y4
+     - Pending rows gave the figures of an earlier design: ``uniformity_stretch`` named 68.3 e at ss_cold, and ``mismatch_record_span`` came from the record of the former trim DAC.
+     - Minor
+     - Each pending row gives the figures of the last run of the current design, and the record is rerun.
+     - ``signoff/pending`` as CI prints it, and the 8-sample record rerun on the current pixel (``doc/mismatch.rst``).
+   * - Y5
+     - A loop that holds OUT's DC level at VREF holds it at VREF plus its sense amplifier's offset, so the discharge network's mismatch is replaced, not removed. OUT's baseline is 124 to 199 e of the untrimmed spread in the reviewer's samples.
+     - Serious
+     - A sense pair and load sized for offset (about 1.2 mV, 60 e, at every corner), and the array bench prints the makeup of the spread.
+     - Open. ``spread_makeup`` and the compensation rows in ``signoff/pending``.
+
+Reading of the third compensation circuit against the pixel
+-----------------------------------------------------------
+
+One reviewer read the specification, the plan, the landed circuits and the notes' description of the third compensation circuit, with runs of single kit devices and a time-domain model of the loop. These W findings are the compensation's and are not the W findings of the discriminator review above. None is covered yet, because the compensation is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Just above the class-B crossover the source mirror's input pole falls towards zero, giving 9 to 30 degrees of margin at 2.65 to 4 nA, and a 2 to 3 nA step leaves OUT over 3,050 e low for 15 to 66 us.
+     - Serious
+     - A standing current in the source mirror, and no timer path below the crossover.
+     - Open. ``compensation_settling``, with loop margins across the crossover and steps that end at 3 nA.
+   * - W2
+     - The injector's bipolar pulse drives OUT about 134 mV below VREF when TP falls, and the up path runs through that lobe, so test pulses move the baseline 11 to 95 e high where photons move it the other way.
+     - Serious
+     - Both hold paths frozen while TP and TEN are high and for about 1 us after TP falls.
+     - Open. ``test_pulse_rate`` in ``signoff/pending``.
+   * - W3
+     - A sink carrying 1.7 nA at 1 nA of leakage adds about 26 e of ENC in quadrature (38 e at -1 nA), against a 20 e budget.
+     - Moderate
+     - A crossover at or below 2 nA once W1 is answered, or a quieter sink.
+     - Open. ``compensation_noise_share`` in ``signoff/pending``.
+   * - W4
+     - With the sink and source off at 1 nA, OUT rests about 31 mV (1,450 e) below VREF, and there is no operating point below -0.55 nA.
+     - Moderate
+     - State what the off switch does to the hold node and paths, and run the off counting at 0 nA and 1 nA.
+     - Open. ``counting_compensation_off``.
+   * - W5
+     - 4,096 pixels load VBFB with about 270 pF behind one 50 nA diode unit: about 1.8 ms of slew and a 184 us time constant, against 7 us in a one-pixel bench.
+     - Moderate
+     - The start-up cases run with the bias lines loaded as the matrix loads them, and the datasheet's wait comes from them.
+     - Open. ``compensation_startup`` with matrix loads.
+   * - W6
+     - A loop that acts only above VREF rectifies the amplifier's own noise and lifts the baseline 16 to 40 e at 88 e of ENC (loop model), which the silent DC benches and the model do not see.
+     - Moderate
+     - Estimate it with seeded noise sized from ``.noise``, and put it in the model and the datasheet.
+     - Open. ``rectified_noise`` in ``signoff/pending``.
+   * - W7
+     - At 2 Mcps with random arrivals, 25 to 55% of busy periods hold two or more photons, and a timer delay of one to two pulse lengths then dumps about 1.5 fC each time, as much as the whole down path.
+     - Moderate
+     - State the timer's delay, and run the rate case with seeded random arrivals too.
+     - Open. The random-arrival case of ``rate_shift``, not built.

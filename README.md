@@ -60,9 +60,9 @@ Every figure below comes from `signoff run` on both configurations in `signoff/`
 | Trim engine testbench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | RTL with the model | met |
 | Routing violations, worst slack at slow and fast with 5% derate (ns), both logic macros | 0, 0 | 0, 0 | | | routed netlists | met |
 
-The power row measures the analog pixel's own supply while it counts. The bias cell has its own supply in the benches, because one bias cell serves the whole matrix, and the counter's power is not part of this row. In the noise bench of the sign-off run, the five largest noise contributors are the input device (30.1 to 31.7% of the output noise power), the fold source, the VREF-side discharge device and the half-tail sink (11.3 to 16.5% each), and the OUT-side discharge device or, at ss_cold, the injector's hold switch (4.7 to 5.0%).
+The power row measures the analog pixel's own supply while it counts. The bias cell has its own supply in the benches, because one bias cell serves the whole matrix, and the counter's power is not part of this row. In the noise bench of the sign-off run (extracted pixel), the five largest noise contributors are the input device (30.1 to 31.7% of the output noise power), the fold source, the VREF-side discharge device and the half-tail sink (11.3 to 16.5% each), and the OUT-side discharge device or, at ss_cold, the injector's hold switch (4.7 to 5.0%).
 
-The drawn core is 58.4 um by 34.9 um (2,035 um2, `pixel.area_um2`) against an aim of 55 um by 30 um, with 193 fF of wiring capacitance. Its layout is in `doc/pixel_layout.png`. In the sign-off run, the range bench puts the 1,400 e threshold 8.6 to 9.0 noise sigma above the noise edge, and prints 149 mV of tail headroom for the discriminator pair at ss_cold with VTHR at the 8,800 e boundary, and the model bench times the discriminator at 45.5 to 66.5 ns for 10 mV of overdrive (disc and trimdac schematics), against a plan budget of 50 ns. Two longer records predate the redrawn trim DAC and were not rerun on the current pixel. The crossing runs (`doc/crossings.rst`) met every row at the five crossings on the extracted pixel with the loads outside the core, with the former trim DAC. The 8-sample mismatch record (`doc/mismatch.rst`, extracted pixel of commit bfe3a3e, before the loads and the redrawn trim DAC) met the 100 e limit in every sample, but its third sample spans only 5.6 to 5.8 untrimmed sigma, under the 6 sigma that CI holds on the first two samples, and that miss stands in `signoff/pending`. In the sign-off run the spec stage of `signoff/raitune.toml` took 1,273 s on 8 cores and its planted faults 122 s more, and `.ci/run` took 1,712 s in all. The stock flow took 13.2 minutes of the spec stage, and it ends that stage, because its bench starts only when the benches of the rows before it free a worker, 8 minutes in. `.ci/run` prints its own wall time at the end.
+The drawn core is 58.4 um by 34.9 um (2,035 um2, `pixel.area_um2`) against an aim of 55 um by 30 um, with 193 fF of wiring capacitance. Its layout is in `doc/pixel_layout.png`. In the sign-off run on the extracted pixel, the range bench puts the 1,400 e threshold 8.6 to 9.0 noise sigma above the noise edge, and prints 149 mV of tail headroom for the discriminator pair at ss_cold with VTHR at the 8,800 e boundary, and the model bench times the discriminator at 45.5 to 66.5 ns for 10 mV of overdrive (disc and trimdac schematics), against a plan budget of 50 ns. Two longer records predate the redrawn trim DAC and were not rerun on the current pixel. The crossing runs (`doc/crossings.rst`) met every row at the five crossings on the extracted pixel with the loads outside the core, with the former trim DAC. The 8-sample mismatch record (`doc/mismatch.rst`, extracted pixel of commit bfe3a3e, before the loads and the redrawn trim DAC) met the 100 e limit in every sample, but its third sample spans only 5.6 to 5.8 untrimmed sigma, under the 6 sigma that CI holds on the first two samples, and that miss stands in `signoff/pending`. In the sign-off run the spec stage of `signoff/raitune.toml` took 1,273 s on 8 cores and its planted faults 122 s more, and `.ci/run` took 1,712 s in all. The stock flow took 13.2 minutes of the spec stage, and it ends that stage, because its bench starts only when the benches of the rows before it free a worker, 8 minutes in. `.ci/run` prints its own wall time at the end.
 
 The pixel model (`rtl/pixel_model.sv`) is a timed real-number SystemVerilog pixel for the trim engine's bench and for records too long for transistors. The model bench takes its parameters at the corner being judged: gain, baseline, rise, discharge rate and ENC from the extracted pixel, and the discriminator offset, trim shifts, delay and pulse overdrive from the discriminator and trim DAC schematics with their input held at the measured baseline. The model then walks its occupancy through `pixel_logic` in equalization mode, and its noise edges at the 8 codes are compared with the extracted pixel's DC edges. The bench took 160 s of CPU time at tt (`make model-parameters`). Its parameters at each corner are in the datasheet, and `model/typical.params` holds those at tt.
 
@@ -135,7 +135,7 @@ The sweep window is a register. A write with SET_WINDOW high is taken on a risin
 | WINDOW_BOTTOM | 2,320 (290 mV) | 0 to 4,095 | Threshold code of the last sweep step |
 | WINDOW_STEPS | 56 (top at 345 mV) | 2 to 127 | Sweep steps, SWEEP_STRIDE = 8 codes (1 mV) apart |
 
-The reset window holds the edges at codes 3 and 4 of a pixel whose threshold is off by up to 4.3 LSB either way, at every corner. With the parameters that the model bench printed in the sign-off run, the baselines are 311.9, 312.3 and 317.6 mV at tt, ss_cold and ff_hot, and the LSB is 4.48, 3.79 and 5.42 mV, so the window reaches 4.4, 5.3 and 4.8 LSB below the nominal code-4 edge and 6.9, 8.3 and 4.35 LSB above the nominal code-3 edge.
+The reset window holds the edges at codes 3 and 4 of a pixel whose threshold is off by up to 4.3 LSB either way, at every corner. With the parameters that the model bench printed in the sign-off run (baseline from the extracted pixel, offset and trim shifts from the disc and trimdac schematics), the baselines are 311.9, 312.3 and 317.6 mV at tt, ss_cold and ff_hot, and the LSB is 4.48, 3.79 and 5.42 mV, so the window reaches 4.4, 5.3 and 4.8 LSB below the nominal code-4 edge and 6.9, 8.3 and 4.35 LSB above the nominal code-3 edge.
 
 A run goes through these steps:
 
@@ -154,7 +154,7 @@ The codes of an earlier run survive only a chain-check error. The engine gives t
 
 For a 64 x 64 matrix with the reset window, the engine holds 16,780 bits of state, 16,384 of them codes and masks, and a run takes 8,366,286 CLK cycles (0.84 s at 10 MHz), mostly in the 112 sweep steps. Each step that you take off the window is swept twice, so it saves 125,168 cycles (12.5 ms) at that size. Yosys (`read_slang` and `synth`) gives 558 flip-flops for N = 64.
 
-The engine testbench (`make engine-test`) runs 16 model pixels, each behind its own pixel logic, with offsets of 3 mV sigma drawn from a fixed seed, one dead pixel, one noisy pixel, and two pixels whose edges lie in the sweep but out of the trim's reach, each halfway between the reach and the end of the reset window as the parameter file (`model/typical.params`) places them. It runs the procedure in the reset window and in a narrow window (299 to 316 mV) whose top lies between the code-4 and code-3 edges of five pixels that are within reach. In both it checks every code against the nearest-code choice from the model's known edges (a pixel within two threshold steps plus a tenth of the noise sigma of a code midpoint may take either code), the masks and the step that set each, the codes in the pixels' latches, and TARGET and BOUND against a sweep of the known edges. The trimmed rms of n pixels must be at most sqrt(LSB^2/12 + q^2/12) x sqrt(chi2(0.999, n - 1)/(n - 1)), where q is the threshold step (125 uV), and under half the untrimmed rms at code 4. A normal residual exceeds that factor 0.1% of the time, and the uniform residual that a trim leaves does so less often. For the 12 pixels kept in the reset window the limit is 2.19 mV, against 1.52 mV trimmed and 4.25 mV untrimmed. It also checks the waits, the timing of SHUTTER, EQUALIZE and LOAD against the pixel clock, the chain faults, the window register, the fallback after a bad word in the window of code bit 1, after DOUT that toggles and after a window above every edge, READ_VALID during runs, and that every pixel counts its HIT edges after a run and after an engine reset in a window with CLK high and with CLK low. The reset test (`make reset-test`) counts the outputs of the engine and of four pixels that are unknown after reset, after a run and after an engine reset in a window, and it stops before its figure if a pixel does not count HIT pulses after the run or after that reset. Both run in the command bench `logic`, which prints `bench_failures` and `reset_unknown_outputs`, and the engine testbench takes about a minute of CPU time.
+The engine testbench (`make engine-test`) runs 16 model pixels, each behind its own pixel logic, with offsets of 3 mV sigma drawn from a fixed seed, one dead pixel, one noisy pixel, and two pixels whose edges lie in the sweep but out of the trim's reach, each halfway between the reach and the end of the reset window as the parameter file (`model/typical.params`) places them. It runs the procedure in the reset window and in a narrow window (299 to 316 mV) whose top lies between the code-4 and code-3 edges of five pixels that are within reach. In both it checks every code against the nearest-code choice from the model's known edges (a pixel within two threshold steps plus a tenth of the noise sigma of a code midpoint may take either code), the masks and the step that set each, the codes in the pixels' latches, and TARGET and BOUND against a sweep of the known edges. The trimmed rms of n pixels must be at most sqrt(LSB^2/12 + q^2/12) x sqrt(chi2(0.999, n - 1)/(n - 1)), where q is the threshold step (125 uV), and under half the untrimmed rms at code 4. A normal residual exceeds that factor 0.1% of the time, and the uniform residual that a trim leaves does so less often. In the testbench's run on the model with `model/typical.params`, for the 12 pixels kept in the reset window the limit is 2.19 mV, against 1.52 mV trimmed and 4.25 mV untrimmed. It also checks the waits, the timing of SHUTTER, EQUALIZE and LOAD against the pixel clock, the chain faults, the window register, the fallback after a bad word in the window of code bit 1, after DOUT that toggles and after a window above every edge, READ_VALID during runs, and that every pixel counts its HIT edges after a run and after an engine reset in a window with CLK high and with CLK low. The reset test (`make reset-test`) counts the outputs of the engine and of four pixels that are unknown after reset, after a run and after an engine reset in a window, and it stops before its figure if a pixel does not count HIT pulses after the run or after that reset. Both run in the command bench `logic`, which prints `bench_failures` and `reset_unknown_outputs`, and the engine testbench takes about a minute of CPU time.
 
 ## Logic flow
 
