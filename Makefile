@@ -59,7 +59,9 @@ picture: build/gds/pixel.gds
 counting: rtl
 	signoff sim signoff/raitune.toml counting --corner tt
 
-test: pytest logic-test engine-test reset-test signoff
+# The engine testbench and the reset test run once, inside signoff's logic bench, which
+# gates their printed counts; make engine-test and make reset-test run them alone
+test: pytest logic-test signoff
 
 pytest: setup
 	$(VENV)/bin/python -m pytest -q tests

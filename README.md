@@ -74,7 +74,7 @@ Two commands build and check everything:
 
 ```
 make        # compile the counter, draw the layout and run the counting bench at typical
-make test   # unit tests, the logic testbenches, and signoff run on every configuration in signoff/
+make test   # unit tests, the pixel logic testbench, and signoff run on every configuration in signoff/ (its logic bench runs the engine testbench and the reset test)
 ```
 
 `make test` runs `signoff run` on `signoff/raitune.toml` (every row, on the extracted pixel) and on `signoff/raitune_pixel.toml` (DRC, LVS and extraction of the drawn pixel, its noise and coupling rows and the planted layout fault). The last line of each is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason, which is where the project is now. While you work on one block, run its bench at one corner, for example `signoff sim signoff/raitune.toml counting --corner tt`, and while you draw, `signoff extract signoff/raitune_pixel.toml pixel` checks LVS in seconds.
