@@ -332,7 +332,7 @@ The landed design was read as a design review: every circuit, the benches, the l
      - Sample 3 of the 8-sample record spans 5.6 to 5.8 untrimmed sigma, and a second seed's first sample 5.94 to 6.02.
      - Serious
      - A smaller untrimmed spread, which the compensation can give if it holds OUT against the discharge network's mismatch, and an LSB in electrons that moves less between corners.
-     - Open. ``mismatch_record_span`` in ``signoff/pending``.
+     - Met on the current pixel: its 8-sample record spans at least 6.74 untrimmed sigma in every sample (``doc/mismatch.rst``), with the redrawn trim DAC's larger LSB; the record of the former trim DAC had missed.
    * - X10
      - Datasheet, README and model parameters kept the former trim DAC's figures, and no threshold in electrons was defined.
      - Moderate

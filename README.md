@@ -62,7 +62,7 @@ Every figure below comes from `signoff run` on both configurations in `signoff/`
 
 The power row measures the analog pixel's own supply while it counts. The bias cell has its own supply in the benches, because one bias cell serves the whole matrix, and the counter's power is not part of this row. In the noise bench of the sign-off run (extracted pixel), the five largest noise contributors are the input device (30.1 to 31.7% of the output noise power), the fold source, the VREF-side discharge device and the half-tail sink (11.3 to 16.5% each), and the OUT-side discharge device or, at ss_cold, the injector's hold switch (4.7 to 5.0%).
 
-The drawn core is 58.4 um by 34.9 um (2,035 um2, `pixel.area_um2`) against an aim of 55 um by 30 um, with 193 fF of wiring capacitance. Its layout is in `doc/pixel_layout.png`. In the sign-off run on the extracted pixel, the range bench puts the 1,400 e threshold 8.6 to 9.0 noise sigma above the noise edge, and prints 149 mV of tail headroom for the discriminator pair at ss_cold with VTHR at the 8,800 e boundary, and the model bench times the discriminator at 45.5 to 66.5 ns for 10 mV of overdrive (disc and trimdac schematics), against a plan budget of 50 ns. Two longer records predate the redrawn trim DAC and were not rerun on the current pixel. The crossing runs (`doc/crossings.rst`) met every row at the five crossings on the extracted pixel with the loads outside the core, with the former trim DAC. The 8-sample mismatch record (`doc/mismatch.rst`, extracted pixel of commit bfe3a3e, before the loads and the redrawn trim DAC) met the 100 e limit in every sample, but its third sample spans only 5.6 to 5.8 untrimmed sigma, under the 6 sigma that CI holds on the first two samples, and that miss stands in `signoff/pending`. In the sign-off run the spec stage of `signoff/raitune.toml` took 1,273 s on 8 cores and its planted faults 122 s more, and `.ci/run` took 1,712 s in all. The stock flow took 13.2 minutes of the spec stage, and it ends that stage, because its bench starts only when the benches of the rows before it free a worker, 8 minutes in. `.ci/run` prints its own wall time at the end.
+The drawn core is 58.4 um by 34.9 um (2,035 um2, `pixel.area_um2`) against an aim of 55 um by 30 um, with 193 fF of wiring capacitance. Its layout is in `doc/pixel_layout.png`. In the sign-off run on the extracted pixel, the range bench puts the 1,400 e threshold 8.6 to 9.0 noise sigma above the noise edge, and prints 149 mV of tail headroom for the discriminator pair at ss_cold with VTHR at the 8,800 e boundary, and the model bench times the discriminator at 45.5 to 66.5 ns for 10 mV of overdrive (disc and trimdac schematics), against a plan budget of 50 ns. The crossing runs (`doc/crossings.rst`) predate the redrawn trim DAC and were not rerun: they met every row at the five crossings on the extracted pixel with the loads outside the core and the former trim DAC. The 8-sample mismatch record (`doc/mismatch.rst`, extracted pixel, run on the current pixel) met the 100 e limit in every sample (47.7 to 76.7 e) and spans at least 6.74 untrimmed sigma in every sample, and it misses the 60 e stretch in 19 of its 24 samples. In the sign-off run the spec stage of `signoff/raitune.toml` took 1,273 s on 8 cores and its planted faults 122 s more, and `.ci/run` took 1,712 s in all. The stock flow took 13.2 minutes of the spec stage, and it ends that stage, because its bench starts only when the benches of the rows before it free a worker, 8 minutes in. `.ci/run` prints its own wall time at the end.
 
 The pixel model (`rtl/pixel_model.sv`) is a timed real-number SystemVerilog pixel for the trim engine's bench and for records too long for transistors. The model bench takes its parameters at the corner being judged: gain, baseline, rise, discharge rate and ENC from the extracted pixel, and the discriminator offset, trim shifts, delay and pulse overdrive from the discriminator and trim DAC schematics with their input held at the measured baseline. The model then walks its occupancy through `pixel_logic` in equalization mode, and its noise edges at the 8 codes are compared with the extracted pixel's DC edges. The bench took 160 s of CPU time at tt (`make model-parameters`). Its parameters at each corner are in the datasheet, and `model/typical.params` holds those at tt.
 
@@ -203,4 +203,4 @@ Each fault is a patch that signoff applies to a copy of the project. It must tur
 
 ## Open items
 
-Everything that is not met stands in `signoff/pending`, which `.ci/run` prints. In the sign-off run the stretch rows are missed at tt and ff_hot (noise, 105.1 and 117.0 e against 100 e) and in every sample at every corner (dispersion, 62.3 to 74.6 e against 60 e, where the trim LSB of 205 to 259 e alone leaves 59 to 75 e of quantization), and the span of one sample of the 8-sample record, run with the former trim DAC, is under 6 sigma. The supply row is not met, because OUT's baseline follows the pixel's own VDD against the bias cell's by 18 to 23 e/mV, and the leakage compensation that removes it is not in the pixel yet. The trim engine does not retry a window that gives an unreadable word, and the model's pulse behaviour (delay, overdrive, discharge) is compared with the transistors only through the parameters that it takes, not with transistor pulse trains.
+Everything that is not met stands in `signoff/pending`, which `.ci/run` prints. In the sign-off run the stretch rows are missed at tt and ff_hot (noise, 105.1 and 117.0 e against 100 e) and in every sample at every corner (dispersion, 62.3 to 74.6 e against 60 e, where the trim LSB of 205 to 259 e alone leaves 59 to 75 e of quantization), and the 8-sample record misses the stretch in 19 of 24 samples. The supply row is not met, because OUT's baseline follows the pixel's own VDD against the bias cell's by 18 to 23 e/mV, and the leakage compensation that removes it is not in the pixel yet. The trim engine does not retry a window that gives an unreadable word, and the model's pulse behaviour (delay, overdrive, discharge) is compared with the transistors only through the parameters that it takes, not with transistor pulse trains.
