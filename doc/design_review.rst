@@ -442,7 +442,7 @@ The landing with the repairs X1, X2, X7 and X8, the supply bench and the redrawn
      - CI took 1,759 s on another machine of the same kind, 987 s of it the flow bench, whose detailed route of the trim engine ran 775 s on 2 cores.
      - Moderate
      - A routing setup that starts near zero violations, and a CI under 20 minutes where it is measured.
-     - Partly. The flow gives its router every core (478 s for the route on 8). ``.ci/run`` still took 1,716 s here; ``ci_wall_time`` in ``signoff/pending``.
+     - Partly. The flow gives its router every core (478 s for the route on 8). The engine testbench and the reset test run once. ``.ci/run`` still took 1,274 s here; ``ci_wall_time`` in ``signoff/pending``.
    * - Y4
      - Pending rows gave the figures of an earlier design: ``uniformity_stretch`` named 68.3 e at ss_cold, and ``mismatch_record_span`` came from the record of the former trim DAC.
      - Minor

@@ -203,4 +203,4 @@ Each fault is a patch that signoff applies to a copy of the project. It must tur
 
 ## Open items
 
-Everything that is not met stands in `signoff/pending`, which `.ci/run` prints. In the sign-off run the stretch rows are missed at tt and ff_hot (noise, 105.1 and 117.0 e against 100 e) and in every sample at every corner (dispersion, 62.3 to 74.6 e against 60 e, where the trim LSB of 205 to 259 e alone leaves 59 to 75 e of quantization), and the 8-sample record misses the stretch in 19 of 24 samples. The supply row is not met, because OUT's baseline follows the pixel's own VDD against the bias cell's by 18 to 23 e/mV, and the leakage compensation that removes it is not in the pixel yet. The trim engine does not retry a window that gives an unreadable word, and the model's pulse behaviour (delay, overdrive, discharge) is compared with the transistors only through the parameters that it takes, not with transistor pulse trains.
+Everything that is not met stands in `signoff/pending`, which `.ci/run` prints. In the sign-off run the stretch rows are missed at tt and ff_hot (noise, 105.1 and 117.0 e against 100 e) and in every sample at every corner (dispersion, 62.3 to 74.6 e against 60 e, where the trim LSB of 205 to 259 e alone leaves 59 to 75 e of quantization), and the 8-sample record misses the stretch in 19 of 24 samples. `.ci/run` took 1,274 s on a clean clone of commit 1519a93 here, over its 20-minute aim (`ci_wall_time`). The supply row is not met, because OUT's baseline follows the pixel's own VDD against the bias cell's by 18 to 23 e/mV, and the leakage compensation that removes it is not in the pixel yet. The trim engine does not retry a window that gives an unreadable word, and the model's pulse behaviour (delay, overdrive, discharge) is compared with the transistors only through the parameters that it takes, not with transistor pulse trains.
